@@ -1,0 +1,38 @@
+// ------------------------------------------------------------------
+// ashslope_cosim.sv  ngspice d_cosim shell around ashslope_ctrl
+// ------------------------------------------------------------------
+// vlnggen reorders ports, so the shell has one input vector and one output vector.
+module ashslope_cosim (
+    input  logic [6:0]  din,
+    output logic [13:0] dout
+);
+
+    logic                  clk, rst_n, start_trip, cal_trip;
+    logic [2:0]            column_trip;
+    logic                  ramp_reset, cal_enable;
+    logic [2:0]            column_enable;
+    logic [8:0]            dac_code;
+    logic [2:0][9:0]       column_code;
+    logic [10:0]           start_count;
+    logic signed [11:0]    cal_count;
+    logic                  cal_tripped, result_valid, tracking, in_window;
+    int                    conversion = 0;
+
+    assign {clk, rst_n, start_trip, cal_trip, column_trip} = din;
+    assign dout = {ramp_reset, cal_enable, column_enable, dac_code};
+
+    ashslope_ctrl control (
+        .clk, .rst_n, .start_trip, .cal_trip, .column_trip, .ramp_reset, .cal_enable, .column_enable, .dac_code,
+        .column_code, .start_count, .cal_count, .cal_tripped, .result_valid, .tracking, .in_window
+    );
+
+    // Conversion log
+    always_ff @(posedge clk)
+        if (result_valid) begin
+            conversion <= conversion + 1;
+            $display("ashslope conversion %0d dac %0d start %0d cal %0d caltripped %0d tracking %0d codes %0d %0d %0d",
+                     conversion + 1, dac_code, start_count, cal_count, cal_tripped, tracking,
+                     column_code[0], column_code[1], column_code[2]);
+        end
+
+endmodule

@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# measure.py  figures computed from bench data files
+# ------------------------------------------------------------------
+"""Each command reads files that a deck wrote with wrdata (wr_singlescale and wr_vecnames set) in the run folder
+($SIGNOFF_DIR, else the current folder) and prints figures as 'name = value'. A missing, empty or garbled file, or
+data that cannot give the figure, ends with a non-zero exit and no figure."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy
+
+CLOCK_PERIOD = 20e-9
+LSB = 1.6 / 1024
+FIT_FIRST, FIT_LAST = 102, 921
+SUPPLY_FIRST, SUPPLY_LAST = 0, 1023
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Data files
+
+def read_table(path):
+    """{column name: array}. A name given twice in a row is a complex column (real, imaginary)."""
+    path = Path(path)
+    if not path.is_absolute():
+        path = Path(os.environ.get("SIGNOFF_DIR", ".")) / path
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names, rows = lines[0], lines[1:]
+    try:
+        data = numpy.array([[float(word) for word in row] for row in rows])
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not numpy.all(numpy.isfinite(data)):
+        raise MeasureError(f"{path} has rows of unequal length or values that are not finite")
+    table, column = {}, 0
+    while column < len(names):
+        name = names[column].lower()
+        if column + 1 < len(names) and names[column + 1].lower() == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, *choices):
+    for name in choices:
+        if name in table:
+            return table[name]
+    raise MeasureError(f"no column {' or '.join(choices)} (only {', '.join(table)})")
+
+
+# DAC linearity
+
+def dnl_worst_step(codes_volts):
+    """Signed DNL of largest magnitude, in steps of the endpoint line. Codes must be 0, 1, 2 ... in order."""
+    values = numpy.asarray(codes_volts, dtype=float)
+    if values.size < 3:
+        raise MeasureError("a DAC needs at least three codes")
+    step = (values[-1] - values[0]) / (values.size - 1)
+    if step <= 0:
+        raise MeasureError("the DAC output does not rise from the first code to the last")
+    dnl = numpy.diff(values) / step - 1
+    return float(dnl[numpy.argmax(numpy.abs(dnl))])
+
+
+def inl_worst_step(codes_volts):
+    values = numpy.asarray(codes_volts, dtype=float)
+    step = (values[-1] - values[0]) / (values.size - 1)
+    inl = (values - values[0]) / step - numpy.arange(values.size)
+    return float(inl[numpy.argmax(numpy.abs(inl))])
+
+
+# Ramp
+
+def count_zero(time, reset):
+    """Time of the first falling edge of the reset signal through half its swing: count 0 of the conversion."""
+    high, low = numpy.max(reset), numpy.min(reset)
+    if high - low < 0.5:
+        raise MeasureError("the reset signal never switches")
+    half = (high + low) / 2
+    falling = numpy.nonzero((reset[:-1] >= half) & (reset[1:] < half))[0]
+    if falling.size == 0:
+        raise MeasureError("the reset signal never falls")
+    k = falling[0]
+    return float(time[k] + (half - reset[k]) * (time[k + 1] - time[k]) / (reset[k + 1] - reset[k]))
+
+
+def sample_counts(time, values, start, first, last):
+    """The values at start + k clock periods for k = first .. last."""
+    when = start + numpy.arange(first, last + 1) * CLOCK_PERIOD
+    if when[0] < time[0] or when[-1] > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before count {last} at {when[-1]:.4g} s")
+    return numpy.interp(when, time, values)
+
+
+def line_deviation(values):
+    """Largest distance of the samples from their least-squares line, in the samples' unit."""
+    k = numpy.arange(values.size)
+    slope, offset = numpy.polyfit(k, values, 1)
+    return float(numpy.max(numpy.abs(values - (slope * k + offset))))
+
+
+def ramp_deviation_mv(time, ramp, reset):
+    start = count_zero(time, reset)
+    samples = sample_counts(time, ramp, start, FIT_FIRST, FIT_LAST)
+    if samples[-1] - samples[0] < 0.5 * (FIT_LAST - FIT_FIRST) * LSB:
+        raise MeasureError("the ramp does not rise over the fitted counts")
+    return 1e3 * line_deviation(samples)
+
+
+def ramp_difference_mvpp(clean, ripple):
+    """Peak-to-peak difference of two runs (time, ramp, reset), each sampled from its own count 0."""
+    samples = []
+    for time, ramp, reset in (clean, ripple):
+        samples.append(sample_counts(time, ramp, count_zero(time, reset), SUPPLY_FIRST, SUPPLY_LAST))
+    difference = samples[1] - samples[0]
+    return 1e3 * float(numpy.max(difference) - numpy.min(difference))
+
+
+# Loop gain
+
+def phase_margin_deg(frequency, loop_gain):
+    """180 degrees plus the phase of the loop gain where its magnitude first falls through 1.
+
+    The loop gain is taken with the feedback sign included, so a stable loop has a large positive real value at
+    low frequency."""
+    frequency, loop_gain = numpy.asarray(frequency), numpy.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("the frequencies do not rise")
+    if loop_gain[0].real <= 0:
+        raise MeasureError("the loop gain is not positive at the lowest frequency, so the loop is not negative feedback there")
+    magnitude = numpy.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("the loop gain is below 1 at the lowest frequency")
+    crossing = numpy.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if crossing.size == 0:
+        raise MeasureError("the loop gain never falls to 1 within the sweep")
+    k = crossing[0]
+    phase = numpy.unwrap(numpy.angle(loop_gain))
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+    return 180 + math.degrees(phase_at)
+
+
+def unity_frequency(frequency, loop_gain):
+    magnitude = numpy.abs(numpy.asarray(loop_gain, dtype=complex))
+    crossing = numpy.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if crossing.size == 0:
+        raise MeasureError("the loop gain never falls to 1 within the sweep")
+    k = crossing[0]
+    share = math.log(magnitude[k]) / (math.log(magnitude[k]) - math.log(magnitude[k + 1]))
+    return float(math.exp(math.log(frequency[k]) + share * (math.log(frequency[k + 1]) - math.log(frequency[k]))))
+
+
+# Commands
+
+def _ramp_run(path):
+    table = read_table(path)
+    return column(table, "time"), column(table, "ramp", "v(ramp)"), column(table, "rst", "v(rst)")
+
+
+def command_dnl(path):
+    table = read_table(path)
+    codes, volts = column(table, "code"), column(table, "vdac", "v(vdac)")
+    if not numpy.array_equal(codes, numpy.arange(codes.size)):
+        raise MeasureError("the codes are not 0, 1, 2 ... in order")
+    return {"dnl_worst_step": dnl_worst_step(volts), "inl_worst_step": inl_worst_step(volts)}
+
+
+def command_ramp(path):
+    return {"deviation_mv": ramp_deviation_mv(*_ramp_run(path))}
+
+
+def command_supply(clean, ripple):
+    return {"ramp_error_mvpp": ramp_difference_mvpp(_ramp_run(clean), _ramp_run(ripple))}
+
+
+def command_margin(*pairs):
+    if not pairs or len(pairs) % 2:
+        raise MeasureError("margin takes pairs of FILE FIGURE")
+    found = {}
+    for path, name in zip(pairs[::2], pairs[1::2]):
+        table = read_table(path)
+        frequency, gain = column(table, "frequency"), column(table, "t", "loop")
+        if not numpy.iscomplexobj(gain):
+            raise MeasureError(f"{path}: the loop gain is not complex")
+        found[name] = phase_margin_deg(frequency.real, gain)
+        found[name.replace("pm_deg", "unity_hz")] = unity_frequency(frequency.real, gain)
+    return found
+
+
+COMMANDS = {"dnl": command_dnl, "ramp": command_ramp, "supply": command_supply, "margin": command_margin}
+
+
+def main(argv):
+    if not argv or argv[0] not in COMMANDS:
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}} FILE ...", file=sys.stderr)
+        return 2
+    try:
+        figures = COMMANDS[argv[0]](*argv[1:])
+    except (MeasureError, TypeError) as error:
+        print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

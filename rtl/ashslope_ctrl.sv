@@ -1,0 +1,186 @@
+// ------------------------------------------------------------------
+// ashslope_ctrl.sv  conversion sequencer and ramp-slope search
+// ------------------------------------------------------------------
+module ashslope_ctrl #(
+    parameter int COLUMNS = 3
+) (
+    input  logic                      clk,
+    input  logic                      rst_n,
+    input  logic                      start_trip,
+    input  logic                      cal_trip,
+    input  logic [COLUMNS-1:0]        column_trip,
+    output logic                      ramp_reset,
+    output logic                      cal_enable,
+    output logic [COLUMNS-1:0]        column_enable,
+    output logic [8:0]                dac_code,
+    output logic [COLUMNS-1:0][9:0]   column_code,
+    output logic [10:0]               start_count,
+    output logic signed [11:0]        cal_count,
+    output logic                      cal_tripped,
+    output logic                      result_valid,
+    output logic                      tracking,
+    output logic                      in_window
+);
+
+    // Sequence
+    localparam int CONVERSION    = 1152;
+    localparam int CAPTURE_LAST  = 1103;
+    localparam int RESET_FIRST   = 1104;
+    localparam int DECIDE        = 1106;
+    localparam int ARM           = 1136;
+    localparam int FULL_SCALE    = 1023;
+    localparam logic signed [11:0] WINDOW_LOW  = 12'sd1023;
+    localparam logic signed [11:0] WINDOW_HIGH = 12'sd1024;
+    localparam logic signed [12:0] CODE_TOP    = 13'sd1023;
+    localparam int SEARCH_START  = 256;
+
+    logic [10:0] count;
+    logic        converted;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            count      <= 11'(RESET_FIRST);
+            ramp_reset <= 1'b1;
+            cal_enable <= 1'b0;
+        end else begin
+            count <= (count == 11'(CONVERSION - 1)) ? 11'd0 : count + 11'd1;
+            if (count == 11'(CONVERSION - 1))
+                ramp_reset <= 1'b0;
+            else if (count == 11'(RESET_FIRST - 1))
+                ramp_reset <= 1'b1;
+            if (count == 11'(ARM - 1))
+                cal_enable <= 1'b1;
+            else if (count == 11'(RESET_FIRST - 1))
+                cal_enable <= 1'b0;
+        end
+    end
+
+    // Synchronizers
+    localparam int INPUTS = COLUMNS + 2;
+
+    logic [INPUTS-1:0] trip_meta, trip_sync;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trip_meta <= '0;
+            trip_sync <= '0;
+        end else begin
+            trip_meta <= {cal_trip, start_trip, column_trip};
+            trip_sync <= trip_meta;
+        end
+    end
+
+    // Captures
+    // Captures are open from count 0 to CAPTURE_LAST, so a comparator already tripped at count 0 reads raw count 0.
+    logic                     capture_open;
+    logic [INPUTS-1:0]        captured;
+    logic [INPUTS-1:0][10:0]  raw;
+
+    assign capture_open = (count <= 11'(CAPTURE_LAST));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            captured <= '0;
+            raw      <= '0;
+        end else if (count == 11'(RESET_FIRST)) begin
+            captured <= '0;
+            raw      <= '0;
+        end else if (capture_open) begin
+            for (int i = 0; i < INPUTS; i++)
+                if (trip_sync[i] && !captured[i]) begin
+                    captured[i] <= 1'b1;
+                    raw[i]      <= count;
+                end
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            column_enable <= '0;
+        else if (count == 11'(ARM - 1))
+            column_enable <= '1;
+        else if (count == 11'(RESET_FIRST - 1))
+            column_enable <= '0;
+        else
+            column_enable <= column_enable & ~captured[COLUMNS-1:0];
+    end
+
+    // Codes
+    // A start comparator that never tripped leaves the origin at the close of the captures.
+    localparam int START = COLUMNS;
+    localparam int CAL   = COLUMNS + 1;
+
+    logic [10:0]        origin;
+    logic signed [12:0] column_offset [COLUMNS];
+    logic signed [12:0] cal_offset;
+
+    assign origin     = captured[START] ? raw[START] : 11'(CAPTURE_LAST + 1);
+    assign cal_offset = $signed({2'b00, raw[CAL]}) - $signed({2'b00, origin});
+
+    always_comb
+        for (int i = 0; i < COLUMNS; i++)
+            column_offset[i] = captured[i] ? $signed({2'b00, raw[i]}) - $signed({2'b00, origin})
+                                           : CODE_TOP;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            column_code  <= '0;
+            start_count  <= '0;
+            cal_count    <= '0;
+            cal_tripped  <= 1'b0;
+            result_valid <= 1'b0;
+        end else begin
+            result_valid <= converted && count == 11'(RESET_FIRST);
+            if (converted && count == 11'(RESET_FIRST)) begin
+                for (int i = 0; i < COLUMNS; i++)
+                    if (column_offset[i] < 0)
+                        column_code[i] <= '0;
+                    else if (column_offset[i] > CODE_TOP)
+                        column_code[i] <= 10'(FULL_SCALE);
+                    else
+                        column_code[i] <= 10'(column_offset[i]);
+                start_count <= origin;
+                cal_count   <= 12'(cal_offset);
+                cal_tripped <= captured[CAL];
+            end
+        end
+    end
+
+    // Search
+    // An untripped calibration comparator means the ramp is too shallow, in the search and in tracking alike.
+    logic [3:0] bit_index;
+    logic       too_shallow, too_steep;
+
+    assign too_shallow = !cal_tripped || cal_count > WINDOW_HIGH;
+    assign too_steep   = cal_tripped && cal_count < WINDOW_LOW;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            converted <= 1'b0;
+            dac_code  <= 9'(SEARCH_START);
+            bit_index <= 4'd8;
+            tracking  <= 1'b0;
+            in_window <= 1'b0;
+        end else begin
+            if (count == 11'(CAPTURE_LAST))
+                converted <= 1'b1;
+            if (count == 11'(DECIDE) && converted) begin
+                in_window <= !too_shallow && !too_steep;
+                if (!tracking) begin
+                    if (!too_shallow)
+                        dac_code[bit_index] <= 1'b0;
+                    if (bit_index == 4'd0)
+                        tracking <= 1'b1;
+                    else begin
+                        dac_code[bit_index - 4'd1] <= 1'b1;
+                        bit_index <= bit_index - 4'd1;
+                    end
+                end else if (too_shallow && dac_code != 9'd511)
+                    dac_code <= dac_code + 9'd1;
+                else if (too_steep && dac_code != 9'd0)
+                    dac_code <= dac_code - 9'd1;
+            end
+        end
+    end
+
+endmodule
