@@ -52,6 +52,12 @@ XU2    d2 b2 vddl 0 sg13g2_buf_1
 XU1    d1 b1 vddl 0 sg13g2_buf_1
 XU0    d0 b0 vddl 0 sg13g2_buf_1
 
+* solver settings
+* Every op starts from scratch, and without these nodesets each of the 512 needs gmin stepping.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13
+.nodeset v(iref)=1.85 v(vbias)=0.82 v(ibref)=2.23 v(ibvtoi)=2.23 v(ibmir)=2.23 v(ibota)=2.23
+.nodeset v(vr)=0.6 v(xref.out1)=0.7 v(xref.dn)=0.8 v(xref.tail)=1.3
+
 * ---------------------------------------------------------------
 * code sweep
 * ---------------------------------------------------------------
@@ -59,12 +65,13 @@ XU0    d0 b0 vddl 0 sg13g2_buf_1
 set wr_singlescale
 set wr_vecnames
 op
-let logic_high = v(vddl)
-destroy $curplot
+set first = $curplot
 setplot new
 set sweep = $curplot
 let code = vector(512)
 let vdac = vector(512)
+let logic_high = {$first}.vddl
+destroy $first
 let k = 0
 while k < 512
   let rest = k
@@ -79,13 +86,13 @@ while k < 512
     let weight = weight / 2
   end
   op
-  let {$sweep}.vdac[k] = v(vdac)
-  destroy $curplot
+  set point = $curplot
   setplot $sweep
+  let vdac[k] = {$point}.vdac
+  destroy $point
   let k = k + 1
 end
-setplot $sweep
-wrdata dac.dat code vdac
+wrdata dac.dat vdac
 let code0 = vdac[0]
 let code240 = vdac[240]
 let code511 = vdac[511]

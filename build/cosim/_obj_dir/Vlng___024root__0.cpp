@@ -194,9 +194,6 @@ void Vlng___024root___nba_sequent__TOP__0(Vlng___024root* vlSelf) {
                 vlSelfRef.ashslope_cosim__DOT__ramp_reset = 1U;
             }
         }
-        if ((0x044fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
-            vlSelfRef.ashslope_cosim__DOT__control__DOT__converted = 1U;
-        }
     } else {
         vlSelfRef.ashslope_cosim__DOT__column_enable = 0U;
         vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code = 0x0100U;
@@ -205,7 +202,6 @@ void Vlng___024root___nba_sequent__TOP__0(Vlng___024root* vlSelf) {
         vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__count = 0x0450U;
         vlSelfRef.ashslope_cosim__DOT__ramp_reset = 1U;
         vlSelfRef.ashslope_cosim__DOT__cal_enable = 0U;
-        vlSelfRef.ashslope_cosim__DOT__control__DOT__converted = 0U;
     }
 }
 
@@ -257,10 +253,12 @@ void Vlng___024root___nba_sequent__TOP__2(Vlng___024root* vlSelf) {
                                                    (1U 
                                                     & ((IData)(vlSelfRef.din) 
                                                        >> 5U)) 
-                                                   && (0x0450U 
-                                                       == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count)));
+                                                   && ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__converted) 
+                                                       & (0x0450U 
+                                                          == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))));
     if ((0x00000020U & (IData)(vlSelfRef.din))) {
-        if ((0x0450U == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+        if (((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__converted) 
+             & (0x0450U == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count)))) {
             vlSelfRef.ashslope_cosim__DOT__control__DOT____Vlvbound_hf1cfaebc__0 
                 = (VL_GTS_III(32, 0U, VL_EXTENDS_II(32,13, vlSelfRef.ashslope_cosim__DOT__control__DOT__column_offset[0U]))
                     ? 0U : (VL_LTS_III(13, 0x03ffU, vlSelfRef.ashslope_cosim__DOT__control__DOT__column_offset[0U])
@@ -297,6 +295,11 @@ void Vlng___024root___nba_sequent__TOP__2(Vlng___024root* vlSelf) {
                                                          (vlSelfRef.ashslope_cosim__DOT__control__DOT__raw 
                                                           >> 0x0000002cU))) 
                                   - (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__origin)));
+        }
+        if ((0x044fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+            vlSelfRef.ashslope_cosim__DOT__control__DOT__converted = 1U;
+        }
+        if ((0x0450U == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
             vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__captured = 0U;
             vlSelfRef.ashslope_cosim__DOT__control__DOT__raw = 0ULL;
         } else if ((0x044fU >= (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
@@ -371,6 +374,7 @@ void Vlng___024root___nba_sequent__TOP__2(Vlng___024root* vlSelf) {
         vlSelfRef.ashslope_cosim__DOT__start_count = 0U;
         vlSelfRef.ashslope_cosim__DOT__cal_tripped = 0U;
         vlSelfRef.ashslope_cosim__DOT__cal_count = 0U;
+        vlSelfRef.ashslope_cosim__DOT__control__DOT__converted = 0U;
         vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__captured = 0U;
         vlSelfRef.ashslope_cosim__DOT__control__DOT__raw = 0ULL;
         vlSelfRef.ashslope_cosim__DOT__control__DOT__trip_sync = 0U;
@@ -427,7 +431,95 @@ void Vlng___024root___eval_nba(Vlng___024root* vlSelf) {
     __Vinline__nba_sequent__TOP__1___Vdly__ashslope_cosim__DOT__conversion = 0;
     // Body
     if ((3ULL & vlSelfRef.__VnbaTriggered[0U])) {
-        Vlng___024root___nba_sequent__TOP__0(vlSelf);
+        vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__count 
+            = vlSelfRef.ashslope_cosim__DOT__control__DOT__count;
+        vlSelfRef.__Vdly__ashslope_cosim__DOT__tracking 
+            = vlSelfRef.ashslope_cosim__DOT__tracking;
+        vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code 
+            = vlSelfRef.ashslope_cosim__DOT__dac_code;
+        vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__captured 
+            = vlSelfRef.ashslope_cosim__DOT__control__DOT__captured;
+        if ((0x00000020U & (IData)(vlSelfRef.din))) {
+            if ((0x046fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+                vlSelfRef.ashslope_cosim__DOT__column_enable = 7U;
+                vlSelfRef.ashslope_cosim__DOT__cal_enable = 1U;
+            } else if ((0x044fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+                vlSelfRef.ashslope_cosim__DOT__column_enable = 0U;
+                vlSelfRef.ashslope_cosim__DOT__cal_enable = 0U;
+            } else {
+                vlSelfRef.ashslope_cosim__DOT__column_enable 
+                    = ((IData)(vlSelfRef.ashslope_cosim__DOT__column_enable) 
+                       & (~ (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__captured)));
+            }
+            if (((0x0452U == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count)) 
+                 & (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__converted))) {
+                if (vlSelfRef.ashslope_cosim__DOT__tracking) {
+                    if (((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__too_shallow) 
+                         & (0x01ffU != (IData)(vlSelfRef.ashslope_cosim__DOT__dac_code)))) {
+                        vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code 
+                            = (0x000001ffU & ((IData)(1U) 
+                                              + (IData)(vlSelfRef.ashslope_cosim__DOT__dac_code)));
+                    } else if (((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__too_steep) 
+                                & (0U != (IData)(vlSelfRef.ashslope_cosim__DOT__dac_code)))) {
+                        vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code 
+                            = (0x000001ffU & ((IData)(vlSelfRef.ashslope_cosim__DOT__dac_code) 
+                                              - (IData)(1U)));
+                    }
+                } else {
+                    if ((1U & (~ (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__too_shallow)))) {
+                        vlSelfRef.ashslope_cosim__DOT__control__DOT____Vlvbound_h0548f929__0 = 0U;
+                        if ((8U >= (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index))) {
+                            vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code 
+                                = (((~ ((IData)(1U) 
+                                        << (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index))) 
+                                    & (IData)(vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code)) 
+                                   | (0x01ffU & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT____Vlvbound_h0548f929__0) 
+                                                 << (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index))));
+                        }
+                    }
+                    if ((0U == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index))) {
+                        vlSelfRef.__Vdly__ashslope_cosim__DOT__tracking = 1U;
+                    } else {
+                        vlSelfRef.ashslope_cosim__DOT__control__DOT____Vlvbound_h14122120__0 = 1U;
+                        if ((8U >= (0x0000000fU & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index) 
+                                                   - (IData)(1U))))) {
+                            vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code 
+                                = (((~ ((IData)(1U) 
+                                        << (0x0000000fU 
+                                            & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index) 
+                                               - (IData)(1U))))) 
+                                    & (IData)(vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code)) 
+                                   | (0x01ffU & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT____Vlvbound_h14122120__0) 
+                                                 << 
+                                                 (0x0000000fU 
+                                                  & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index) 
+                                                     - (IData)(1U))))));
+                        }
+                        vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index 
+                            = (0x0000000fU & ((IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index) 
+                                              - (IData)(1U)));
+                    }
+                }
+            }
+            if ((0x047fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+                vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__count = 0U;
+                vlSelfRef.ashslope_cosim__DOT__ramp_reset = 0U;
+            } else {
+                vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__count 
+                    = (0x000007ffU & ((IData)(1U) + (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count)));
+                if ((0x044fU == (IData)(vlSelfRef.ashslope_cosim__DOT__control__DOT__count))) {
+                    vlSelfRef.ashslope_cosim__DOT__ramp_reset = 1U;
+                }
+            }
+        } else {
+            vlSelfRef.ashslope_cosim__DOT__column_enable = 0U;
+            vlSelfRef.__Vdly__ashslope_cosim__DOT__dac_code = 0x0100U;
+            vlSelfRef.ashslope_cosim__DOT__control__DOT__bit_index = 8U;
+            vlSelfRef.__Vdly__ashslope_cosim__DOT__tracking = 0U;
+            vlSelfRef.__Vdly__ashslope_cosim__DOT__control__DOT__count = 0x0450U;
+            vlSelfRef.ashslope_cosim__DOT__ramp_reset = 1U;
+            vlSelfRef.ashslope_cosim__DOT__cal_enable = 0U;
+        }
     }
     if ((1ULL & vlSelfRef.__VnbaTriggered[0U])) {
         __Vinline__nba_sequent__TOP__1___Vdly__ashslope_cosim__DOT__conversion 
@@ -528,7 +620,7 @@ void Vlng___024root___eval(Vlng___024root* vlSelf) {
 #ifdef VL_DEBUG
             Vlng___024root___dump_triggers__ico(vlSelfRef.__VicoTriggered, "ico"s);
 #endif
-            VL_FATAL_MT("../../bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: Input combinational region did not converge after '--converge-limit' of 100 tries");
+            VL_FATAL_MT("/work/main/bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: Input combinational region did not converge after '--converge-limit' of 100 tries");
         }
         __VicoIterCount = ((IData)(1U) + __VicoIterCount);
         vlSelfRef.__VicoPhaseResult = Vlng___024root___eval_phase__ico(vlSelf);
@@ -540,7 +632,7 @@ void Vlng___024root___eval(Vlng___024root* vlSelf) {
 #ifdef VL_DEBUG
             Vlng___024root___dump_triggers__act(vlSelfRef.__VnbaTriggered, "nba"s);
 #endif
-            VL_FATAL_MT("../../bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: NBA region did not converge after '--converge-limit' of 100 tries");
+            VL_FATAL_MT("/work/main/bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: NBA region did not converge after '--converge-limit' of 100 tries");
         }
         __VnbaIterCount = ((IData)(1U) + __VnbaIterCount);
         vlSelfRef.__VactIterCount = 0U;
@@ -549,7 +641,7 @@ void Vlng___024root___eval(Vlng___024root* vlSelf) {
 #ifdef VL_DEBUG
                 Vlng___024root___dump_triggers__act(vlSelfRef.__VactTriggered, "act"s);
 #endif
-                VL_FATAL_MT("../../bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: Active region did not converge after '--converge-limit' of 100 tries");
+                VL_FATAL_MT("/work/main/bench/ashslope_cosim.sv", 5, "", "DIDNOTCONVERGE: Active region did not converge after '--converge-limit' of 100 tries");
             }
             vlSelfRef.__VactIterCount = ((IData)(1U) 
                                          + vlSelfRef.__VactIterCount);

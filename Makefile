@@ -1,0 +1,52 @@
+# ------------------------------------------------------------------
+# Makefile  build, main run and tests of ashslope
+# ------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+LEAVES   = bias miller mirror ota lshift_up lshift_dn colload
+STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+
+.PHONY: all top cosim test signoff clean
+
+all: top
+
+# Control logic for ngspice
+# vlnggen names its library after the first .v file, so with .sv sources alone it writes '.so'.
+cosim: build/cosim/ashslope_cosim.so
+
+build/cosim/ashslope_cosim.so: bench/ashslope_cosim.sv rtl/ashslope_ctrl.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# Typical corner outside the sign-off tool
+build/tt/header.spice:
+	mkdir -p build/tt
+	printf '%s\n' '.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerMOShv.lib mos_tt' \
+	  '.lib $(MODELS)/cornerRES.lib res_typ' '.lib $(MODELS)/cornerCAP.lib cap_typ' \
+	  '.lib $(MODELS)/cornerHBT.lib hbt_typ' '.lib $(MODELS)/cornerDIO.lib dio_tt' \
+	  '.temp 27' '.param vdd=3.3 vddl=1.2' > $@
+
+build/tt/cells.spice: $(addprefix cells/,$(addsuffix .spice,$(LEAVES)))
+	mkdir -p build/tt
+	{ echo '.include "$(STDCELLS)"'; cat $^; } > $@
+
+top: cosim build/tt/header.spice build/tt/cells.spice
+	mkdir -p build/tt/top
+	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
+	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py
+
+# Tests and sign-off
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,22 @@
+* ashslope ramp linearity with the full column load
+* ------------------------------------------------------------------
+* ramp.sp  trimmed ramp and its deviation from a straight line
+* ------------------------------------------------------------------
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../cells/bias.spice
+.include ../cells/miller.spice
+.include ../cells/mirror.spice
+.include ../cells/ota.spice
+.include ../cells/lshift_up.spice
+.include ../cells/lshift_dn.spice
+.include ../cells/colload.spice
+.include ramp_circuit.sp
+
+.param supply_run=0
+.include ramp_trim.sp
+
+.end

@@ -1,0 +1,102 @@
+* ---------------------------------------------------------------
+* comparator.spice  continuous-time column comparator
+* ---------------------------------------------------------------
+.subckt comparator VDD VDDL VSS INP INN EN TRIP VBIAS
+
+* enable shift
+XUP VDD VDDL VSS EN enh enb lshift_up
+
+* ---------------------------------------------------------------
+* bias gate switching
+* ---------------------------------------------------------------
+* The tail gates are isolated from VBIAS and then discharged by a current of about 30 nA, so the
+* preamplifier fades out over about a microsecond and its charge reaches the ramp slowly.
+XMB1 VBIAS enh  gb   VSS sg13_hv_nmos w=1u   l=0.6u  $ series switch, VGS reaches VDD
+XMB2 gb    enb  fade VSS sg13_hv_nmos w=0.5u l=0.6u  $ discharge switch
+XMB3 fade  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 1/160 of a unit, sets fade time
+
+* PMOS mirror reference
+XMR1 gpm   gb   VSS  VSS sg13_hv_nmos w=1u   l=2u    $ quarter unit, 1.25 uA
+XMR2 gpm   gpm  VDD  VDD sg13_hv_pmos w=2u   l=2u    $ diode
+
+* ---------------------------------------------------------------
+* preamplifier, NMOS pair
+* ---------------------------------------------------------------
+* The NMOS tail carries only what the current switch takes from the PMOS tail, so the sum of the
+* two tails stays 10 uA and the gain changes little between crossing levels.
+XMN1 na    INP  sn   VSS sg13_hv_nmos w=16u  l=1u    $ gm, W kept low for Cgd to VDD
+XMN2 nb    INN  sn   VSS sg13_hv_nmos w=16u  l=1u    $ gm, W kept low for Cgd to VDD
+XMN3 sn    nd   VSS  VSS sg13_hv_nmos w=8u   l=2u    $ 1:1 with the switch diode
+XMN4 nd    nd   VSS  VSS sg13_hv_nmos w=8u   l=2u    $ switch diode
+XRN1 VDD   na   VSS  rppd w=1u l=465u                $ 120 kOhm, mismatch share below 0.1 mV
+XRN2 VDD   nb   VSS  rppd w=1u l=465u                $ 120 kOhm, mismatch share below 0.1 mV
+
+* ---------------------------------------------------------------
+* preamplifier, PMOS pair
+* ---------------------------------------------------------------
+* Wells are tied to the common source so that the gate-to-well capacitance of INP does not reach VDD.
+XMP1 pa    INP  sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ gm at small area for INP-to-VDD capacitance
+XMP2 pb    INN  sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ gm at small area for INP-to-VDD capacitance
+XMP3 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
+XMP4 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
+XMP5 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
+XMP6 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
+XMP7 nd    vref sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ current switch, same size as the pair
+
+* switch reference
+XMV1 vref  gpm  VDD  VDD sg13_hv_pmos w=0.8u l=2u    $ 0.5 uA
+XMV2 vref  vref vmid VSS sg13_hv_nmos w=1u   l=4u    $ two diodes, about 1.45 V
+XMV3 vmid  vmid VSS  VSS sg13_hv_nmos w=1u   l=4u    $ two diodes, about 1.45 V
+XRP1 pa    VSS  VSS  rppd w=1u l=465u                $ 120 kOhm, higher gain balances the PMOS gm
+XRP2 pb    VSS  VSS  rppd w=1u l=465u                $ 120 kOhm, higher gain balances the PMOS gm
+
+* ---------------------------------------------------------------
+* latch
+* ---------------------------------------------------------------
+* NMOS inputs
+XML1 x     nb   sl   VSS sg13_hv_nmos w=8u   l=2u    $ area for offset, 1 uA each
+XML2 y     na   sl   VSS sg13_hv_nmos w=8u   l=2u    $ area for offset, 1 uA each
+XML3 sl    gb   VSS  VSS sg13_hv_nmos w=1.6u l=2u    $ 0.4 unit, 2 uA
+
+* PMOS inputs folded onto x and y
+XML4 u     pa   sq   sq  sg13_hv_pmos w=8u   l=2u    $ area for offset, 0.5 uA each
+XML5 v     pb   sq   sq  sg13_hv_pmos w=8u   l=2u    $ area for offset, 0.5 uA each
+XML6 sq    gpm  VDD  VDD sg13_hv_pmos w=1.6u l=2u    $ 1 uA
+XML7 u     u    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ fold diode
+XML8 x     u    VSS  VSS sg13_hv_nmos w=2u   l=2u    $ gain of 2 matches the NMOS path current
+XML9 v     v    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ fold diode
+XML10 y    v    VSS  VSS sg13_hv_nmos w=2u   l=2u    $ gain of 2 matches the NMOS path current
+
+* loads, diode and cross-coupled
+XML11 x    x    VDD  VDD sg13_hv_pmos w=1u   l=1u    $ diode
+XML12 x    y    VDD  VDD sg13_hv_pmos w=1u   l=1u    $ cross, equal to diode for no hysteresis
+XML13 y    y    VDD  VDD sg13_hv_pmos w=1u   l=1u    $ diode
+XML14 y    x    VDD  VDD sg13_hv_pmos w=1u   l=1u    $ cross, equal to diode for no hysteresis
+
+* ---------------------------------------------------------------
+* output
+* ---------------------------------------------------------------
+* current comparison
+XMO1 o     x    VDD  VDD sg13_hv_pmos w=0.25u l=1u    $ quarter of the x diode
+XMO2 w     y    VDD  VDD sg13_hv_pmos w=0.25u l=1u    $ quarter of the y diode
+XMO3 o     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror of the y side
+XMO4 w     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror diode
+
+* clear while disabled
+XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ holds the untripped state, VGS reaches VDD
+XMC2 o     enb  VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+
+* set-reset latch, reset while EN is low
+XMS1 s1    enb  VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS2 q     qb   s1   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS3 q     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS4 q     qb   VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS5 s2    o    VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS6 qb    q    s2   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS7 qb    o    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS8 qb    q    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+
+* trip shift
+XDN VDD VDDL VSS q TRIP lshift_dn
+
+.ends comparator
