@@ -64,34 +64,39 @@ XU0    d0 b0 vddl 0 sg13g2_buf_1
 .control
 set wr_singlescale
 set wr_vecnames
+
+* first point and logic level
 op
 set first = $curplot
 setplot new
 set sweep = $curplot
 let code = vector(512)
 let vdac = vector(512)
-let logic_high = {$first}.vddl
+let high = {$first}.vddl
 destroy $first
+
+* Gray-order sweep
+* Each op starts from the previous solution. Stepping in Gray order flips one level shifter at a time, which
+* converges directly, while a binary count flips several latches at once and falls back on gmin stepping.
 let k = 0
 while k < 512
-  let rest = k
+  let gray = 0
   let weight = 256
   foreach bit 8 7 6 5 4 3 2 1 0
-    let level = 0
-    if rest >= weight
-      let level = logic_high
-      let rest = rest - weight
-    end
+    let level = high * abs(floor(k / weight) - 2 * floor(k / (2 * weight)) - floor(k / (2 * weight)) + 2 * floor(k / (4 * weight)))
     alter vb$bit dc = $&level
+    let gray = gray + weight * level / high
     let weight = weight / 2
   end
   op
   set point = $curplot
   setplot $sweep
-  let vdac[k] = {$point}.vdac
+  let vdac[gray] = {$point}.vdac
   destroy $point
   let k = k + 1
 end
+
+* results
 wrdata dac.dat vdac
 let code0 = vdac[0]
 let code240 = vdac[240]

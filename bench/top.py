@@ -84,7 +84,6 @@ def deck(header, netlist, count, vddl):
 .include "{header}"
 .include "{netlist}"
 {circuit}
-.options method=gear reltol=1e-4
 .control
 save v(ramp) v(rst) v(vrefl) v(trip0) v(trip1) v(trip2) i(VDD)
 tran 2n {tstop:.6e} {window_start:.6e}

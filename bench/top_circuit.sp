@@ -82,3 +82,5 @@ XLOAD    vdd_load 0 ramp ramp_far vbias colload
 XCOL0    vdd_c0 vddl_c0 0 ramp_far in0 en0 trip0 vbias comparator
 XCOL1    vdd_c1 vddl_c1 0 ramp_far in1 en1 trip1 vbias comparator
 XCOL2    vdd_c2 vddl_c2 0 ramp_far in2 en2 trip2 vbias comparator
+
+.options method=gear reltol=1e-4 rshunt=1e12

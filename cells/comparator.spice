@@ -45,8 +45,8 @@ XMP7 nd    vref sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ current switch, same size
 
 * switch reference
 XMV1 vref  gpm  VDD  VDD sg13_hv_pmos w=0.8u l=2u    $ 0.5 uA
-XMV2 vref  vref vmid VSS sg13_hv_nmos w=1u   l=4u    $ two diodes, about 1.45 V
-XMV3 vmid  vmid VSS  VSS sg13_hv_nmos w=1u   l=4u    $ two diodes, about 1.45 V
+XMV2 vref  vref vmid VSS sg13_hv_nmos w=2u   l=1u    $ two diodes, about 1.45 V
+XMV3 vmid  vmid VSS  VSS sg13_hv_nmos w=2u   l=1u    $ two diodes, about 1.45 V
 XRP1 pa    VSS  VSS  rppd w=1u l=465u                $ 120 kOhm, higher gain balances the PMOS gm
 XRP2 pb    VSS  VSS  rppd w=1u l=465u                $ 120 kOhm, higher gain balances the PMOS gm
 
