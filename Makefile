@@ -6,7 +6,6 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 LEAVES   = bias miller mirror ota lshift_up lshift_dn colload
-STDCELLS = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
@@ -34,7 +33,7 @@ build/tt/header.spice:
 
 build/tt/cells.spice: $(addprefix cells/,$(addsuffix .spice,$(LEAVES)))
 	mkdir -p build/tt
-	{ echo '.include "$(STDCELLS)"'; cat $^; } > $@
+	cat $^ > $@
 
 top: cosim build/tt/header.spice build/tt/cells.spice
 	mkdir -p build/tt/top

@@ -6,7 +6,7 @@
 
 * One conversion
 * The logic releases the first ramp at 1.0116 us and the second at 24.0516 us (1152 counts later).
-.tran 2n 24.2u
+.tran 2n 24.2u 0 10n
 .meas tran i_vdd   avg i(VDD)    from=1.0116u to=24.0516u
 .meas tran i_vddl  avg i(VDDL)   from=1.0116u to=24.0516u
 .meas tran i_col   avg i(VDDC2)  from=1.0116u to=24.0516u

@@ -21,6 +21,8 @@ PERIOD = 20e-9
 CONVERSION_COUNTS = 1152
 FIRST_RELEASE = 1.01e-6
 LOCK_LOW, LOCK_HIGH = 1022, 1025
+STEP_LIMITS = ("10n", "9n", "8n")
+STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) caltripped ([01]) tracking ([01]) "
                       r"codes (\d+) (\d+) (\d+)")
@@ -76,17 +78,18 @@ def rising_edges(values, half):
 
 # Running it
 
-def deck(header, netlist, count, vddl):
+def deck(header, netlist, count, vddl, step_limit):
     tstop = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD + 1110 * PERIOD
     circuit = (ROOT / "bench/top_circuit.sp").read_text().replace("$ROOT", str(ROOT))
     window_start = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD - 200e-9
     return f"""* ashslope whole circuit, {count} conversions
 .include "{header}"
 .include "{netlist}"
+.include "{STDCELLS}"
 {circuit}
 .control
 save v(ramp) v(rst) v(vrefl) v(trip0) v(trip1) v(trip2) i(VDD)
-tran 2n {tstop:.6e} {window_start:.6e}
+tran 2n {tstop:.6e} {window_start:.6e} {step_limit}
 meas tran release when v(rst)={vddl / 2:.4f} fall=1
 let before = release - 40n
 meas tran reset_ramp find v(ramp) at=$&before
@@ -102,18 +105,28 @@ wrdata trips.dat v(trip0) v(trip1) v(trip2)
 
 
 def run(count=CONVERSIONS):
+    """Runs the deck. The co-simulated logic can not step back, and now and then the solver stops with a timestep
+    too small when a column powers down. Such a run is repeated with a shorter step limit, at most three times in
+    all, and every attempt is logged."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not header or not netlist:
         raise TopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
-    path = folder / "top.sp"
-    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, vddl))
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / "top.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|Timestep too small|simulation\(s\) aborted", done.stdout):
-        raise TopError(f"ngspice failed; see {folder / 'top.log'}")
-    return done.stdout, folder
+    for attempt, step_limit in enumerate(STEP_LIMITS, 1):
+        path = folder / "top.sp"
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, vddl, step_limit))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        (folder / f"top_{attempt}.log").write_text(done.stdout + done.stderr)
+        stalled = "Timestep too small" in done.stdout + done.stderr
+        failed = done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", done.stdout)
+        print(f"attempt {attempt}: step limit {step_limit}, "
+              f"{'stopped with a timestep too small' if stalled else 'failed' if failed else 'completed'}")
+        if not stalled and not failed:
+            return done.stdout, folder, attempt
+        if not stalled:
+            break
+    raise TopError(f"ngspice failed; see {folder}/top_{attempt}.log")
 
 
 def trip_counts(folder, vddl):
@@ -149,8 +162,9 @@ def main():
     count = int(sys.argv[1]) if len(sys.argv) > 1 else CONVERSIONS
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     try:
-        text, folder = run(count)
+        text, folder, attempts = run(count)
         found = figures(text, folder, count, vddl)
+        found["attempts"] = attempts
     except (TopError, OSError, ValueError) as error:
         print(f"top.py: {error}", file=sys.stderr)
         return 1

@@ -32,6 +32,7 @@ RREFL    refl_src  vrefl  50
 VREFH    refh_src  0  2.2
 RREFH    refh_src  vrefh  50
 IREF     vdd       iref   10u
+CIREF    iref      0      2p                          $ pad and route of the bench current input
 
 * Column inputs at VREFL + (k + 0.5) LSB for k = 102, 512, 921
 VIN0     in0_src   0  0.76016
@@ -42,21 +43,42 @@ VIN2     in2_src   0  2.03984
 RIN2     in2_src   in2    1k
 
 * Clock and logic reset
-VCLK     clk_src   0  pulse(0 {vddl} 10n 0.5n 0.5n 9.5n 20n)
-RCLK     clk_src   clk    50
-CCLK     clk       0      5f
+* The 50 MHz clock reaches only the logic, so it is a digital oscillator, first rising edge at 10 ns. An analog
+* clock with 0.5 ns edges would cost the solver about 30 timepoints a period.
+VOSC     osc_cntl  0  1
+AOSC     osc_cntl  dclk  clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[50e6 50e6] duty_cycle=0.5 init_phase=180
++                  rise_delay=1e-12 fall_delay=1e-12)
 VRSTN    rstn_src  0  pwl(0 0 60n 0 60.5n {vddl})
 RRSTN    rstn_src  rstn   50
 
 * Control logic in d_cosim
-ABRIDGE  [clk rstn starttrip caltrip trip2 trip1 trip0] [dclk drstn dstart dcal dtrip2 dtrip1 dtrip0] tobits
+ABRIDGE  [rstn starttrip caltrip trip2 trip1 trip0] [drstn dstart dcal dtrip2 dtrip1 dtrip0] tobits
 .model tobits adc_bridge(in_low=0.45 in_high=0.65 rise_delay=1p fall_delay=1p)
 ACTRL    [dclk drstn dstart dcal dtrip2 dtrip1 dtrip0]
 +        [drst dcalen den2 den1 den0 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0] control
-.model control d_cosim simulation="$ROOT/build/cosim/ashslope_cosim.so"
+* The logic can not step back in time, so its outputs are delayed by more than the largest analog step (10 ns).
+* An output that arrived inside a step that the solver then shortened would land in the past.
+.model control d_cosim simulation="$ROOT/build/cosim/ashslope_cosim.so" delay=12n
 AOUT     [drst dcalen den2 den1 den0 dd8 dd7 dd6 dd5 dd4 dd3 dd2 dd1 dd0]
-+        [rst_l calen_l en2_l en1_l en0_l d8_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l] tovolts
-.model tovolts dac_bridge(out_low=0 out_high={vddl} t_rise=0.5n t_fall=0.5n)
++        [rst_s calen_s en2_s en1_s en0_s d8_s d7_s d6_s d5_s d4_s d3_s d2_s d1_s d0_s] tovolts
+.model tovolts dac_bridge(out_low=0 out_high={vddl} t_rise=1n t_fall=1n)
+
+* Logic output source impedance
+RSRST    rst_s     rst_l    200
+RSCALEN  calen_s   calen_l  200
+RSEN2    en2_s     en2_l    200
+RSEN1    en1_s     en1_l    200
+RSEN0    en0_s     en0_l    200
+RSD8     d8_s      d8_l     200
+RSD7     d7_s      d7_l     200
+RSD6     d6_s      d6_l     200
+RSD5     d5_s      d5_l     200
+RSD4     d4_s      d4_l     200
+RSD3     d3_s      d3_l     200
+RSD2     d2_s      d2_l     200
+RSD1     d1_s      d1_l     200
+RSD0     d0_s      d0_l     200
 
 * Logic drivers
 XBRST    rst    rst_l   vddl_drv 0 sg13g2_buf_1
@@ -83,4 +105,5 @@ XCOL0    vdd_c0 vddl_c0 0 ramp_far in0 en0 trip0 vbias comparator
 XCOL1    vdd_c1 vddl_c1 0 ramp_far in1 en1 trip1 vbias comparator
 XCOL2    vdd_c2 vddl_c2 0 ramp_far in2 en2 trip2 vbias comparator
 
-.options method=gear reltol=1e-4 rshunt=1e12
+* With 10 ns steps, a relative tolerance of 1e-4 or Gear integration stops the solver when the comparators arm.
+.options reltol=1e-3 rshunt=1e12

@@ -29,3 +29,18 @@ Each failure below was met in block or bench simulations at the typical corner u
    * - A sequence check failed in the logic bench: armed columns were disabled again at once
      - The capture flags were cleared at the end of the conversion, after the columns had been re-armed.
      - Captures are cleared at count 1104, together with the code update.
+   * - The whole-circuit run took about 26 s of CPU for each microsecond, so 13 conversions would have needed
+       over two hours
+     - The 50 MHz analog clock put four breakpoints in every period, and the solver restarts with short steps after
+       each one, about 30 timepoints a period.
+     - The clock reaches only the logic, so it is now a digital oscillator, and the step is limited to 10 ns.
+   * - With the longer steps the run stopped with a timestep too small, mostly when a column powered down after
+       its capture
+     - The co-simulated logic can not step back in time, so it copes badly with steps that the solver rejects. The
+       cause inside ngspice was not found. Gear integration, a relative tolerance of 1e-4 and an ideal IREF node
+       made it more frequent.
+     - Logic outputs are delayed 12 ns, longer than the largest step, and reach the buffers with 1 ns edges through
+       200 Ohm. IREF carries 2 pF of pad capacitance, and the decks integrate with the trapezoidal rule at a relative
+       tolerance of 1e-3. Of seven runs of 13 conversions at tt with 1 ns edges, which varied the output delay (11 to
+       12.5 ns), the step settings and the bridge delays, four completed. The top bench repeats a run that stops this
+       way with step limits of 9 and then 8 ns, and reports the attempts.
