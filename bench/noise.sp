@@ -11,9 +11,10 @@
 *    is the output noise times 4 sin^2(pi f T) with T = 1023 x 20 ns. Below 1 kHz the calibration loop,
 *    which moves one code a conversion, follows the slope, so the integral starts at 1 kHz.
 * 2. The column comparator at its crossing, both inputs at 1.4 V through 1 kOhm, armed. The output
-*    noise of each preamplifier half is integrated over all frequencies (its own pole limits it) and
-*    divided by that half's low-frequency gain. The two halves are added in power, which counts the
-*    noise of each pair at its full weight and so reads high.
+*    noise of each preamplifier half is integrated over all frequencies (its own pole limits it). The
+*    latch weighs both halves equally, so their output noise adds in power and their gains add, and the
+*    quotient is the comparator's input-referred noise. At some corners one half carries almost no
+*    current at 1.4 V, and its gain then drops out of the sum.
 *
 * input_mv_rms is the power sum of the two.
 
@@ -115,9 +116,9 @@ let s = onoise_spectrum * onoise_spectrum
 let n = length(f)
 let area = 0.5 * (s[1,n-1] + s[0,n-2]) * (f[1,n-1] - f[0,n-2])
 let nmos_gain = onoise_spectrum[0] / inoise_spectrum[0]
-let nmos_mv_rms = 1000 * sqrt(mean(area) * (n - 1)) / nmos_gain
+let nmos_out_mv_rms = 1000 * sqrt(mean(area) * (n - 1))
 set nmos_gain = "$&nmos_gain"
-set nmos_part = "$&nmos_mv_rms"
+set nmos_part = "$&nmos_out_mv_rms"
 
 noise v(xcol1.pb, xcol1.pa) VCP dec 20 1k 10g 1
 setplot previous
@@ -126,18 +127,18 @@ let s = onoise_spectrum * onoise_spectrum
 let n = length(f)
 let area = 0.5 * (s[1,n-1] + s[0,n-2]) * (f[1,n-1] - f[0,n-2])
 let pmos_gain = onoise_spectrum[0] / inoise_spectrum[0]
-let pmos_mv_rms = 1000 * sqrt(mean(area) * (n - 1)) / pmos_gain
+let pmos_out_mv_rms = 1000 * sqrt(mean(area) * (n - 1))
 set pmos_gain = "$&pmos_gain"
-set pmos_part = "$&pmos_mv_rms"
+set pmos_part = "$&pmos_out_mv_rms"
 
 let ramp_mv_rms = $ramp_part
-let nmos_mv_rms = $nmos_part
-let pmos_mv_rms = $pmos_part
-let comparator_mv_rms = sqrt(nmos_mv_rms * nmos_mv_rms + pmos_mv_rms * pmos_mv_rms)
-let input_mv_rms = sqrt(ramp_mv_rms * ramp_mv_rms + comparator_mv_rms * comparator_mv_rms)
+let nmos_out_mv_rms = $nmos_part
+let pmos_out_mv_rms = $pmos_part
 let nmos_gain = $nmos_gain
 let pmos_gain = $pmos_gain
-print ramp_mv_rms nmos_gain nmos_mv_rms pmos_gain pmos_mv_rms comparator_mv_rms input_mv_rms
+let comparator_mv_rms = sqrt(nmos_out_mv_rms^2 + pmos_out_mv_rms^2) / (nmos_gain + pmos_gain)
+let input_mv_rms = sqrt(ramp_mv_rms^2 + comparator_mv_rms^2)
+print ramp_mv_rms nmos_gain nmos_out_mv_rms pmos_gain pmos_out_mv_rms comparator_mv_rms input_mv_rms
 .endc
 
 .end
