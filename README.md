@@ -22,9 +22,10 @@ count 0, captures stay open to count 1103, RST rises at 1104, the search decides
 
 ## 1 Results
 
-The figures below were printed by `signoff sim signoff/ashslope.toml BENCH --corner CORNER` on the schematic netlists,
-one bench at one corner, with nominal devices unless stated. The full set of corners and the mismatch samples are run
-by `signoff run` in CI. Rows not yet met or not yet run are listed in `signoff/pending`.
+The figures below were printed by `signoff sim signoff/ashslope.toml BENCH --corner CORNER` on the schematic
+netlists, one bench at one corner, with nominal devices unless stated. Those marked CI come from the `signoff run` of
+`.ci/run` on a clean clone, which runs every bench at every corner and the mismatch samples, took 21 minutes on 8
+cores and ended in SIGNOFF OPEN. Rows not yet met or not yet run are listed in `signoff/pending`.
 
 The whole-circuit run (top) calibrates from code 256 and then converts the three columns with the code the search
 holds.
@@ -40,21 +41,23 @@ holds.
 | conversions to lock (top) | 7 | 8 | 8 | at most 12 |
 | ramp deviation (ramp) | 0.158 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
 | supply error, 1 MHz (supply) | 0.273 mV p-p | 0.380 mV p-p | 0.102 mV p-p | at most 0.8 mV p-p |
-| supply error, 10 MHz, stretch (supply) | 3.41 mV p-p | not run | not run | at most 0.8 mV p-p |
+| supply error, 10 MHz, stretch (supply, CI) | 3.38 mV p-p | 4.12 mV p-p | 1.57 mV p-p | at most 0.8 mV p-p |
 | OTA phase margin in reset (stability) | 77.7 deg | 73.8 deg | 78.8 deg | at least 55 deg |
 | V-to-I phase margin (stability) | 83.3 deg | 88.3 deg | 78.9 deg | at least 55 deg |
 | refbuf phase margin (stability) | 64.5 deg | 71.1 deg | 58.2 deg | at least 55 deg |
 | power, generator plus one column (power) | 0.833 mW | | | at most 1.0 mW |
-| input-referred noise, .noise estimate, stretch (noise) | 0.228 mV rms | 0.207 mV rms | not run | at most 0.8 mV rms |
+| input-referred noise, .noise estimate, stretch (noise, CI) | 0.228 mV rms | 0.207 mV rms | 0.249 mV rms | at most 0.8 mV rms |
 | DAC DNL, nominal devices (dac) | 0.064 step | | | within 0.5 step |
 | comparator trip at 1.4 V and delay (offset) | 2.06 mV, 106 ns | | | reported |
+| comparator offset, sigma of 30 mismatch samples (offset, CI) | 2.59 mV | | | reported |
 
-The top run at tt took 6.7 minutes of one thread. The DAC's DNL over 30 mismatch samples at tt (dac) was
-within -0.153 and +0.338 step. At the crossings of the slow corner with 85 C and of the fast corner with -40 C,
-the ramp's trim search needed codes 459 and 37 (ramp, `--at temp=85` and `--at temp=-40`). The ramp and supply runs find their code by a trim search of
-the generator with its two spare comparators. The noise figure is an estimate from small-signal .noise at frozen
-operating points, because ngspice has no periodic noise analysis. The real-number model, the logic's flow and reset
-test, the drawn ramp core and the datasheet are not built yet and are listed in `signoff/pending`.
+The top run at tt took 6.7 minutes of one thread. The DAC's DNL over 30 mismatch samples at tt (dac) was within
+-0.153 and +0.338 step. At the crossings of the slow corner with 85 C and of the fast corner with -40 C, the ramp's
+trim search needed codes 459 and 37 (ramp, `--at temp=85` and `--at temp=-40`). The ramp and supply runs find their
+code by a trim search of the generator with its two spare comparators. The noise figure is an estimate from small-
+signal .noise at frozen operating points, because ngspice has no periodic noise analysis. The real-number model, the
+logic's flow and reset test, the drawn ramp core and the datasheet are not built yet and are listed in
+`signoff/pending`.
 
 ## 2 Use
 
