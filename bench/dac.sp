@@ -83,7 +83,9 @@ while k < 512
   let gray = 0
   let weight = 256
   foreach bit 8 7 6 5 4 3 2 1 0
-    let level = high * abs(floor(k / weight) - 2 * floor(k / (2 * weight)) - floor(k / (2 * weight)) + 2 * floor(k / (4 * weight)))
+    let bit = floor(k / weight) - 2 * floor(k / (2 * weight))
+    let above = floor(k / (2 * weight)) - 2 * floor(k / (4 * weight))
+    let level = high * abs(bit - above)
     alter vb$bit dc = $&level
     let gray = gray + weight * level / high
     let weight = weight / 2

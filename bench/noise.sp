@@ -7,8 +7,9 @@
 *
 * 1. The ramp. The generator runs as rampgen wires it, at code 240, with the reset switch open. A
 *    noiseless DC source at VSUM returns IR, trimmed by a slow noiseless loop so that RAMP rests at
-*    1.4 V, and .noise sees the integrator as it is during a ramp. The ramp's error at count 1023 against its start is RAMP(T) - RAMP(0), whose spectrum
-*    is the output noise times 4 sin^2(pi f T) with T = 1023 x 20 ns. Below 1 kHz the calibration loop,
+*    1.4 V, and .noise sees the integrator as it is during a ramp. The ramp's error at count 1023
+*    against its start is RAMP(T) - RAMP(0), whose spectrum is the output noise times
+*    4 sin^2(pi f T) with T = 1023 x 20 ns. Below 1 kHz the calibration loop,
 *    which moves one code a conversion, follows the slope, so the integral starts at 1 kHz.
 * 2. The column comparator at its crossing, both inputs at 1.4 V through 1 kOhm, armed. The output
 *    noise of each preamplifier half is integrated over all frequencies (its own pole limits it). The
@@ -43,6 +44,8 @@ VDD      vdd       0  {vdd}
 VDDL     vddl      0  {vddl}
 VREFL    refl_src  0  0.6
 RREFL    refl_src  vrefl  50
+VREFH    refh_src  0  2.2
+RREFH    refh_src  vrefh  50
 IREF     vdd       iref   10u
 VHIGH    high      0  {vddl}
 VLOW     low       0  0
@@ -68,9 +71,10 @@ RSLOW    ramp  slow  1g  noisy=0
 CSLOW    slow  0     1u
 VHOLD    hold  0     1.4
 .nodeset v(vsum)=0.56 v(ramp)=1.4 v(slow)=1.4
+
 * Ramp load: spare comparators, line and the three columns
 XSTART   vdd vddl 0 ramp vrefl en st vbias comparator
-XCAL     vdd vddl 0 ramp vrefl en ct vbias comparator
+XCAL     vdd vddl 0 ramp vrefh en ct vbias comparator
 XBEN     en high vddl 0 sg13g2_buf_1
 XLOAD    vdd 0 ramp ramp_far vbias colload
 VINL     inl_src 0 0.76016
