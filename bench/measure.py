@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy
 
 CLOCK_PERIOD = 20e-9
+VREFL = 0.6
 LSB = 1.6 / 1024
 FIT_FIRST, FIT_LAST = 102, 921
 SUPPLY_FIRST, SUPPLY_LAST = 0, 1023
@@ -113,8 +114,19 @@ def line_deviation(values):
     return float(numpy.max(numpy.abs(values - (slope * k + offset))))
 
 
-def ramp_deviation_mv(time, ramp, reset):
-    start = count_zero(time, reset)
+def crossing_time(time, values, level, after=0.0):
+    """Time of the first rising crossing of level at or after the given time."""
+    rising = numpy.nonzero((time[:-1] >= after) & (values[:-1] < level) & (values[1:] >= level))[0]
+    if rising.size == 0:
+        raise MeasureError(f"the signal never rises through {level:.4g} V")
+    k = rising[0]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def ramp_deviation_mv(time, ramp, reset, vrefl=VREFL):
+    """Deviation over 10 to 90% of full scale. The integrator resets below VREFL, so the counts of the window run
+    from the ramp's own crossing of VREFL after the release."""
+    start = crossing_time(time, ramp, vrefl, after=count_zero(time, reset))
     samples = sample_counts(time, ramp, start, FIT_FIRST, FIT_LAST)
     if samples[-1] - samples[0] < 0.5 * (FIT_LAST - FIT_FIRST) * LSB:
         raise MeasureError("the ramp does not rise over the fitted counts")
@@ -188,17 +200,41 @@ def command_supply(clean, ripple):
     return {"ramp_error_mvpp": ramp_difference_mvpp(_ramp_run(clean), _ramp_run(ripple))}
 
 
-def command_margin(*pairs):
-    if not pairs or len(pairs) % 2:
-        raise MeasureError("margin takes pairs of FILE FIGURE")
-    found = {}
-    for path, name in zip(pairs[::2], pairs[1::2]):
+def worst_margin(paths):
+    """Lowest phase margin over the loop-gain files of one loop, with its unity-gain frequency and file."""
+    found = []
+    for path in paths:
         table = read_table(path)
         frequency, gain = column(table, "frequency"), column(table, "t", "loop")
         if not numpy.iscomplexobj(gain):
             raise MeasureError(f"{path}: the loop gain is not complex")
-        found[name] = phase_margin_deg(frequency.real, gain)
-        found[name.replace("pm_deg", "unity_hz")] = unity_frequency(frequency.real, gain)
+        found.append((phase_margin_deg(frequency.real, gain), unity_frequency(frequency.real, gain), Path(path).name))
+    return min(found)
+
+
+def loop_files(pattern):
+    """The files that a name or glob pattern gives in the run folder, in order; none is an error."""
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / Path(pattern).parent
+    pattern = Path(pattern).name
+    paths = sorted(folder.glob(pattern)) if any(mark in pattern for mark in "*?[") else [folder / pattern]
+    if not paths:
+        raise MeasureError(f"no file matches {pattern}")
+    return paths
+
+
+def command_margin(*pairs):
+    """Pairs of FILE FIGURE. FILE may be a glob pattern over one loop measured at several DAC codes, and the
+    figure is then the worst of them, with the code read from the file name (NAME_CODE.dat)."""
+    if not pairs or len(pairs) % 2:
+        raise MeasureError("margin takes pairs of FILE FIGURE")
+    found = {}
+    for pattern, name in zip(pairs[::2], pairs[1::2]):
+        margin, unity, worst = worst_margin(loop_files(pattern))
+        found[name] = margin
+        found[name.replace("pm_deg", "unity_hz")] = unity
+        code = Path(worst).stem.rsplit("_", 1)[-1]
+        if code.isdigit():
+            found[name.replace("pm_deg", "worst_code")] = int(code)
     return found
 
 
@@ -215,7 +251,7 @@ def main(argv):
         print(f"measure.py {argv[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
     return 0
 
 

@@ -31,14 +31,24 @@ VREFH    refh_src  0  2.2
 RREFH    refh_src  vrefh  50
 IREF     vdd       iref   10u
 VHIGH    high      0  {vddl}
-VLOW     low       0  0
+
+* DAC code, set bit by bit in the sweep below
+VB8      b8        0  0
+VB7      b7        0  0
+VB6      b6        0  0
+VB5      b5        0  0
+VB4      b4        0  0
+VB3      b3        0  0
+VB2      b2        0  0
+VB1      b1        0  0
+VB0      b0        0  0
 
 * Generator as rampgen wires it, each loop opened by a probe
 * Each probe is a voltage injection from the loop's low-impedance side (x) to its gate side (y).
 XBIAS    vdd 0 iref vbias ibref ibvtoi ibmir ibota bias
 XREF     vdd 0 vrefl ref_y vr ibref miller
 VPREF    ref_y vr dc 0 ac 0
-XDAC     vdd vddl 0 vr vdac low high high high high low low low low caldac
+XDAC     vdd vddl 0 vr vdac b8 b7 b6 b5 b4 b3 b2 b1 b0 caldac
 XCORE    vdd 0 vdac vtoi_y vres ota_y vsum ramp vrefl ibvtoi ibmir ibota ramp_core
 VPVTOI   vtoi_y vres dc 0 ac 0
 VPOTA    ota_y vsum dc 0 ac 0
@@ -60,27 +70,42 @@ XCOL2    vdd vddl 0 ramp_far in en t2 vbias comparator
 set wr_singlescale
 set wr_vecnames
 op
-print v(vr) v(vdac) v(vres) v(vsum) v(ramp)
+let high = v(vddl)
+set high = "$&high"
 
-alter @vpref[acmag] = 1
-ac dec 20 1 1g
-let t = -v(vr) / v(ref_y)
-wrdata refbuf_loop.dat t
-meas ac refbuf_dc_gain_db find vdb(t) at=1
-alter @vpref[acmag] = 0
+* ---------------------------------------------------------------
+* code sweep
+* ---------------------------------------------------------------
+* Each bit switched to VR adds its switch and leg to the buffer's load, and the DAC's output moves with the
+* code, so every loop is measured from the lowest to the highest code the search can visit.
+foreach code 0 127 240 255 256 511
+  let weight = 256
+  foreach bit 8 7 6 5 4 3 2 1 0
+    let level = $high * (floor($code / weight) - 2 * floor($code / (2 * weight)))
+    alter vb$bit dc = $&level
+    let weight = weight / 2
+  end
+  op
+  print v(vr) v(vdac) v(vres) v(vsum) v(ramp)
 
-alter @vpvtoi[acmag] = 1
-ac dec 20 1 1g
-let t = -v(vres) / v(vtoi_y)
-wrdata vtoi_loop.dat t
-meas ac vtoi_dc_gain_db find vdb(t) at=1
-alter @vpvtoi[acmag] = 0
+  alter @vpref[acmag] = 1
+  ac dec 20 1 1g
+  let t = -v(vr) / v(ref_y)
+  wrdata refbuf_loop_{$code}.dat t
+  alter @vpref[acmag] = 0
 
-alter @vpota[acmag] = 1
-ac dec 20 1 1g
-let t = -v(vsum) / v(ota_y)
-wrdata ota_loop.dat t
-meas ac ota_dc_gain_db find vdb(t) at=1
+  alter @vpvtoi[acmag] = 1
+  ac dec 20 1 1g
+  let t = -v(vres) / v(vtoi_y)
+  wrdata vtoi_loop_{$code}.dat t
+  alter @vpvtoi[acmag] = 0
+
+  alter @vpota[acmag] = 1
+  ac dec 20 1 1g
+  let t = -v(vsum) / v(ota_y)
+  wrdata ota_loop_{$code}.dat t
+  alter @vpota[acmag] = 0
+end
 .endc
 
 .end

@@ -8,8 +8,8 @@ XM1 inb   IN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u  $ lv logic, sees only VDDL
 XM2 inb   IN   VDDL VDDL sg13_lv_pmos w=1u   l=0.13u  $ lv logic, sees only VDDL
 
 * pull-downs
-XM3 nodea IN   VSS  VSS  sg13_hv_nmos w=2u   l=0.45u  $ wide, only 1.08 V of drive at slow
-XM4 nodeb inb  VSS  VSS  sg13_hv_nmos w=2u   l=0.45u  $ wide, only 1.08 V of drive at slow
+XM3 nodea IN   VSS  VSS  sg13_hv_nmos w=2.7u l=0.6u   $ full VDD across it, W/L kept for 1.08 V of drive at slow
+XM4 nodeb inb  VSS  VSS  sg13_hv_nmos w=2.7u l=0.6u   $ full VDD across it, W/L kept for 1.08 V of drive at slow
 
 * cross-coupled loads
 XM5 nodea nodeb VDD VDD  sg13_hv_pmos w=0.5u l=1u     $ weak against the pull-down at slow

@@ -21,7 +21,7 @@ XM7  OUT  out1 VSS  VSS  sg13_hv_nmos w=24u l=3u         $ same VGS as the load 
 XM8  OUT  IBP  VDD  VDD  sg13_hv_pmos w=4u  l=2u  m=4    $ 20 uA, sources up to 15 uA of ladder current
 
 * compensation
-XR1  out1 cz   VSS       rppd         w=1u  l=60u        $ nulling zero, about 2/gm of XM7
+XR1  out1 cz   VSS       rppd         w=1u  l=120u       $ nulling zero near 3/gm of XM7, which the ladder current starves
 XC1  cz   OUT            cap_cmim     w=36.5u l=36.5u    $ 2 pF Miller capacitor
 
 .ends miller

@@ -72,10 +72,15 @@ came back.
      - Inputs at VREFL + (k + 0.5) LSB for k = 102, 512 and 921.
      - Top bench inputs.
    * - DR9
-     - At 3.63 V a device whose VGS reaches VDD exceeds the 3.3 V rating unless its L is long enough.
+     - The kit's process specification (HV-NMOS and HV-PMOS sections) rates VGS at 3.3 V at 27 C for L of at least
+       0.6 um (NMOS) and 0.5 um (PMOS), and allows no more for longer devices. At VDD = 3.63 V every switch whose
+       gate swings to VDD exceeds that rating by 10%.
      - minor
-     - Such devices use L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
-     - Reading the netlists. The datasheet states the limit.
+     - No fix in the circuit, because the analog supply range is the specification's. Devices whose gate swings to
+       VDD, and the level shifters' pull-downs that see the full VDD from drain to source, use L of at least 0.6 um
+       (NMOS) or 0.5 um (PMOS), the lengths for which the rating is given. The datasheet states the 10% excess at
+       the top of the supply range.
+     - Reading the netlists. The datasheet.
 
 2 Findings of the second review
 -------------------------------

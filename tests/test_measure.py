@@ -63,7 +63,8 @@ def ramp_run(bump_mv=0.0, periods=3, rest=2e-6, length=1120):
     time = numpy.arange(0, rest + length * PERIOD, 1e-9)
     after = numpy.clip(time - rest, 0, None)
     ramp = 0.56 + after * (LSB / PERIOD)
-    window = (after / PERIOD - measure.FIT_FIRST) / (measure.FIT_LAST - measure.FIT_FIRST)
+    crossing = (measure.VREFL - 0.56) / LSB
+    window = (after / PERIOD - crossing - measure.FIT_FIRST) / (measure.FIT_LAST - measure.FIT_FIRST)
     ramp = ramp + 1e-3 * bump_mv * numpy.cos(2 * math.pi * periods * window)
     reset = numpy.where(time < rest, 1.2, 0.0)
     return time, ramp, reset
@@ -81,6 +82,21 @@ def test_straight_ramp_has_no_deviation():
 @pytest.mark.parametrize("bump", [0.5, 1.0])
 def test_ramp_deviation_of_a_known_ripple(bump):
     assert measure.ramp_deviation_mv(*ramp_run(bump_mv=bump)) == pytest.approx(bump, rel=0.02)
+
+
+def test_window_counts_from_the_crossing_of_vrefl():
+    # The ramp resets 40 mV below VREFL and bends 2 mV flat above 2.03 V, inside 10 to 90% of full scale when the
+    # window counts from the crossing of VREFL, and outside it when the window counts from the release.
+    time, ramp, reset = ramp_run()
+    bent = ramp - numpy.clip(ramp - 2.03, 0, 2e-3)
+    assert measure.ramp_deviation_mv(time, bent, reset) > 0.5
+    assert measure.line_deviation(measure.sample_counts(time, bent, 2e-6, measure.FIT_FIRST, measure.FIT_LAST)) < 1e-6
+
+
+def test_ramp_that_never_reaches_vrefl_fails():
+    time, ramp, reset = ramp_run()
+    with pytest.raises(measure.MeasureError):
+        measure.ramp_deviation_mv(time, numpy.minimum(ramp, 0.59), reset)
 
 
 def test_ramp_run_too_short_fails():
@@ -152,6 +168,21 @@ def test_complex_columns_are_read(tmp_path):
     path = write(tmp_path / "loop.dat", ["frequency", "t", "t"], frequency, loop.real, loop.imag)
     figures = measure.command_margin(str(path), "ota_pm_deg")
     assert figures["ota_pm_deg"] == pytest.approx(analytic_margin()[0], abs=0.3)
+
+
+@pytest.mark.parametrize("names", [("loop_0.dat", "loop_511.dat"), ("loop_511.dat", "loop_0.dat")])
+def test_margin_takes_the_worst_code_in_either_order(tmp_path, names):
+    for name, second in zip(names, (2e6, 2e7)):
+        frequency, loop = two_pole_loop(second=second)
+        write(tmp_path / name, ["frequency", "t", "t"], frequency, loop.real, loop.imag)
+    figures = measure.command_margin(str(tmp_path / "loop_*.dat"), "refbuf_pm_deg")
+    assert figures["refbuf_pm_deg"] == pytest.approx(analytic_margin(second=2e6)[0], abs=0.3)
+    assert figures["refbuf_worst_code"] == int(names[0].split("_")[1].split(".")[0])
+
+
+def test_margin_with_no_matching_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.command_margin(str(tmp_path / "loop_*.dat"), "refbuf_pm_deg")
 
 
 def test_dnl_command(tmp_path):
