@@ -10,7 +10,7 @@ MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim test signoff clean
+.PHONY: all top cosim test signoff crossings clean
 
 all: top
 
@@ -43,6 +43,10 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 # Tests and sign-off
 test: cosim
 	$(PYTHON) -m pytest -q tests
+
+# Crossings and mismatch margins outside sign-off, about 5 hours of one core
+crossings: cosim
+	$(PYTHON) bench/crossings.py
 
 signoff: cosim
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
