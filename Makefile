@@ -7,10 +7,11 @@ export PDK = ihp-sg13g2
 
 LEAVES   = bias miller mirror ota lshift_up lshift_dn colload
 MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim test signoff clean
+.PHONY: all top cosim layout test signoff clean
 
 all: top
 
@@ -22,6 +23,15 @@ build/cosim/ashslope_cosim.so: bench/ashslope_cosim.sv rtl/ashslope_ctrl.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# Drawn ramp core
+# Magic reads the script on standard input and writes the GDS that extblock.py completes.
+layout: build/gds/ramp_core.gds
+
+build/gds/ramp_core.gds: layout/ramp_core.tcl layout/extblock.py
+	rm -f build/gds/ramp_core_magic.gds $@ && mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/ramp_core.tcl > build/gds/magic.log 2>&1 || { tail -5 build/gds/magic.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd source=build/gds/ramp_core_magic.gds -rd target=$@
 
 # Typical corner outside the sign-off tool
 build/tt/header.spice:
@@ -44,7 +54,7 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -16,11 +16,4 @@ XC2   VSUM RAMP cap_cmim w=46.15u l=46.15u                    $ 3.2 pF, bottom p
 XC3   VSUM RAMP cap_cmim w=46.15u l=46.15u                    $ 3.2 pF, bottom plate on RAMP
 XC4   VSUM RAMP cap_cmim w=46.15u l=46.15u                    $ 3.2 pF, bottom plate on RAMP
 
-* estimated wire loads
-* The kit model of cap_cmim carries no plate parasitics, so the Metal5 bottom plate is added here.
-CW1   RAMP VSS 80f                                            $ bottom plate to substrate, 8.5e3 um2 of Metal5
-CW2   RAMP VSS 20f                                            $ OTA output route
-CW3   VSUM VSS 30f                                            $ top plate, mirror output and OTA input routes
-CW4   IV   VSS 20f                                            $ vtoi drain to mirror input route
-
 .ends ramp_core
