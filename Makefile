@@ -5,13 +5,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
 
-LEAVES   = bias miller mirror ota lshift_up lshift_dn colload
+# The main run outside sign-off takes the ramp core and its children as schematics.
+LEAVES   = bias miller lshift_up lshift_dn colload ramp_core vtoi mirror ota
 MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim layout test signoff clean
+.PHONY: all top cosim layout snapshot test signoff clean
 
 all: top
 
@@ -32,6 +33,10 @@ build/gds/ramp_core.gds: layout/ramp_core.tcl layout/extblock.py
 	rm -f build/gds/ramp_core_magic.gds $@ && mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/ramp_core.tcl > build/gds/magic.log 2>&1 || { tail -5 build/gds/magic.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd source=build/gds/ramp_core_magic.gds -rd target=$@
+
+# Picture of the drawn core, committed for the documents
+snapshot: build/gds/ramp_core.gds
+	klayout -zz -r layout/snapshot.py -rd source=$< -rd target=doc/ramp_core_layout.png -rd height=1000
 
 # Typical corner outside the sign-off tool
 build/tt/header.spice:

@@ -4,10 +4,8 @@
 * bench/top.py puts the models, the leaf cells and the analysis around it.
 
 .include $ROOT/cells/caldac.spice
-.include $ROOT/cells/vtoi.spice
 .include $ROOT/cells/rstswitch.spice
 .include $ROOT/cells/comparator.spice
-.include $ROOT/cells/ramp_core.spice
 .include $ROOT/cells/rampgen.spice
 .include $ROOT/cells/ashslope.spice
 
