@@ -44,3 +44,35 @@ Each failure below was met in block or bench simulations at the typical corner u
        tolerance of 1e-3. Of seven runs of 13 conversions at tt with 1 ns edges, which varied the output delay (11 to
        12.5 ns), the step settings and the bridge delays, four completed. The top bench repeats a run that stops this
        way with step limits of 9 and then 8 ns, and reports the attempts.
+
+2 Layout failures and fixes
+---------------------------
+
+The failures below were met while drawing ramp_core with the Magic script and checking it with the kit's KLayout DRC
+deck and the LVS of the sign-off tool.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - getcell placed no device when the script was named on Magic's command line
+     - Such a script runs before Magic opens its layout window, and the box stays in the last generated cell.
+     - The script is fed to Magic on standard input, and the top cell is loaded again after each generated cell.
+   * - A script error left Magic running on, and it wrote a GDS anyway
+     - Commands read from standard input go on after an error.
+     - The drawing runs inside one catch that ends Magic with exit code 1.
+   * - The top plates of two abutting C_INT plates were 1.60 um apart, below the 1.64 um TopMetal1 spacing of rule
+       TM1.b
+     - Each plate's top metal stops 0.8 um inside its Metal5.
+     - One TopMetal1 sheet covers the four top plates, flush with their edges, since all of them are on VSUM.
+   * - The bottom gate contact of each 0.5 um gate held 0.074 um2 of Metal1, below the 0.09 um2 of rule M1.d
+     - The generator draws a gate contact at both ends of every gate.
+     - The gates are contacted at the top only (``botc 0``), where each gets its own Metal1 riser to its via.
+   * - Metal2 ended flush with the Via1 of each tap strip (rule M2.c1)
+     - The Metal2 riser started at the lower edge of the via.
+     - The riser starts 0.1 um below the via.
+   * - LVS refused the ramp_core schematic because it held ideal capacitors
+     - The estimated wire loads CW1 to CW4 were still in the schematic.
+     - They were removed, because the extracted netlist now carries the wiring of the core.

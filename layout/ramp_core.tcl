@@ -350,8 +350,9 @@ proc draw_capacitors {x0 y0} {
     set mx [expr {$x1 + 4.0}]
     lassign [place $cell $mx $y0] instance cx1 cy1 cx2 cy2
     rect m6 [expr {$mx + 0.8}] [expr {$y0 + 0.8}] [expr {$cx2 - 0.8}] [expr {$cy2 - 0.8}]
-    bottom_plate_tab vtoi.gate [expr {$mx + 8}] $cy2
-    top_plate_tab miller.cz [expr {$mx + 24}] [expr {$cy2 - 1.0}]
+    set width [expr {$cx2 - $mx}]
+    bottom_plate_tab vtoi.gate [expr {$mx + 0.25 * $width}] $cy2
+    top_plate_tab miller.cz [expr {$mx + 0.7 * $width}] [expr {$cy2 - 1.0}]
     return [list $y1 $cx2]
 }
 
