@@ -133,7 +133,7 @@ proc stub {net channel x y kind} {
     lappend stubs [list $net $channel $x $y $kind]
 }
 
-proc mos_terminals {instance model drain gate source channel} {
+proc mos_terminals {instance drain gate source channel} {
     foreach {pin net} [list D $drain S $source] {
         lassign [label_at $instance $pin] x y
         stub $net $channel $x $y m2
@@ -188,10 +188,6 @@ proc pattern {letters mapping} {
         lappend units [dict get $mapping $letter]
     }
     return $units
-}
-
-proc repeat {count unit} {
-    return [lrepeat $count $unit]
 }
 
 proc row_nets {row} {
@@ -267,7 +263,7 @@ proc tap_strip {kind body x1 x2 y channel} {
 
 # Places one row with its bottom at y, returns its top
 proc draw_row {row channel x0 y} {
-    global gap group_gap tap_margin
+    global gap group_gap tap_margin size
     set x $x0
     set top $y
     set drawn {}
@@ -283,11 +279,10 @@ proc draw_row {row channel x0 y} {
                     set model [expr {$kind eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
                     set cell [device_cell $model w $w l $l viagate 0 botc 0]
                     lassign [place $cell $x $y] instance x1 y1 x2 y2
-                    mos_terminals $instance $model $drain $gate $source $channel
+                    mos_terminals $instance $drain $gate $source $channel
                 }
                 res {
                     lassign $unit - key left left_dir right right_dir
-                    global size
                     lassign $size($key) w l
                     set cell [device_cell rppd w $w l $l bar 0]
                     lassign [place $cell $x $y 90] instance x1 y1 x2 y2
@@ -456,7 +451,7 @@ if {[catch {
     # Miller load, output stage and pass device
     lappend rows [list [list n VSS [concat \
         [list [mos miller.XM5 miller.dn miller.dn VSS] [mos miller.XM6 miller.out1 miller.dn VSS]] \
-        [repeat 2 [mos miller.XM7 vtoi.gate miller.out1 VSS]] \
+        [lrepeat 2 [mos miller.XM7 vtoi.gate miller.out1 VSS]] \
         [list [mos vtoi.XMP vtoi.iout vtoi.gate VRES]]]]]
 
     # Mirror 1:1, common centroid, and its cascodes
@@ -467,8 +462,8 @@ if {[catch {
     lappend rows [list [list p VDD [concat \
         [list [mos mirror.XMB1 IBMIR IBMIR VDD] [mos mirror.XMB2 mirror.vbcn IBMIR VDD]] \
         [pattern DABBAD $units] \
-        [repeat 2 [mos mirror.XMPC1 vtoi.iout IBMIR mirror.pin]] \
-        [repeat 2 [mos mirror.XMPC2 mirror.nin IBMIR mirror.pout]]]]]
+        [lrepeat 2 [mos mirror.XMPC1 vtoi.iout IBMIR mirror.pin]] \
+        [lrepeat 2 [mos mirror.XMPC2 mirror.nin IBMIR mirror.pout]]]]]
 
     # OTA and Miller PMOS on VDD, OTA cascodes in their own wells
     set loads [dict create A [mos ota.XMP1 ota.p1 ota.d1 VDD] B [mos ota.XMP2 ota.p2 ota.d1 VDD]]
@@ -476,10 +471,10 @@ if {[catch {
         [list p VDD [concat \
             [list [mos ota.XMB1 IBOTA IBOTA VDD] [mos ota.XMB2 ota.vbn IBOTA VDD] \
                   [mos ota.XMB4 ota.vbcn IBOTA VDD] [mos ota.XMB6 ota.vbcp ota.vbcp VDD]] \
-            [repeat 4 [mos ota.XMT ota.tail IBOTA VDD]] \
+            [lrepeat 4 [mos ota.XMT ota.tail IBOTA VDD]] \
             [pattern ABBA $loads] \
             [list [mos miller.XM1 IBVTOI IBVTOI VDD] [mos miller.XM2 miller.tail IBVTOI VDD]] \
-            [repeat 4 [mos miller.XM8 vtoi.gate IBVTOI VDD]]]] \
+            [lrepeat 4 [mos miller.XM8 vtoi.gate IBVTOI VDD]]]] \
         [list p ota.p1 [list [mos ota.XMPC1 ota.d1 ota.vbcp ota.p1]]] \
         [list p ota.p2 [list [mos ota.XMPC2 RAMP ota.vbcp ota.p2]]]]
 
@@ -487,9 +482,9 @@ if {[catch {
     # The OTA pair is common centroid in three wells, because its two halves have their bodies on TAIL and SHIFT.
     set pair [dict create A [mos miller.XM3 miller.dn VFB miller.tail] B [mos miller.XM4 miller.out1 VDAC miller.tail]]
     lappend rows [list \
-        [list p ota.tail [repeat 12 [mos ota.XM1 ota.f1 VREFL ota.tail]]] \
-        [list p ota.shift [repeat 24 [mos ota.XM2 ota.f2 VINN ota.shift]]] \
-        [list p ota.tail [repeat 12 [mos ota.XM1 ota.f1 VREFL ota.tail]]] \
+        [list p ota.tail [lrepeat 12 [mos ota.XM1 ota.f1 VREFL ota.tail]]] \
+        [list p ota.shift [lrepeat 24 [mos ota.XM2 ota.f2 VINN ota.shift]]] \
+        [list p ota.tail [lrepeat 12 [mos ota.XM1 ota.f1 VREFL ota.tail]]] \
         [list p miller.tail [pattern ABBAABBA $pair]]]
 
     # Channels and spines

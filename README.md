@@ -56,14 +56,37 @@ The top run at tt took 6.7 minutes of one thread. The DAC's DNL over 30 mismatch
 trim search needed codes 459 and 37 (ramp, `--at temp=85` and `--at temp=-40`). The ramp and supply runs find their
 code by a trim search of the generator with its two spare comparators. The noise figure is an estimate from small-
 signal .noise at frozen operating points, because ngspice has no periodic noise analysis. The real-number model, the
-logic's flow and reset test, the drawn ramp core and the datasheet are not built yet and are listed in
-`signoff/pending`.
+logic's flow and reset test and the datasheet are not built yet and are listed in `signoff/pending`.
+
+The ramp core is now drawn (section 4), and every bench that holds it simulates its extracted netlist. The table
+above was made with the schematic core and its estimated wire loads. The runs in the table below were repeated with
+the extracted core, one bench at one corner, and the core bench belongs to `signoff/ramp_core.toml`.
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| core ramp deviation, extracted core alone (core) | 0.145 mV | 0.156 mV | 0.185 mV | at most 1.56 mV |
+| DAC voltage found by the core bench's trim (core) | 0.471 V | 0.565 V | 0.386 V | 0.360 to 0.5995 V |
+| ramp deviation (ramp) | 0.148 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
+| calibration code found by the trim (ramp) | 238 | 436 | 55 | 240 +/- 10 at tt |
+| OTA phase margin in reset (stability) | 69.5 deg | 64.6 deg | 71.0 deg | at least 55 deg |
+| V-to-I phase margin (stability) | 81.3 deg | 86.2 deg | 76.9 deg | at least 55 deg |
+| refbuf phase margin (stability) | 64.5 deg | 71.0 deg | 58.1 deg | at least 55 deg |
+
+`signoff run signoff/ramp_core.toml` ended in SIGNOFF PASS, with no DRC error in the kit's KLayout deck, an LVS
+match, the core bench at the three corners and the planted layout fault caught by LVS. The drawn core covers
+90401 um2. The OTA's phase margin in reset is about 8 degrees lower with the extracted core than with the schematic core,
+which gave 77.2 deg at tt (stability, `--schematic`).
 
 ## 2 Use
 
 Set-up and the main job (build the control logic for ngspice and run the whole circuit at the typical corner):
 
     make
+
+The drawn ramp core as GDS in `build/gds/ramp_core.gds`, and its picture in `doc/ramp_core_layout.png`:
+
+    make layout
+    make snapshot
 
 Tests of the project's own code (measurement functions and the self-checking bench of ashslope_ctrl in Icarus):
 
@@ -75,10 +98,40 @@ configuration in `signoff/`.
 ## 3 Tools
 
 The project needs ngspice 45 with Verilator d_cosim (vlnggen), Icarus Verilog, Python 3 with numpy and pytest, the
-IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off tool. Only a run whose last line is
+IHP SG13G2 kit under PDK_ROOT, Magic 8.3 and KLayout 0.30 for the layout, and `signoff`, the project's sign-off
+tool. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-## 4 Files
+## 4 Layout
+
+`layout/ramp_core.tcl` draws ramp_core in Magic from the kit's device generators and writes its own wires, and
+`layout/extblock.py` then adds the EXTBlock layer that Magic leaves off the rppd resistors. The script holds every
+schematic size it assumes in one table at its top, so a resized device (the Miller capacitor is
+`size(miller.XC1)`, 36.5 um a side) is one edit there.
+
+C_INT is placed at the bottom as four plates with their Metal5 bottom plates on RAMP and one TopMetal1 sheet over the
+top plates on VSUM. The script fixes this orientation itself, because LVS accepts a MIM capacitor either way round.
+Above it lie the four R_V units on their sides, then the NMOS rows and the PMOS rows. Every terminal rises on Metal2
+to a Metal3 track of its net in the channel above its row, and every net that reaches more than one channel runs on a
+Metal4 spine at the left edge, where the ports are labelled. Each row carries a tap strip on its body net, and each
+PMOS group its own n-well. The matched devices are placed as listed in the table below (A and B are the two sides, D
+a dummy with every terminal on its rail).
+
+| Devices | Arrangement |
+|---|---|
+| mirror 10:1, XMN1 to XMN10 (A) and XMN11 (B) | five rows DDADD, DAAAD, DABAD, DAAAD, DDADD |
+| mirror 10:1 cascodes, ten units of XMNC1 (A) and XMNC2 (B) | AAAAABAAAAA |
+| mirror 1:1, XMP1 and XMP2 (A), XMP3 and XMP4 (B) | DABBAD |
+| OTA input pair, 24 units each of XM1 (A) and XM2 (B) | 12 A, 24 B, 12 A in three wells (TAIL, SHIFT, TAIL) |
+| OTA fold sinks, 4 units each, and NMOS cascodes, 2 units each | ABBAABBA and ABBA |
+| OTA PMOS load, 2 units each | ABBA |
+| V-to-I amplifier input pair, 4 units each | ABBAABBA |
+
+The MIM cells are made with `gencell_makecell`, because the parameter check that `gencell` applies limits a side to
+30 um. A planted fault (`tests/faults/mirror_unit_on_output_side.patch`) draws one input unit of the 10:1 mirror on
+its output side, and LVS must find it.
+
+## 5 Files
 
 | Folder | Contents |
 |---|---|
@@ -88,4 +141,5 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | tb/ | self-checking bench of the control logic |
 | tests/ | pytest cases of the measurements and the logic |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| layout/ | Magic script of the drawn ramp core, its EXTBlock step and the picture script |
+| doc/ | design review, design notes and the picture of the drawn core |
