@@ -99,8 +99,7 @@ configuration in `signoff/`.
 
 The project needs ngspice 45 with Verilator d_cosim (vlnggen), Icarus Verilog, Python 3 with numpy and pytest, the
 IHP SG13G2 kit under PDK_ROOT, Magic 8.3 and KLayout 0.30 for the layout, and `signoff`, the project's sign-off
-tool. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## 4 Layout
 
@@ -113,8 +112,8 @@ C_INT is placed at the bottom as four plates with their Metal5 bottom plates on 
 top plates on VSUM. The script fixes this orientation itself, because LVS accepts a MIM capacitor either way round.
 Above it lie the four R_V units on their sides, then the NMOS rows and the PMOS rows. Every terminal rises on Metal2
 to a Metal3 track of its net in the channel above its row, and every net that reaches more than one channel runs on a
-Metal4 spine at the left edge, where the ports are labelled. Each row carries a tap strip on its body net, and each
-PMOS group its own n-well. The matched devices are placed as listed in the table below (A and B are the two sides, D
+Metal4 spine at the left edge, where the ports are labelled. Each transistor row carries a tap strip on its body net,
+and each PMOS group its own n-well. The guard rings of the resistors are their substrate taps. The matched devices are placed as listed in the table below (A and B are the two sides, D
 a dummy with every terminal on its rail).
 
 | Devices | Arrangement |
