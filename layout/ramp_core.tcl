@@ -558,7 +558,9 @@ if {[catch {
         set top [expr {[lindex $ys end] + 1.0}]
         rect m4 [expr {$x - $half}] [expr {[lindex $ys 0] - $half}] [expr {$x + $half}] $top
         if {[lsearch -exact $ports $net] >= 0} {
-            box values [snap [expr {$x - $half}]]um [snap [expr {$top - 0.4}]]um [snap [expr {$x + $half}]]um [snap $top]um
+            set x1 [snap [expr {$x - $half}]]
+            set x2 [snap [expr {$x + $half}]]
+            box values ${x1}um [snap [expr {$top - 0.4}]]um ${x2}um [snap $top]um
             label $net c m4
             select area label
             port make

@@ -74,8 +74,8 @@ the extracted core, one bench at one corner, and the core bench belongs to `sign
 
 `signoff run signoff/ramp_core.toml` ended in SIGNOFF PASS, with no DRC error in the kit's KLayout deck, an LVS
 match, the core bench at the three corners and the planted layout fault caught by LVS. The drawn core covers
-90401 um2. The OTA's phase margin in reset is about 8 degrees lower with the extracted core than with the schematic core,
-which gave 77.2 deg at tt (stability, `--schematic`).
+90401 um2. The OTA's phase margin in reset is about 8 degrees lower with the extracted core than with the schematic
+core, which gave 77.2 deg at tt (stability, `--schematic`).
 
 ## 2 Use
 
@@ -114,8 +114,8 @@ top plates on VSUM. The script fixes this orientation itself, because LVS accept
 Above it lie the four R_V units on their sides, then the NMOS rows and the PMOS rows. Every terminal rises on Metal2
 to a Metal3 track of its net in the channel above its row, and every net that reaches more than one channel runs on a
 Metal4 spine at the left edge, where the ports are labelled. Each transistor row carries a tap strip on its body net,
-and each PMOS group its own n-well. The guard rings of the resistors are their substrate taps. The matched devices are placed as listed in the table below (A and B are the two sides, D
-a dummy with every terminal on its rail).
+and each PMOS group its own n-well. The guard rings of the resistors are their substrate taps. The matched devices
+are placed as listed in the table below (A and B are the two sides, D a dummy with every terminal on its rail).
 
 | Devices | Arrangement |
 |---|---|
