@@ -35,13 +35,13 @@ XRN2 VDD   nb   VSS  rppd w=1u l=465u                $ 120 kOhm, mismatch share 
 * preamplifier, PMOS pair
 * ---------------------------------------------------------------
 * Wells are tied to the common source so that the gate-to-well capacitance of INP does not reach VDD.
-XMP1 pa    INP  sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ gm at small area for INP-to-VDD capacitance
-XMP2 pb    INN  sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ gm at small area for INP-to-VDD capacitance
+XMP1 pa    INP  sp   sp  sg13_hv_pmos w=16u  l=1u    $ 16 um2 sets the offset at 0.6 V
+XMP2 pb    INN  sp   sp  sg13_hv_pmos w=16u  l=1u    $ 16 um2 sets the offset at 0.6 V
 XMP3 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
 XMP4 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
 XMP5 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
 XMP6 sp    gpm  VDD  VDD sg13_hv_pmos w=4u   l=2u    $ 2.5 uA
-XMP7 nd    vref sp   sp  sg13_hv_pmos w=8u   l=0.5u  $ current switch, same size as the pair
+XMP7 nd    vref sp   sp  sg13_hv_pmos w=16u  l=1u    $ current switch, same size as the pair
 
 * switch reference
 XMV1 vref  gpm  VDD  VDD sg13_hv_pmos w=0.8u l=2u    $ 0.5 uA
