@@ -10,7 +10,7 @@ MODELS   = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim test signoff clean
+.PHONY: all top cosim linecap test signoff clean
 
 all: top
 
@@ -39,6 +39,10 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 	mkdir -p build/tt/top
 	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
 	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py
+
+# Ramp line capacitance at the typical corner, a budget check outside sign-off
+linecap:
+	cd bench && ngspice -b linecap.sp
 
 # Tests and sign-off
 test: cosim
