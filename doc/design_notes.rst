@@ -44,3 +44,101 @@ Each failure below was met in block or bench simulations at the typical corner u
        tolerance of 1e-3. Of seven runs of 13 conversions at tt with 1 ns edges, which varied the output delay (11 to
        12.5 ns), the step settings and the bridge delays, four completed. The top bench repeats a run that stops this
        way with step limits of 9 and then 8 ns, and reports the attempts.
+   * - The offset bench's operating point failed at the slow corner, so the comparator had no trip level or
+       delay there
+     - Three disabled comparators leave idle nodes that carry only leakage at -40 C. Gmin and source stepping
+       both failed.
+     - ``rshunt=1e12`` in the offset bench, as in the whole-generator decks. The bench now runs at tt, slow and
+       fast.
+   * - The comparator's delay spread over crossing levels was quoted as 1.8 mV equivalent at tt
+     - The figure added the trip level to delay times slope. The delay is counted from the crossing of INN, so
+       it already holds the trip level.
+     - The equivalent trip is delay times slope alone. Its spread over 0.6 to 2.2 V is 1.31 mV at tt.
+   * - The calibrated full scale spread 5.19 mV sigma (3.3 LSB) over 30 mismatch samples at tt, and the worst
+       sample lay 6.8 LSB from the mean
+     - At 0.6 V only the PMOS pair works. Its 4 um\ :sup:`2` devices at L = 0.5 um gave 3.2 mV sigma from the
+       threshold and 1.4 mV from the 3 nm length draw, so the start comparator spread 4.12 mV against 2.65 mV
+       for the calibration comparator at 2.2 V.
+     - PMOS pair and current switch at 16u/1u (section 2). The full-scale spread is now 3.66 mV sigma.
+   * - The column load's input devices were not the comparator's (NMOS 10u/2u against 16u/1u, PMOS 4u/1u
+       against 8u/0.5u)
+     - The load had not followed the comparator's sizes.
+     - The load uses the comparator's input device sizes, and the cell says that they must follow them.
+   * - One sample of the offset bench took 95 s, so its 30 samples took about 48 minutes of one thread in CI
+     - Both runs were held to 2 ns steps over 18 and 24.5 us.
+     - The real-slope run covers 40 mV either side of each level and moves at 500 mV/us between them.
+       ``trtol=1`` with a 20 ns step limit keeps trip levels within 0.003 mV and delays within 0.1 ns of runs
+       with 2 ns steps at tt, slow and fast. A sample now takes about 25 s.
+
+2 Comparator input pair
+-----------------------
+
+The calibrated full scale runs from the start comparator's trip at VREFL to the calibration comparator's trip
+at VREFH, so the mismatch of the two trips moves it. At 0.6 V only the PMOS pair of the preamplifier conducts,
+and the pair's own threshold mismatch then reaches the input unattenuated. Every later stage is divided by the
+preamplifier gain, and the fold mirror (XML7 to XML10) is the largest of those at about 1 mV sigma.
+
+The PMOS pair (XMP1, XMP2) and the current switch (XMP7) went from 8u/0.5u to 16u/1u, which keeps W/L and the
+crossover of the current switch. The table below gives the gain and its cost. Mismatch figures are the sigma of
+30 samples of the offset bench at tt (``signoff sim signoff/ashslope.toml offset --corner tt --samples 30``).
+The equivalent trip is the delay at the real slope times the slope. Line capacitances come from ``make linecap``
+at tt, over RAMP levels of 0.62 to 2.18 V, with the column load and five armed comparators on the line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 8u/0.5u
+     - 16u/1u
+   * - Equivalent trip at 0.6 V, sigma
+     - 4.12 mV
+     - 2.21 mV
+   * - Equivalent trip at 1.4 V, sigma
+     - 2.58 mV
+     - 1.48 mV
+   * - Equivalent trip at 2.2 V, sigma
+     - 2.65 mV
+     - 2.65 mV
+   * - Full-scale trip (2.2 V less 0.6 V), sigma
+     - 5.19 mV (3.32 LSB)
+     - 3.66 mV (2.34 LSB)
+   * - Full-scale trip, worst sample from the mean
+     - 10.6 mV (6.79 LSB)
+     - 7.39 mV (4.73 LSB)
+   * - Trip spread over 0.6 to 2.2 V, nominal, tt
+     - 1.26 mV
+     - 1.31 mV
+   * - Gate area of XMP1, XMP2 and XMP7, one comparator
+     - 12 um\ :sup:`2`
+     - 48 um\ :sup:`2`
+   * - Power, generator and one column (power bench, tt)
+     - 0.833 mW
+     - 0.833 mW
+   * - RAMP to VDD, whole line, worst level
+     - 689 fF
+     - 502 fF
+   * - RAMP to VDD, five comparators alone, worst level
+     - 29.6 fF
+     - 32.4 fF
+   * - RAMP to ground, whole line
+     - 1.89 to 3.29 pF
+     - 2.00 to 2.76 pF
+   * - RAMP to ground, five comparators alone
+     - 141 to 211 fF
+     - 192 to 343 fF
+   * - Ramp deviation (ramp bench, tt)
+     - 0.147 mV
+     - 0.166 mV
+   * - Supply error at 1 MHz (supply bench, tt)
+     - 0.273 mV p-p
+     - 0.192 mV p-p
+
+The whole-line figures in the 16u/1u column also hold the column load's new input devices (NMOS 16u/1u in place of
+10u/2u, PMOS 16u/1u in place of 4u/1u). The old load's PMOS tails left the linear region near 2.2 V and tied the
+sources of its input devices to VDD, which gave the old worst case of 689 fF. A real comparator steers that
+current to its NMOS side through XMP7 and shows no such rise, so the five comparators alone are the better guide
+to one column's share. Scaled to 64 comparators, they give about 0.41 pF from RAMP to VDD, within the 0.9 pF
+budget.
+
+The calibration comparator at 2.2 V now sets the full-scale spread. Its NMOS pair (16u/1u) gives about 2.5 mV
+sigma by itself, so the full scale still spreads 2.34 LSB sigma, against the 2 LSB limit of the full-scale row.

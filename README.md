@@ -39,19 +39,21 @@ holds.
 | c_start (top) | 33 | 35 | 31 | reported |
 | reset level against VREFL (top) | -41.9 mV | -45.6 mV | -38.3 mV | reported |
 | conversions to lock (top) | 7 | 8 | 8 | at most 12 |
-| ramp deviation (ramp) | 0.158 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
-| supply error, 1 MHz (supply) | 0.273 mV p-p | 0.380 mV p-p | 0.102 mV p-p | at most 0.8 mV p-p |
+| ramp deviation (ramp) | 0.166 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
+| supply error, 1 MHz (supply) | 0.192 mV p-p | 0.380 mV p-p | 0.102 mV p-p | at most 0.8 mV p-p |
 | supply error, 10 MHz, stretch (supply, CI) | 3.38 mV p-p | 4.12 mV p-p | 1.57 mV p-p | at most 0.8 mV p-p |
-| OTA phase margin in reset (stability) | 77.7 deg | 73.8 deg | 78.8 deg | at least 55 deg |
+| OTA phase margin in reset (stability) | 76.2 deg | 75.1 deg | 75.4 deg | at least 55 deg |
 | V-to-I phase margin (stability) | 83.3 deg | 88.3 deg | 78.9 deg | at least 55 deg |
 | refbuf phase margin (stability) | 64.5 deg | 71.1 deg | 58.2 deg | at least 55 deg |
 | power, generator plus one column (power) | 0.833 mW | | | at most 1.0 mW |
 | input-referred noise, .noise estimate, stretch (noise, CI) | 0.228 mV rms | 0.207 mV rms | 0.249 mV rms | at most 0.8 mV rms |
 | DAC DNL, nominal devices (dac) | 0.064 step | | | within 0.5 step |
-| comparator trip at 1.4 V and delay (offset) | 2.06 mV, 106 ns | | | reported |
-| comparator offset, sigma of 30 mismatch samples (offset, CI) | 2.59 mV | | | reported |
+| comparator trip at 1.4 V and delay (offset) | 1.40 mV, 81.1 ns | 1.12 mV, 75.5 ns | 1.44 mV, 80.9 ns | reported |
+| equivalent trip spread over 0.6 to 2.2 V, and bow at 1.4 V (offset) | 1.31, 0.07 mV | 0.82, 0.41 mV | 1.59, -0.59 mV | 0.78 mV budget |
+| comparator offset, sigma of 30 mismatch samples (offset) | 1.48 mV | | | reported |
+| full-scale trip, sigma of 30 mismatch samples, stretch (offset) | 3.66 mV | | | reported |
 
-The top run at tt took 6.7 minutes of one thread. The DAC's DNL over 30 mismatch samples at tt (dac) was within
+The top run at tt took 6.7 minutes of one thread. One sample of the offset bench takes about 25 s. The DAC's DNL over 30 mismatch samples at tt (dac) was within
 -0.153 and +0.338 step. At the crossings of the slow corner with 85 C and of the fast corner with -40 C, the ramp's
 trim search needed codes 459 and 37 (ramp, `--at temp=85` and `--at temp=-40`). The ramp and supply runs find their
 code by a trim search of the generator with its two spare comparators. The noise figure is an estimate from small-
@@ -64,6 +66,10 @@ logic's flow and reset test, the drawn ramp core and the datasheet are not built
 Set-up and the main job (build the control logic for ngspice and run the whole circuit at the typical corner):
 
     make
+
+Capacitance of the ramp line at the typical corner, total and to VDD, over the ramp levels:
+
+    make linecap
 
 Tests of the project's own code (measurement functions and the self-checking bench of ashslope_ctrl in Icarus):
 
