@@ -12,7 +12,7 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim layout snapshot test signoff crossings clean
+.PHONY: all top cosim layout snapshot linecap test signoff crossings clean
 
 all: top
 
@@ -54,6 +54,10 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 	mkdir -p build/tt/top
 	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
 	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py
+
+# Ramp line capacitance at the typical corner, a budget check outside sign-off
+linecap:
+	cd bench && ngspice -b linecap.sp
 
 # Tests and sign-off
 test: cosim
