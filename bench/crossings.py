@@ -4,13 +4,15 @@
 # ------------------------------------------------------------------
 """Runs the shortest bench of each block at the crossings of bench/crossings.toml, the whole circuit at the two ends
 of the DAC range, and the mismatch runs of the reset margin and the calibration code, then writes
-doc/crossings.rst. Each run is one `signoff sim` on one core in its own folder under build/crossings/.
+doc/crossings.rst. Each run is one `signoff sim` in its own folder under build/crossings/, on one core, or on three for mismatch
+samples.
 
     python3 bench/crossings.py [-j CORES] [--only NAME ...]
 """
 
 import argparse
 import csv
+import json
 import math
 import os
 import re
@@ -39,6 +41,7 @@ CODE_ENDS = {
     "code_low":  "ff, 3.63 V, -40 C, passives bcs",
 }
 SIGN_OFF = ("tt", "slow", "fast")
+SAMPLE_CORES = 3
 BLOCK_BENCHES = ("stability", "dac", "offset", "ramp")
 SHOWN = {
     "stability": ("ota_pm_deg", "vtoi_pm_deg", "refbuf_pm_deg", "refbuf_worst_code"),
@@ -56,8 +59,8 @@ class Run:
     def __init__(self, name, bench, corner, samples):
         self.name, self.bench, self.corner, self.samples = name, bench, corner, samples
         self.folder = OUT / name
-        self.words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out",
-                      str(self.folder.relative_to(ROOT))]
+        self.words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", str(SAMPLE_CORES if samples else 1),
+                      "--out", str(self.folder.relative_to(ROOT))]
         if not samples:
             self.words += ["--samples", "0"]
         self.figures, self.rows, self.values, self.error, self.seconds = {}, {}, [], None, 0.0
@@ -86,10 +89,25 @@ class Run:
                 self.values = list(csv.DictReader(handle))
         if done.returncode != 0 or not (self.figures or self.values):
             self.error = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
+        self.record.write_text(json.dumps({key: getattr(self, key) for key in self.KEPT}))
         return self
 
+    KEPT = ("figures", "rows", "values", "error", "seconds")
 
-def plan(only):
+    @property
+    def record(self):
+        return OUT / f"{self.name}.json"
+
+    def load(self):
+        """The results of an earlier run of the same name, so that --only can renew part of the report."""
+        if self.record.exists():
+            for key, value in json.loads(self.record.read_text()).items():
+                setattr(self, key, value)
+            return True
+        return False
+
+
+def plan():
     runs = []
     for corner in CROSSINGS:
         for bench in BLOCK_BENCHES:
@@ -100,7 +118,11 @@ def plan(only):
     for corner in SIGN_OFF:
         runs.append(Run(f"reset-{corner}", "reset", corner, samples=True))
         runs.append(Run(f"trip-{corner}", "offset", corner, samples=True))
-    return [run for run in runs if not only or any(word in run.name for word in only)]
+    return runs
+
+
+def chosen(run, only):
+    return not only or any(word in run.name for word in only)
 
 
 def sample_values(run, row):
@@ -193,21 +215,23 @@ def report(runs):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("-j", type=int, default=os.cpu_count(), help="runs at once, one core each")
+    parser.add_argument("-j", type=int, default=max(1, os.cpu_count() // SAMPLE_CORES), help="runs at once")
     parser.add_argument("--only", nargs="*", default=[], help="runs whose name holds one of these words")
     options = parser.parse_args()
-    runs = plan(options.only)
+    runs = plan()
+    todo = [run for run in runs if chosen(run, options.only)]
     OUT.mkdir(parents=True, exist_ok=True)
-    failed = 0
     with ThreadPoolExecutor(max_workers=max(1, options.j)) as pool:
-        for count, future in enumerate(as_completed(pool.submit(run.run) for run in runs), 1):
+        for count, future in enumerate(as_completed(pool.submit(run.run) for run in todo), 1):
             run = future.result()
-            failed += bool(run.error)
             state = f"failed ({' '.join(run.error)})" if run.error else "done"
-            print(f"[{count}/{len(runs)}] {run.name}: {state} in {run.seconds / 60:.1f} min", flush=True)
-    report(runs)
-    print(f"wrote {REPORT.relative_to(ROOT)}; {failed} of {len(runs)} runs failed")
-    return 1 if failed else 0
+            print(f"[{count}/{len(todo)}] {run.name}: {state} in {run.seconds / 60:.1f} min", flush=True)
+    kept = [run for run in runs if run in todo or run.load()]
+    report(kept)
+    failed = [run.name for run in kept if run.error]
+    missing = [run.name for run in runs if run not in kept]
+    print(f"wrote {REPORT.relative_to(ROOT)}; failed: {' '.join(failed) or 'none'}; not run: {' '.join(missing) or 'none'}")
+    return 1 if failed or missing else 0
 
 
 if __name__ == "__main__":

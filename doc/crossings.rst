@@ -47,9 +47,64 @@ Each figure below was printed by the command in the last column, with bench/cros
      - Command
    * - slow_cold
      - stability
-     - ota_pm_deg = 73.178, vtoi_pm_deg = 106.71, refbuf_pm_deg = 75.455, refbuf_worst_code = 255
-     - ota_phase_margin met: 73.1779 deg (at least 55) at slow_cold; vtoi_phase_margin met: 106.71 deg (at least 55) at slow_cold; refbuf_phase_margin met: 75.4548 deg (at least 55) at slow_cold
+     - ota_pm_deg = 64.861, vtoi_pm_deg = 104.32, refbuf_pm_deg = 75.42, refbuf_worst_code = 255
+     - ota_phase_margin met: 64.8608 deg (at least 55) at slow_cold; vtoi_phase_margin met: 104.318 deg (at least 55) at slow_cold; refbuf_phase_margin met: 75.4204 deg (at least 55) at slow_cold
      - ``signoff sim bench/crossings.toml stability --corner slow_cold -j 1 --out build/crossings/stability-slow_cold --samples 0``
+   * - slow_cold
+     - dac
+     - dnl_worst_step = 0.050919
+     - dac_nominal measured: 0.0509194 step (no limit) at slow_cold
+     - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
+   * - fast_hot_low
+     - stability
+     - ota_pm_deg = 67.888, vtoi_pm_deg = 97.707, refbuf_pm_deg = 71.691, refbuf_worst_code = 255
+     - ota_phase_margin met: 67.8875 deg (at least 55) at fast_hot_low; vtoi_phase_margin met: 97.7074 deg (at least 55) at fast_hot_low; refbuf_phase_margin met: 71.691 deg (at least 55) at fast_hot_low
+     - ``signoff sim bench/crossings.toml stability --corner fast_hot_low -j 1 --out build/crossings/stability-fast_hot_low --samples 0``
+   * - fast_hot_low
+     - dac
+     - dnl_worst_step = 0.08
+     - dac_nominal measured: 0.08 step (no limit) at fast_hot_low
+     - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
+   * - ss_bcs_cold
+     - stability
+     - ota_pm_deg = 62.628, vtoi_pm_deg = 98.253, refbuf_pm_deg = 66.987, refbuf_worst_code = 127
+     - ota_phase_margin met: 62.6279 deg (at least 55) at ss_bcs_cold; vtoi_phase_margin met: 98.2526 deg (at least 55) at ss_bcs_cold; refbuf_phase_margin met: 66.9866 deg (at least 55) at ss_bcs_cold
+     - ``signoff sim bench/crossings.toml stability --corner ss_bcs_cold -j 1 --out build/crossings/stability-ss_bcs_cold --samples 0``
+   * - ss_bcs_cold
+     - dac
+     - no figures
+     - failed: Not a sign-off. Schematic of bias, miller, sg13g2_buf_1, lshift_up; runs in build/crossings/dac-ss_bcs_cold/spec
+     - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
+   * - ss_bcs_hot
+     - stability
+     - ota_pm_deg = 64.457, vtoi_pm_deg = 92.04, refbuf_pm_deg = 63.909, refbuf_worst_code = 255
+     - ota_phase_margin met: 64.4567 deg (at least 55) at ss_bcs_hot; vtoi_phase_margin met: 92.0398 deg (at least 55) at ss_bcs_hot; refbuf_phase_margin met: 63.909 deg (at least 55) at ss_bcs_hot
+     - ``signoff sim bench/crossings.toml stability --corner ss_bcs_hot -j 1 --out build/crossings/stability-ss_bcs_hot --samples 0``
+   * - ss_bcs_hot
+     - dac
+     - dnl_worst_step = 0.091404
+     - dac_nominal measured: 0.0914044 step (no limit) at ss_bcs_hot
+     - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
+   * - ff_wcs_cold
+     - stability
+     - ota_pm_deg = 69.67, vtoi_pm_deg = 111.1, refbuf_pm_deg = 82.753, refbuf_worst_code = 511
+     - ota_phase_margin met: 69.6701 deg (at least 55) at ff_wcs_cold; vtoi_phase_margin met: 111.102 deg (at least 55) at ff_wcs_cold; refbuf_phase_margin met: 82.7528 deg (at least 55) at ff_wcs_cold
+     - ``signoff sim bench/crossings.toml stability --corner ff_wcs_cold -j 1 --out build/crossings/stability-ff_wcs_cold --samples 0``
+   * - ff_wcs_cold
+     - dac
+     - dnl_worst_step = 0.059735
+     - dac_nominal measured: 0.0597352 step (no limit) at ff_wcs_cold
+     - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
+   * - ff_wcs_hot
+     - stability
+     - ota_pm_deg = 68.549, vtoi_pm_deg = 102.72, refbuf_pm_deg = 78.486, refbuf_worst_code = 511
+     - ota_phase_margin met: 68.5486 deg (at least 55) at ff_wcs_hot; vtoi_phase_margin met: 102.718 deg (at least 55) at ff_wcs_hot; refbuf_phase_margin met: 78.4856 deg (at least 55) at ff_wcs_hot
+     - ``signoff sim bench/crossings.toml stability --corner ff_wcs_hot -j 1 --out build/crossings/stability-ff_wcs_hot --samples 0``
+   * - ff_wcs_hot
+     - dac
+     - dnl_worst_step = 0.071679
+     - dac_nominal measured: 0.0716788 step (no limit) at ff_wcs_hot
+     - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
 
 2 Reset margin under mismatch
 -----------------------------
