@@ -26,13 +26,22 @@ module ashslope_cosim (
         .column_code, .start_count, .cal_count, .cal_tripped, .result_valid, .tracking, .in_window
     );
 
+    // Trip edges
+    // Every rising edge of a trip input is counted when it arrives, so a comparator that trips twice between two
+    // clock edges still shows in the log.
+    for (genvar k = 0; k < 5; k++) begin : trip_edges
+        int unsigned rises = 0;
+        always @(posedge din[k]) rises <= rises + 1;
+    end
+
     // Conversion log
     always_ff @(posedge clk)
         if (result_valid) begin
             conversion <= conversion + 1;
-            $display("ashslope conversion %0d dac %0d start %0d cal %0d caltripped %0d tracking %0d codes %0d %0d %0d",
+            $display("ashslope conversion %0d dac %0d start %0d cal %0d caltripped %0d tracking %0d codes %0d %0d %0d rises %0d %0d %0d %0d %0d",
                      conversion + 1, dac_code, start_count, cal_count, cal_tripped, tracking,
-                     column_code[0], column_code[1], column_code[2]);
+                     column_code[0], column_code[1], column_code[2], trip_edges[0].rises, trip_edges[1].rises,
+                     trip_edges[2].rises, trip_edges[4].rises, trip_edges[3].rises);
         end
 
 endmodule

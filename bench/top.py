@@ -3,8 +3,10 @@
 # top.py  whole-circuit run with calibration and one measured ramp
 # ------------------------------------------------------------------
 """Runs bench/top_circuit.sp in ngspice with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. The control logic calibrates from power-up and the last conversion is the measured one. Prints the
-figures as 'name = value' and exits non-zero when the run or its log cannot give them."""
+$SIGNOFF_DIR. The control logic calibrates from power-up and the last conversion is the measured one. The column
+inputs are the case numbered by $SIGNOFF_INPUTS: 0 (the default) puts them at 10, 50 and 90% of full scale, and 1
+puts one below VREFL, one within 2 LSB of full scale and one above VREFH. Prints the figures as 'name = value'
+and exits non-zero when the run or its log cannot give them."""
 
 import math
 import os
@@ -16,16 +18,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 VREFL, LSB = 0.6, 1.6 / 1024
 INPUTS = (0.76016, 1.40078, 2.03984)
+RANGE_INPUTS = (0.59141, 2.19766, 2.20391)
+RANGE_CODES = ({0}, {1022, 1023}, {1023})
+CASES = {"0": INPUTS, "1": RANGE_INPUTS}
 CONVERSIONS = 13
 PERIOD = 20e-9
 CONVERSION_COUNTS = 1152
 FIRST_RELEASE = 1.033e-6
 LOCK_LOW, LOCK_HIGH = 1022, 1025
+START_EARLIEST = 8
+CAL_EARLIEST = 600
+TRACKING_LOW, TRACKING_HIGH = 1000, 1047
 STEP_LIMITS = ("10n", "9n", "8n")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) caltripped ([01]) tracking ([01]) "
-                      r"codes (\d+) (\d+) (\d+)")
+                      r"codes (\d+) (\d+) (\d+) rises (\d+) (\d+) (\d+) (\d+) (\d+)")
 
 
 class TopError(Exception):
@@ -37,10 +45,16 @@ class TopError(Exception):
 def conversions(text):
     """Conversion records from the control logic's log lines, in order."""
     found = []
+    before = [0] * 5
     for match in LOG_LINE.finditer(text):
-        number, dac, start, cal, tripped, tracking, *codes = (int(word) for word in match.groups())
+        number, dac, start, cal, tripped, tracking, *rest = (int(word) for word in match.groups())
+        codes, rises = rest[:3], rest[3:]
+        if any(now < then for now, then in zip(rises, before)):
+            raise TopError(f"the trip edge counts fall in conversion {number}")
         found.append({"number": number, "dac": dac, "start": start, "cal": cal, "tripped": bool(tripped),
-                      "tracking": bool(tracking), "codes": codes})
+                      "tracking": bool(tracking), "codes": codes,
+                      "trips": [now - then for now, then in zip(rises, before)]})
+        before = rises
     if [record["number"] for record in found] != list(range(1, len(found) + 1)):
         raise TopError("the conversion records are missing or out of order")
     return found
@@ -63,6 +77,26 @@ def columns_converted(codes, trips):
     return sum(1 for code, count in zip(codes, trips) if count == 1 and 0 < code < 1023)
 
 
+def spurious(record):
+    """Why no design at any corner could have produced this conversion record; empty when it could.
+    trips holds the edges of columns 0 to 2, the start and the calibration comparator within the conversion."""
+    reasons = []
+    names = ("column 0", "column 1", "column 2", "start", "calibration")
+    reasons += [f"{name} tripped {count} times" for name, count in zip(names, record["trips"]) if count > 1]
+    if not START_EARLIEST <= record["start"] <= 1103:
+        reasons.append(f"c_start {record['start']}")
+    if record["tripped"] and record["cal"] < CAL_EARLIEST:
+        reasons.append(f"c_cal {record['cal']}")
+    elif record["tracking"] and not (record["tripped"] and TRACKING_LOW <= record["cal"] <= TRACKING_HIGH):
+        reasons.append(f"c_cal {record['cal'] if record['tripped'] else 'none'} while tracking")
+    return reasons
+
+
+def columns_read(codes, trips, expected=RANGE_CODES):
+    """Live columns that tripped exactly once and read one of their expected codes."""
+    return sum(1 for code, count, allowed in zip(codes, trips, expected) if count == 1 and code in allowed)
+
+
 def conversions_to_lock(records):
     """First conversion from which every calibration count stays inside the lock band; None if it never settles."""
     locked = None
@@ -78,15 +112,18 @@ def rising_edges(values, half):
 
 # Running it
 
-def deck(header, netlist, count, vddl, step_limit):
+def deck(header, netlist, count, supplies, inputs, step_limit):
     tstop = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD + 1110 * PERIOD
     circuit = (ROOT / "bench/top_circuit.sp").read_text().replace("$ROOT", str(ROOT))
     window_start = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD - 200e-9
+    vdd, vddl = supplies
     return f"""* ashslope whole circuit, {count} conversions
 .include "{header}"
 .include "{netlist}"
 .include "{STDCELLS}"
 {circuit}
+* ngspice keeps the last definition of a parameter, so the corner's supplies follow the circuit's defaults.
+.param vdd={vdd} vddl={vddl} vin0={inputs[0]} vin1={inputs[1]} vin2={inputs[2]}
 .control
 save v(ramp) v(rst) v(vrefl) v(trip0) v(trip1) v(trip2) i(VDD)
 tran 2n {tstop:.6e} {window_start:.6e} {step_limit}
@@ -104,18 +141,17 @@ wrdata trips.dat v(trip0) v(trip1) v(trip2)
 """
 
 
-def run(count=CONVERSIONS):
-    """Runs the deck. The co-simulated logic can not step back, and now and then the solver stops with a timestep
-    too small when a column powers down. Such a run is repeated with a shorter step limit, at most three times in
-    all, and every attempt is logged."""
+def run(count=CONVERSIONS, inputs=INPUTS):
+    """Runs the deck. A run that stops with a timestep too small is repeated with a shorter step limit, at most
+    three times in all. The repeat is only a fallback: every attempt is logged and their number is a figure."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not header or not netlist:
         raise TopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+    supplies = float(os.environ.get("SIGNOFF_VDD", "3.3")), float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     for attempt, step_limit in enumerate(STEP_LIMITS, 1):
         path = folder / "top.sp"
-        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, vddl, step_limit))
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, supplies, inputs, step_limit))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         (folder / f"top_{attempt}.log").write_text(done.stdout + done.stderr)
         stalled = "Timestep too small" in done.stdout + done.stderr
@@ -137,18 +173,23 @@ def trip_counts(folder, vddl):
     return [rising_edges([row[k] for row in rows], vddl / 2) for k in (1, 2, 3)]
 
 
-def figures(text, folder, count, vddl):
+def figures(text, folder, count, vddl, case):
     records = conversions(text)
     if len(records) < count:
         raise TopError(f"only {len(records)} of {count} conversions finished")
-    last = records[count - 1]
+    records = records[:count]
+    last = records[-1]
     level = re.search(r"(?m)^reset_level_mv\s*=\s*(\S+)", text)
     if not level:
         raise TopError("the reset level was not measured")
-    lock = conversions_to_lock(records[:count])
-    return {
-        "code_error_lsb": code_error(last["codes"]),
-        "columns_converted": columns_converted(last["codes"], trip_counts(folder, vddl)),
+    lock = conversions_to_lock(records)
+    if case == "1":
+        found = {"range_columns_read": columns_read(last["codes"], last["trips"][:3])}
+    else:
+        trips = trip_counts(folder, vddl)
+        found = {"code_error_lsb": code_error(last["codes"]), "columns_converted": columns_converted(last["codes"], trips)}
+    return found | {
+        "spurious_counts": sum(1 for record in records if spurious(record)),
         "code_0": last["codes"][0], "code_1": last["codes"][1], "code_2": last["codes"][2],
         "calibration_code": last["dac"],
         "c_start": last["start"],
@@ -160,17 +201,23 @@ def figures(text, folder, count, vddl):
 
 def main():
     count = int(sys.argv[1]) if len(sys.argv) > 1 else CONVERSIONS
+    case = os.environ.get("SIGNOFF_INPUTS", "0").strip()
+    case = case[:-2] if case.endswith(".0") else case
     vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     try:
-        text, folder, attempts = run(count)
-        found = figures(text, folder, count, vddl)
+        if case not in CASES:
+            raise TopError(f"no input case '{case}'; the cases are {', '.join(CASES)}")
+        text, folder, attempts = run(count, CASES[case])
+        found = figures(text, folder, count, vddl, case)
         found["attempts"] = attempts
     except (TopError, OSError, ValueError) as error:
         print(f"top.py: {error}", file=sys.stderr)
         return 1
     for record in conversions(text):
+        reasons = spurious(record)
         print(f"conversion {record['number']:2d}: code {record['dac']:3d}, c_start {record['start']}, c_cal {record['cal']}"
-              f"{'' if record['tripped'] else ' (not tripped)'}, columns {' '.join(map(str, record['codes']))}")
+              f"{'' if record['tripped'] else ' (not tripped)'}, columns {' '.join(map(str, record['codes']))}, "
+              f"trips {' '.join(map(str, record['trips']))}{', spurious: ' + '; '.join(reasons) if reasons else ''}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -11,7 +11,7 @@
 .include $ROOT/cells/rampgen.spice
 .include $ROOT/cells/ashslope.spice
 
-.param vdd=3.3 vddl=1.2
+.param vdd=3.3 vddl=1.2 vin0=0.76016 vin1=1.40078 vin2=2.03984
 
 * Supplies
 * The IP, each live column, the column load and the logic drivers have their own sources for the power split.
@@ -34,12 +34,13 @@ RREFH    refh_src  vrefh  50
 IREF     vdd       iref   10u
 CIREF    iref      0      2p                          $ pad and route of the bench current input
 
-* Column inputs at VREFL + (k + 0.5) LSB for k = 102, 512, 921
-VIN0     in0_src   0  0.76016
+* Column inputs
+* The defaults lie at VREFL + (k + 0.5) LSB for k = 102, 512 and 921.
+VIN0     in0_src   0  {vin0}
 RIN0     in0_src   in0    1k
-VIN1     in1_src   0  1.40078
+VIN1     in1_src   0  {vin1}
 RIN1     in1_src   in1    1k
-VIN2     in2_src   0  2.03984
+VIN2     in2_src   0  {vin2}
 RIN2     in2_src   in2    1k
 
 * Clock and logic reset
