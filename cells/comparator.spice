@@ -35,6 +35,8 @@ XMK1 gpm   soft VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ PMOS tails off, VGS reach
 * sinks
 XMK2 sn    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK3 sl    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK9 x     VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ pair with XMK10, no offset
+XMK10 y    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ holds y on its diode while x is clamped
 XMK4 nd    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK5 vref  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK6 vmid  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
@@ -105,13 +107,13 @@ XMO3 o     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror of the y side
 XMO4 w     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror diode
 
 * clear while disabled
-* Both latch sides are held high, so every arming starts from the same balanced state.
+* x is clamped high and y sits on its diode, so the latch idles in the untripped state and every
+* arming starts from it instead of from the balanced point.
 XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ VGS reaches VDD
-XMC2 y     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ VGS reaches VDD
-XMC3 o     enb  VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
-XMC4 w     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC5 u     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC6 v     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
+XMC2 o     enb  VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+XMC3 w     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
+XMC4 u     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
+XMC5 v     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
 
 * set-reset latch, reset while EN is low
 * Two inverters with ratioed set and reset devices leave no series node to float.
