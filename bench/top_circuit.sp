@@ -106,5 +106,7 @@ XCOL0    vdd_c0 vddl_c0 0 ramp_far in0 en0 trip0 vbias comparator
 XCOL1    vdd_c1 vddl_c1 0 ramp_far in1 en1 trip1 vbias comparator
 XCOL2    vdd_c2 vddl_c2 0 ramp_far in2 en2 trip2 vbias comparator
 
-* With 10 ns steps, a relative tolerance of 1e-4 or Gear integration stops the solver when the comparators arm.
-.options reltol=1e-3 rshunt=1e12
+* Solver
+* With 10 ns steps the trapezoidal rule leaves stiff logic and latch nodes ringing from step to step, and the
+* first step after a logic event then failed to converge at any size. xmu=0.4 damps that ringing.
+.options reltol=1e-3 rshunt=1e12 xmu=0.4
