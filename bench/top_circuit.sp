@@ -9,7 +9,7 @@
 .include $ROOT/cells/rampgen.spice
 .include $ROOT/cells/ashslope.spice
 
-.param vdd=3.3 vddl=1.2
+.param vdd=3.3 vddl=1.2 vin0=0.76016 vin1=1.40078 vin2=2.03984
 
 * Supplies
 * The IP, each live column, the column load and the logic drivers have their own sources for the power split.
@@ -32,12 +32,13 @@ RREFH    refh_src  vrefh  50
 IREF     vdd       iref   10u
 CIREF    iref      0      2p                          $ pad and route of the bench current input
 
-* Column inputs at VREFL + (k + 0.5) LSB for k = 102, 512, 921
-VIN0     in0_src   0  0.76016
+* Column inputs
+* The defaults lie at VREFL + (k + 0.5) LSB for k = 102, 512 and 921.
+VIN0     in0_src   0  {vin0}
 RIN0     in0_src   in0    1k
-VIN1     in1_src   0  1.40078
+VIN1     in1_src   0  {vin1}
 RIN1     in1_src   in1    1k
-VIN2     in2_src   0  2.03984
+VIN2     in2_src   0  {vin2}
 RIN2     in2_src   in2    1k
 
 * Clock and logic reset
@@ -103,5 +104,7 @@ XCOL0    vdd_c0 vddl_c0 0 ramp_far in0 en0 trip0 vbias comparator
 XCOL1    vdd_c1 vddl_c1 0 ramp_far in1 en1 trip1 vbias comparator
 XCOL2    vdd_c2 vddl_c2 0 ramp_far in2 en2 trip2 vbias comparator
 
-* With 10 ns steps, a relative tolerance of 1e-4 or Gear integration stops the solver when the comparators arm.
-.options reltol=1e-3 rshunt=1e12
+* Solver
+* With 10 ns steps the trapezoidal rule leaves stiff logic and latch nodes ringing from step to step, and the
+* first step after a logic event then failed to converge at any size. xmu=0.4 damps that ringing.
+.options reltol=1e-3 rshunt=1e12 xmu=0.4

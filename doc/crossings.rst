@@ -55,6 +55,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.050919
      - dac_nominal measured: 0.0509194 step (no limit) at slow_cold
      - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
+   * - slow_cold
+     - ramp
+     - code = 228, deviation_mv = 0.26854
+     - ramp_linearity met: 0.268538 mV (at most 1.56) at slow_cold
+     - ``signoff sim bench/crossings.toml ramp --corner slow_cold -j 1 --out build/crossings/ramp-slow_cold --samples 0``
    * - fast_hot_low
      - stability
      - ota_pm_deg = 67.888, vtoi_pm_deg = 97.707, refbuf_pm_deg = 71.691, refbuf_worst_code = 255
@@ -65,6 +70,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.08
      - dac_nominal measured: 0.08 step (no limit) at fast_hot_low
      - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
+   * - fast_hot_low
+     - ramp
+     - code = 249, deviation_mv = 0.17018
+     - ramp_linearity met: 0.170177 mV (at most 1.56) at fast_hot_low
+     - ``signoff sim bench/crossings.toml ramp --corner fast_hot_low -j 1 --out build/crossings/ramp-fast_hot_low --samples 0``
    * - ss_bcs_cold
      - stability
      - ota_pm_deg = 62.628, vtoi_pm_deg = 98.253, refbuf_pm_deg = 66.987, refbuf_worst_code = 127
@@ -72,9 +82,14 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_cold -j 1 --out build/crossings/stability-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - dac
-     - no figures
-     - failed: Not a sign-off. Schematic of bias, miller, sg13g2_buf_1, lshift_up; runs in build/crossings/dac-ss_bcs_cold/spec
+     - dnl_worst_step = 0.05794
+     - dac_nominal measured: 0.0579398 step (no limit) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
+   * - ss_bcs_cold
+     - ramp
+     - code = 39, deviation_mv = 0.14304
+     - ramp_linearity met: 0.143037 mV (at most 1.56) at ss_bcs_cold
+     - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_cold -j 1 --out build/crossings/ramp-ss_bcs_cold --samples 0``
    * - ss_bcs_hot
      - stability
      - ota_pm_deg = 64.457, vtoi_pm_deg = 92.04, refbuf_pm_deg = 63.909, refbuf_worst_code = 255
@@ -85,6 +100,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.091404
      - dac_nominal measured: 0.0914044 step (no limit) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
+   * - ss_bcs_hot
+     - ramp
+     - code = 56, deviation_mv = 0.14824
+     - ramp_linearity met: 0.148238 mV (at most 1.56) at ss_bcs_hot
+     - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_hot -j 1 --out build/crossings/ramp-ss_bcs_hot --samples 0``
    * - ff_wcs_cold
      - stability
      - ota_pm_deg = 69.67, vtoi_pm_deg = 111.1, refbuf_pm_deg = 82.753, refbuf_worst_code = 511
@@ -95,6 +115,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.059735
      - dac_nominal measured: 0.0597352 step (no limit) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
+   * - ff_wcs_cold
+     - ramp
+     - code = 436, deviation_mv = 0.25042
+     - ramp_linearity met: 0.250424 mV (at most 1.56) at ff_wcs_cold
+     - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_cold -j 1 --out build/crossings/ramp-ff_wcs_cold --samples 0``
    * - ff_wcs_hot
      - stability
      - ota_pm_deg = 68.549, vtoi_pm_deg = 102.72, refbuf_pm_deg = 78.486, refbuf_worst_code = 511
@@ -105,6 +130,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.071679
      - dac_nominal measured: 0.0716788 step (no limit) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
+   * - ff_wcs_hot
+     - ramp
+     - code = 461, deviation_mv = 0.19164
+     - ramp_linearity met: 0.191642 mV (at most 1.56) at ff_wcs_hot
+     - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_hot -j 1 --out build/crossings/ramp-ff_wcs_hot --samples 0``
 
 2 Reset margin under mismatch
 -----------------------------
@@ -135,3 +165,11 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - Codes of the samples
      - Smallest margin to 0 or 511, codes
      - Command
+   * - code_high
+     - 466 456 456 455 461 467 459 466 467 460
+     - 44
+     - ``signoff sim bench/crossings.toml ramp --corner code_high -j 3 --out build/crossings/code-code_high``
+   * - code_low
+     - 
+     - 
+     - failed: code-code_low gave no samples of code_mismatch
