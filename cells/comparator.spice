@@ -20,30 +20,6 @@ XMR1 gpm   gb   VSS  VSS sg13_hv_nmos w=1u   l=2u    $ quarter unit, 1.25 uA
 XMR2 gpm   gpm  VDD  VDD sg13_hv_pmos w=2u   l=2u    $ diode
 
 * ---------------------------------------------------------------
-* idle levels
-* ---------------------------------------------------------------
-* A disabled comparator would otherwise leave its tail, mirror, fold and latch nodes to leakage. The
-* sinks stay connected, so that no switch moves their drains and kicks VBIAS. They take about 30 nA,
-* 3% of the smallest branch they load, and keep the pair and latch sources following their gates
-* instead of jumping to a rail. The PMOS tails are cut by a clamp that follows soft, which falls at
-* about 1.2 V/us once EN is low, so it acts after the fade.
-XMF1 soft  enb  VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ holds soft high while enabled, VGS reaches VDD
-XMF2 soft  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 30 nA
-XMF3 VSS   soft VSS  VSS sg13_hv_nmos w=2u   l=2u    $ about 20 fF on soft
-XMK1 gpm   soft VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ PMOS tails off, VGS reaches VDD
-
-* sinks
-XMK2 sn    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK3 sl    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK9 x     VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ pair with XMK10, no offset
-XMK10 y    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ holds y on its diode while x is clamped
-XMK4 nd    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK5 vref  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK6 vmid  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK7 sp    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK8 sq    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-
-* ---------------------------------------------------------------
 * preamplifier, NMOS pair
 * ---------------------------------------------------------------
 * The NMOS tail carries only what the current switch takes from the PMOS tail, so the sum of the
@@ -107,22 +83,18 @@ XMO3 o     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror of the y side
 XMO4 w     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror diode
 
 * clear while disabled
-* x is clamped high and y sits on its diode, so the latch idles in the untripped state and every
-* arming starts from it instead of from the balanced point.
-XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ VGS reaches VDD
+XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ holds the untripped state, VGS reaches VDD
 XMC2 o     enb  VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
-XMC3 w     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC4 u     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC5 v     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
 
 * set-reset latch, reset while EN is low
-* Two inverters with ratioed set and reset devices leave no series node to float.
-XMS1 qb    q    VDD  VDD sg13_hv_pmos w=0.5u l=1u    $ weaker than the set device
-XMS2 qb    q    VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
-XMS3 q     qb   VDD  VDD sg13_hv_pmos w=0.5u l=1u    $ weaker than the reset device
-XMS4 q     qb   VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
-XMS5 qb    o    VSS  VSS sg13_hv_nmos w=2u   l=0.6u  $ set, VGS reaches VDD
-XMS6 q     enb  VSS  VSS sg13_hv_nmos w=2u   l=0.6u  $ reset, VGS reaches VDD
+XMS1 s1    enb  VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS2 q     qb   s1   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS3 q     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS4 q     qb   VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS5 s2    o    VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS6 qb    q    s2   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
+XMS7 qb    o    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+XMS8 qb    q    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
 
 * trip shift
 XDN VDD VDDL VSS q TRIP lshift_dn

@@ -56,6 +56,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dac_nominal measured: 0.0509194 step (no limit) at slow_cold
      - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
    * - slow_cold
+     - offset
+     - trip_mv_0p6 = 0.9719, trip_mv_1p4 = 0.972, trip_mv_2p2 = 1.089, delay_ns_0p6 = 67.914, delay_ns_1p4 = 67.844, delay_ns_2p2 = 58.685
+     - offset_nominal measured: 0.972 mV (no limit) at slow_cold
+     - ``signoff sim bench/crossings.toml offset --corner slow_cold -j 1 --out build/crossings/offset-slow_cold --samples 0``
+   * - slow_cold
      - ramp
      - code = 228, deviation_mv = 0.26854
      - ramp_linearity met: 0.268538 mV (at most 1.56) at slow_cold
@@ -70,6 +75,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.08
      - dac_nominal measured: 0.08 step (no limit) at fast_hot_low
      - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
+   * - fast_hot_low
+     - offset
+     - trip_mv_0p6 = 1.2464, trip_mv_1p4 = 1.269, trip_mv_2p2 = 1.236, delay_ns_0p6 = 79.314, delay_ns_1p4 = 68.234, delay_ns_2p2 = 65.792
+     - offset_nominal measured: 1.269 mV (no limit) at fast_hot_low
+     - ``signoff sim bench/crossings.toml offset --corner fast_hot_low -j 1 --out build/crossings/offset-fast_hot_low --samples 0``
    * - fast_hot_low
      - ramp
      - code = 249, deviation_mv = 0.17018
@@ -86,6 +96,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dac_nominal measured: 0.0579398 step (no limit) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
+     - offset
+     - trip_mv_0p6 = 1.1131, trip_mv_1p4 = 1.113, trip_mv_2p2 = 1.078, delay_ns_0p6 = 71.598, delay_ns_1p4 = 71.455, delay_ns_2p2 = 58.535
+     - offset_nominal measured: 1.113 mV (no limit) at ss_bcs_cold
+     - ``signoff sim bench/crossings.toml offset --corner ss_bcs_cold -j 1 --out build/crossings/offset-ss_bcs_cold --samples 0``
+   * - ss_bcs_cold
      - ramp
      - code = 39, deviation_mv = 0.14304
      - ramp_linearity met: 0.143037 mV (at most 1.56) at ss_bcs_cold
@@ -100,6 +115,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.091404
      - dac_nominal measured: 0.0914044 step (no limit) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
+   * - ss_bcs_hot
+     - offset
+     - trip_mv_0p6 = 1.388, trip_mv_1p4 = 1.421, trip_mv_2p2 = 1.33, delay_ns_0p6 = 88.483, delay_ns_1p4 = 81.856, delay_ns_2p2 = 71.466
+     - offset_nominal measured: 1.421 mV (no limit) at ss_bcs_hot
+     - ``signoff sim bench/crossings.toml offset --corner ss_bcs_hot -j 1 --out build/crossings/offset-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - ramp
      - code = 56, deviation_mv = 0.14824
@@ -116,6 +136,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dac_nominal measured: 0.0597352 step (no limit) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
+     - offset
+     - trip_mv_0p6 = 1.1092, trip_mv_1p4 = 1.059, trip_mv_2p2 = 1.005, delay_ns_0p6 = 67.307, delay_ns_1p4 = 60.084, delay_ns_2p2 = 53.809
+     - offset_nominal measured: 1.059 mV (no limit) at ff_wcs_cold
+     - ``signoff sim bench/crossings.toml offset --corner ff_wcs_cold -j 1 --out build/crossings/offset-ff_wcs_cold --samples 0``
+   * - ff_wcs_cold
      - ramp
      - code = 436, deviation_mv = 0.25042
      - ramp_linearity met: 0.250424 mV (at most 1.56) at ff_wcs_cold
@@ -130,6 +155,11 @@ Each figure below was printed by the command in the last column, with bench/cros
      - dnl_worst_step = 0.071679
      - dac_nominal measured: 0.0716788 step (no limit) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
+   * - ff_wcs_hot
+     - offset
+     - trip_mv_0p6 = 1.3718, trip_mv_1p4 = 1.251, trip_mv_2p2 = 1.219, delay_ns_0p6 = 83.807, delay_ns_1p4 = 67.412, delay_ns_2p2 = 65.074
+     - offset_nominal measured: 1.251 mV (no limit) at ff_wcs_hot
+     - ``signoff sim bench/crossings.toml offset --corner ff_wcs_hot -j 1 --out build/crossings/offset-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - ramp
      - code = 461, deviation_mv = 0.19164
@@ -151,6 +181,18 @@ The integrator resets below VREFL so that the start comparator stays untripped w
      - Difference, mV
      - Margin, sigma
      - Commands
+   * - tt
+     - -42.47 (1.05)
+     - -0.08 (7.91)
+     - -42.39
+     - 5.3
+     - ``signoff sim bench/crossings.toml reset --corner tt -j 3 --out build/crossings/reset-tt`` and ``signoff sim bench/crossings.toml offset --corner tt -j 3 --out build/crossings/trip-tt``
+   * - slow
+     - -45.69 (1.19)
+     - -0.41 (7.77)
+     - -45.28
+     - 5.8
+     - ``signoff sim bench/crossings.toml reset --corner slow -j 3 --out build/crossings/reset-slow`` and ``signoff sim bench/crossings.toml offset --corner slow -j 3 --out build/crossings/trip-slow``
 
 3 Calibration code under mismatch
 ---------------------------------

@@ -69,6 +69,14 @@ Each failure below was met in block or bench simulations at the typical corner u
      - The real-slope run covers 40 mV either side of each level and moves at 500 mV/us between them.
        ``trtol=1`` with a 20 ns step limit keeps trip levels within 0.003 mV and delays within 0.1 ns of runs
        with 2 ns steps at tt, slow and fast. A sample now takes about 25 s.
+   * - With every idle node of a disabled comparator held (30 nA sinks on the pair, latch, fold and reference
+       nodes, a slow clamp on the PMOS tails, x clamped high and y on its diode), the comparator at 0.6 V tripped
+       106 ns after arming, with INP 40 mV below INN, in 1 of 30 mismatch samples of the offset bench at tt
+     - Not found in the time given. The same sample with the earlier idle state trips at the crossing (-0.03 mV).
+       At 0.6 V only the PMOS path decides, and the held idle state lets the latch resolve before that path has
+       woken.
+     - The comparator went back to its earlier idle state, in which only x is held and the tail gate fades. The
+       whole-circuit run's robustness is open again and listed in ``signoff/pending``.
 
 2 Layout failures and fixes
 ---------------------------

@@ -28,8 +28,8 @@ came back.
      - serious
      - An untripped calibration comparator counts as too shallow in the search and in tracking. The calibration count
        is never limited.
-     - Logic cases ``never_trips`` and ``slow`` in ``tests/test_ctrl.py``. The top bench at the slow corner is still
-       to be run (listed in ``signoff/pending``).
+     - Logic cases ``never_trips`` and ``slow`` in ``tests/test_ctrl.py``. The top bench at the slow corner in
+       sign-off.
    * - DR2
      - A single-stage OTA holds VSUM about 4.4 mV below VREFL while it sources the ramp current, so the 10% column
        read 2.5 LSB high at every corner.
@@ -59,8 +59,8 @@ came back.
        from 511 to 0.
      - serious
      - Centre the design at code 240 +/- 10 and saturate the search at 0 and 511.
-     - Logic cases ``saturate_high`` and ``saturate_low``. The top bench prints the calibration code. The crossings
-       with both passives at one end are still to be run.
+     - Logic cases ``saturate_high`` and ``saturate_low``. The top bench prints the calibration code, also at the
+       two crossings that put the code nearest the ends of its range (``doc/crossings.rst``).
    * - DR7
      - 5% ripple on the ramp current left too little of the supply budget for the OTA.
      - minor
@@ -116,3 +116,82 @@ A second reading of the plan and the specification found two more cases. Nothing
        to -40 C code 37, so 52 and 37 codes (about 5.1 and 3.6% of IR) are left for mismatch with nominal
        devices. A mismatch run of the required code at these extremes is still to be run (listed in
        ``signoff/pending``).
+
+3 Findings from simulating the landed design
+--------------------------------------------
+
+The landed design was simulated beyond its sign-off runs, at the DAC codes the loop can visit, with other column
+inputs and at the crossings, and its benches were read against what they claim. The table gives each failing case
+and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The stability bench held the DAC at code 240. At the fast corner the reference buffer had 49.6 deg at code
+       255 and 49.7 deg at code 511, because every bit switched to VR loads it with its switch and leg and takes
+       ladder current from the output stage.
+     - serious
+     - The nulling resistor of the Miller amplifier went from 60 to 120 um (about 31 kOhm), which holds the zero
+       near the output pole as the ladder starves the output device. Both miller instances, the buffer and the
+       V-to-I amplifier, carry it, and the drawn core was redrawn with it.
+     - The stability bench measures every loop at codes 0, 127, 240, 255, 256 and 511 and prints the worst with its
+       code. With the extracted core the buffer has 73.7, 82.5 and 64.2 deg at tt, slow and fast (code 255), the
+       V-to-I loop 100.7, 110.2 and 92.6 deg. The crossings in ``doc/crossings.rst``.
+   * - V2
+     - Whole-circuit runs with other column inputs stopped with a timestep too small near a trip, a power-down or
+       the arming, one in every attempt, and one calibration comparator latched at the start comparator's trip
+       (c_cal = 0).
+     - serious
+     - Every node of a disabled comparator now has a level: 30 nA sinks from VBIAS stay on the pair, latch, fold
+       and reference nodes, a slow clamp cuts the PMOS tails after the fade, and the latch idles in its untripped
+       state. The output latch is two inverters with ratioed set and reset devices and has no floating series
+       node. The whole-circuit deck damps trapezoidal ringing with ``xmu=0.4``. Section 1 of
+       ``doc/design_notes.rst`` gives the causes found.
+     - Rows of the project: the top bench's attempts (at most 1) and conversion records that no working circuit
+       produces (none), for the 10, 50 and 90% inputs and for a second case with inputs below VREFL, within 2 LSB
+       of full scale and above VREFH, at every corner. The retry stays as a logged fallback.
+   * - V3
+     - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
+     - minor
+     - ``rshunt=1e12``, as in the whole-generator decks.
+     - The offset bench at every corner in sign-off.
+   * - V4
+     - The offset bench's budget figure added the trip level to delay times slope, although the delay is counted
+       from the crossing of INN and already holds it.
+     - minor
+     - The equivalent trip at the real slope is delay times slope. Its spread over 0.6 to 2.2 V is 1.31, 0.82 and
+       1.59 mV at tt, slow and fast, against the 0.78 mV budget. Its bow at 1.4 V against the line through the
+       0.6 and 2.2 V trips, the part that calibration leaves, is 0.07, 0.41 and -0.59 mV.
+     - The offset bench prints ``trip_spread_mv`` and ``trip_bow_mv``. The budget stays listed in
+       ``signoff/pending`` (budget_delay).
+   * - V5
+     - The ramp's linearity window was placed by count from the release, so after the 40 mV reset shift it fitted
+       0.718 to 1.997 V at tt and missed the top of 10 to 90% of full scale (0.760 to 2.040 V).
+     - minor
+     - The window starts at the ramp's crossing of VREFL plus 102 counts.
+     - ``tests/test_measure.py`` has a ramp that starts below VREFL and bends inside the corrected window only.
+   * - V6
+     - The calibrated full scale, set by the calibration comparator's trip at VREFH less the start comparator's at
+       VREFL, spread 5.19 mV sigma (3.3 LSB) over 30 mismatch samples, and the 0.6 V side spread 4.12 mV against
+       2.65 mV at 2.2 V.
+     - serious
+     - The PMOS input pair and current switch went from 8u/0.5u to 16u/1u, and the column load followed. The
+       0.6 V side now spreads 2.21 mV and the full scale 3.66 mV sigma (2.34 LSB). Power is unchanged, the line's
+       capacitance to VDD fell from 689 to 502 fF, and the gate area of the three devices grew from 12 to 48 um2
+       a comparator. Section 3 of ``doc/design_notes.rst`` has the table.
+     - Stretch row ``fullscale_trip`` of the project (sigma of 30 samples). The spread is still above the 2 LSB
+       full-scale limit and stays listed in ``signoff/pending`` (fullscale_mismatch).
+   * - V7
+     - DR9 claimed that longer devices may take more than 3.3 V of VGS, which the kit's process specification does
+       not allow, and the level shifters' pull-downs (L = 0.45 um) saw the full VDD from drain to source.
+     - minor
+     - DR9 corrected. The pull-downs are 2.7u/0.6u, which keeps their W/L. The datasheet states the 10% excess at
+       3.63 V.
+     - Reading the netlists. The DAC, stability and top benches exercise the level shifters at every corner.
