@@ -72,7 +72,7 @@ Each failure below was met in block or bench simulations at the typical corner u
    * - With every idle node of a disabled comparator held (30 nA sinks on the pair, latch, fold and reference
        nodes, a slow clamp on the PMOS tails, x clamped high and y on its diode), the comparator at 0.6 V tripped
        106 ns after arming, with INP 40 mV below INN, in 1 of 30 mismatch samples of the offset bench at tt
-     - Not found in the time given. The same sample with the earlier idle state trips at the crossing (-0.03 mV).
+     - The cause was not found. The same sample with the earlier idle state trips at the crossing (-0.03 mV).
        At 0.6 V only the PMOS path decides, and the held idle state lets the latch resolve before that path has
        woken.
      - The comparator went back to its earlier idle state, in which only x is held and the tail gate fades. The

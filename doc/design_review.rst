@@ -149,14 +149,16 @@ and what now covers it.
        the arming, one in every attempt, and one calibration comparator latched at the start comparator's trip
        (c_cal = 0).
      - serious
-     - Every node of a disabled comparator now has a level: 30 nA sinks from VBIAS stay on the pair, latch, fold
-       and reference nodes, a slow clamp cuts the PMOS tails after the fade, and the latch idles in its untripped
-       state. The output latch is two inverters with ratioed set and reset devices and has no floating series
-       node. The whole-circuit deck damps trapezoidal ringing with ``xmu=0.4``. Section 1 of
-       ``doc/design_notes.rst`` gives the causes found.
+     - Every node of a disabled comparator was given a level (30 nA sinks from VBIAS on the pair, latch, fold and
+       reference nodes, a slow clamp on the PMOS tails, the latch held in its untripped state) and the output latch
+       became two ratioed inverters. That comparator tripped at arming in 1 of 30 mismatch samples of the offset
+       bench at tt, so it was withdrawn (``doc/design_notes.rst``, section 1). What stays is in the bench: the
+       whole-circuit deck damps trapezoidal ringing with ``xmu=0.4``, and the top bench prints its attempts and
+       the conversion records that no working circuit produces. The case is open.
      - Rows of the project: the top bench's attempts (at most 1) and conversion records that no working circuit
        produces (none), for the 10, 50 and 90% inputs and for a second case with inputs below VREFL, within 2 LSB
-       of full scale and above VREFH, at every corner. The retry stays as a logged fallback.
+       of full scale and above VREFH, at every corner. The retry stays as a logged fallback. Listed in
+       ``signoff/pending`` (top_robustness).
    * - V3
      - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
      - minor
