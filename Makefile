@@ -63,7 +63,7 @@ linecap:
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-# Crossings and mismatch margins outside sign-off, about 5 hours of one core
+# Crossings and mismatch margins outside sign-off, several hours of one core
 crossings: cosim layout
 	$(PYTHON) bench/crossings.py
 

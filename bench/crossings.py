@@ -132,6 +132,20 @@ def sample_values(run, row):
     return found
 
 
+def searched_codes(run):
+    """Codes of the samples whose trim search finished, and the samples that stopped. A sample that stops voids
+    the whole row in values.csv, so the codes are read from each sample's own log."""
+    codes, stopped = [], []
+    for log in sorted((run.folder / "spec" / run.bench).glob(f"{run.corner}_sample_*/run.log")):
+        text = log.read_text(errors="replace")
+        found = re.findall(r"(?m)^code = (\S+)$", text)
+        if "Timestep too small" in text or "simulation(s) aborted" in text or not found:
+            stopped.append(log.parent.name)
+        else:
+            codes.append(int(round(float(found[-1]))))
+    return codes, stopped
+
+
 # Report
 
 def table(lines, header, rows, widths):
@@ -201,13 +215,15 @@ def report(runs):
         run = by_name.get(f"code-{corner}")
         if not run:
             continue
-        try:
-            codes = sample_values(run, "code_mismatch")
-        except ValueError as error:
-            rows.append([corner, "", "", f"failed: {error}"])
+        codes, stopped = searched_codes(run)
+        if not codes:
+            rows.append([corner, "", "", f"failed: no sample gave a code; ``{run.command}``"])
             continue
         margin = min(min(codes), 511 - max(codes))
-        rows.append([corner, " ".join(str(int(code)) for code in codes), f"{int(margin)}", f"``{run.command}``"])
+        found = " ".join(str(code) for code in codes)
+        if stopped:
+            found += f" ({len(stopped)} more stopped with a timestep too small and gave no code)"
+        rows.append([corner, found, f"{margin}", f"``{run.command}``"])
     table(lines, ["Crossing", "Codes of the samples", "Smallest margin to 0 or 511, codes", "Command"], rows,
           [12, 40, 14, 34])
     REPORT.write_text("\n".join(lines).rstrip() + "\n")

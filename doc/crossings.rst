@@ -57,8 +57,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
    * - slow_cold
      - offset
-     - trip_mv_0p6 = 0.9719, trip_mv_1p4 = 0.972, trip_mv_2p2 = 1.089, delay_ns_0p6 = 67.914, delay_ns_1p4 = 67.844, delay_ns_2p2 = 58.685
-     - offset_nominal measured: 0.972 mV (no limit) at slow_cold
+     - trip_mv_0p6 = 1.1229, trip_mv_1p4 = 1.122, trip_mv_2p2 = 1.178, delay_ns_0p6 = 75.219, delay_ns_1p4 = 75.186, delay_ns_2p2 = 65.3
+     - offset_nominal measured: 1.122 mV (no limit) at slow_cold
      - ``signoff sim bench/crossings.toml offset --corner slow_cold -j 1 --out build/crossings/offset-slow_cold --samples 0``
    * - slow_cold
      - ramp
@@ -77,8 +77,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
    * - fast_hot_low
      - offset
-     - trip_mv_0p6 = 1.2464, trip_mv_1p4 = 1.269, trip_mv_2p2 = 1.236, delay_ns_0p6 = 79.314, delay_ns_1p4 = 68.234, delay_ns_2p2 = 65.792
-     - offset_nominal measured: 1.269 mV (no limit) at fast_hot_low
+     - trip_mv_0p6 = 1.4896, trip_mv_1p4 = 1.412, trip_mv_2p2 = 1.38, delay_ns_0p6 = 90.825, delay_ns_1p4 = 77.96, delay_ns_2p2 = 75.571
+     - offset_nominal measured: 1.412 mV (no limit) at fast_hot_low
      - ``signoff sim bench/crossings.toml offset --corner fast_hot_low -j 1 --out build/crossings/offset-fast_hot_low --samples 0``
    * - fast_hot_low
      - ramp
@@ -97,8 +97,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - offset
-     - trip_mv_0p6 = 1.1131, trip_mv_1p4 = 1.113, trip_mv_2p2 = 1.078, delay_ns_0p6 = 71.598, delay_ns_1p4 = 71.455, delay_ns_2p2 = 58.535
-     - offset_nominal measured: 1.113 mV (no limit) at ss_bcs_cold
+     - trip_mv_0p6 = 1.2631, trip_mv_1p4 = 1.262, trip_mv_2p2 = 1.185, delay_ns_0p6 = 79.674, delay_ns_1p4 = 79.621, delay_ns_2p2 = 66.408
+     - offset_nominal measured: 1.262 mV (no limit) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml offset --corner ss_bcs_cold -j 1 --out build/crossings/offset-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - ramp
@@ -117,8 +117,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - offset
-     - trip_mv_0p6 = 1.388, trip_mv_1p4 = 1.421, trip_mv_2p2 = 1.33, delay_ns_0p6 = 88.483, delay_ns_1p4 = 81.856, delay_ns_2p2 = 71.466
-     - offset_nominal measured: 1.421 mV (no limit) at ss_bcs_hot
+     - trip_mv_0p6 = 1.6273, trip_mv_1p4 = 1.603, trip_mv_2p2 = 1.483, delay_ns_0p6 = 100.03, delay_ns_1p4 = 93.01, delay_ns_2p2 = 82.02
+     - offset_nominal measured: 1.603 mV (no limit) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml offset --corner ss_bcs_hot -j 1 --out build/crossings/offset-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - ramp
@@ -137,8 +137,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - offset
-     - trip_mv_0p6 = 1.1092, trip_mv_1p4 = 1.059, trip_mv_2p2 = 1.005, delay_ns_0p6 = 67.307, delay_ns_1p4 = 60.084, delay_ns_2p2 = 53.809
-     - offset_nominal measured: 1.059 mV (no limit) at ff_wcs_cold
+     - trip_mv_0p6 = 1.2503, trip_mv_1p4 = 1.178, trip_mv_2p2 = 1.114, delay_ns_0p6 = 75.709, delay_ns_1p4 = 68.464, delay_ns_2p2 = 62.046
+     - offset_nominal measured: 1.178 mV (no limit) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml offset --corner ff_wcs_cold -j 1 --out build/crossings/offset-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - ramp
@@ -157,8 +157,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - offset
-     - trip_mv_0p6 = 1.3718, trip_mv_1p4 = 1.251, trip_mv_2p2 = 1.219, delay_ns_0p6 = 83.807, delay_ns_1p4 = 67.412, delay_ns_2p2 = 65.074
-     - offset_nominal measured: 1.251 mV (no limit) at ff_wcs_hot
+     - trip_mv_0p6 = 1.5933, trip_mv_1p4 = 1.408, trip_mv_2p2 = 1.376, delay_ns_0p6 = 95.523, delay_ns_1p4 = 78.423, delay_ns_2p2 = 76.133
+     - offset_nominal measured: 1.408 mV (no limit) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml offset --corner ff_wcs_hot -j 1 --out build/crossings/offset-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - ramp
@@ -183,16 +183,22 @@ The integrator resets below VREFL so that the start comparator stays untripped w
      - Commands
    * - tt
      - -42.47 (1.05)
-     - -0.08 (7.91)
-     - -42.39
-     - 5.3
+     - 1.74 (2.19)
+     - -44.21
+     - 18.2
      - ``signoff sim bench/crossings.toml reset --corner tt -j 3 --out build/crossings/reset-tt`` and ``signoff sim bench/crossings.toml offset --corner tt -j 3 --out build/crossings/trip-tt``
    * - slow
      - -45.69 (1.19)
-     - -0.41 (7.77)
-     - -45.28
-     - 5.8
+     - 1.41 (2.07)
+     - -47.11
+     - 19.7
      - ``signoff sim bench/crossings.toml reset --corner slow -j 3 --out build/crossings/reset-slow`` and ``signoff sim bench/crossings.toml offset --corner slow -j 3 --out build/crossings/trip-slow``
+   * - fast
+     - -39.27 (0.94)
+     - 1.97 (2.33)
+     - -41.24
+     - 16.4
+     - ``signoff sim bench/crossings.toml reset --corner fast -j 3 --out build/crossings/reset-fast`` and ``signoff sim bench/crossings.toml offset --corner fast -j 3 --out build/crossings/trip-fast``
 
 3 Calibration code under mismatch
 ---------------------------------
@@ -208,10 +214,10 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - Smallest margin to 0 or 511, codes
      - Command
    * - code_high
-     - 466 456 456 455 461 467 459 466 467 460
+     - 466 460 456 456 455 461 467 459 466 467
      - 44
      - ``signoff sim bench/crossings.toml ramp --corner code_high -j 3 --out build/crossings/code-code_high``
    * - code_low
-     - 
-     - 
-     - failed: code-code_low gave no samples of code_mismatch
+     - 40 33 (3 more stopped with a timestep too small and gave no code)
+     - 33
+     - ``signoff sim bench/crossings.toml ramp --corner code_low -j 3 --out build/crossings/code-code_low``

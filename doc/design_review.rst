@@ -104,18 +104,20 @@ A second reading of the plan and the specification found two more cases. Nothing
        fed by half of a tail current derived from IREF), so the integrator resets about 40 mV below VREFL, beyond
        the combined 4-sigma offsets. Captures open at count 0, and the conversion grows to 1152 counts so that the
        captures close at count 1103.
-     - The top bench prints ``reset_level_mv``, which came out at -41.9, -45.6 and -38.3 mV at tt, slow and fast.
-       Top with offset extremes is still to be run (listed in ``signoff/pending``).
+     - The top bench prints ``reset_level_mv``. Over 30 mismatch samples the reset level lies 44.2, 47.1 and
+       41.2 mV below the start comparator's trip at 0.6 V at tt, slow and fast, which is 18.2, 19.7 and 16.4 sigma
+       of the two combined (``make crossings``, ``doc/crossings.rst`` section 2).
    * - R2
      - With both passives +10% at 85 C, a tt code of 250 leaves 33 codes (2.6% of IR) for mismatch, while a 2 mV
        threshold mismatch in the NMOS mirror and the offsets of refbuf and vtoi can take 4.5%.
      - serious
      - The random error of IR is budgeted at 2.5% (3 sigma) in all: amplifier offsets below about 2 mV sigma and
        mirror ratios below about 0.4% sigma, with large devices in strong inversion.
-     - The ramp bench's trim search at the slow corner moved to 85 C needs code 459, and at the fast corner moved
-       to -40 C code 37, so 52 and 37 codes (about 5.1 and 3.6% of IR) are left for mismatch with nominal
-       devices. A mismatch run of the required code at these extremes is still to be run (listed in
-       ``signoff/pending``).
+     - The ramp bench's trim search over 10 mismatch samples needs codes 455 to 467 at ss, 2.97 V, 85 C with wcs
+       passives (44 codes left) and 32 to 43 at ff, 3.63 V, -40 C with bcs passives (32 codes left), where 3 of
+       the 10 samples stopped with a timestep too small in the search's first ramp and gave no code
+       (``make crossings``, ``doc/crossings.rst`` section 3). The incomplete run stays listed in
+       ``signoff/pending``.
 
 3 Findings from simulating the landed design
 --------------------------------------------

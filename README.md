@@ -89,9 +89,16 @@ The drawn ramp core as GDS in `build/gds/ramp_core.gds`, and its picture in `doc
 
     make layout
     make snapshot
+
 Capacitance of the ramp line at the typical corner, total and to VDD, over the ramp levels:
 
     make linecap
+
+The shortest bench of each block at the crossings of the specification's ranges, the whole circuit at the two ends
+of the DAC range, and the mismatch runs of the reset margin and the calibration code, written to
+`doc/crossings.rst` (several hours of one core, outside CI):
+
+    make crossings
 
 Tests of the project's own code (measurement functions and the self-checking bench of ashslope_ctrl in Icarus):
 
@@ -147,4 +154,4 @@ its output side, and LVS must find it.
 | tests/ | pytest cases of the measurements and the logic |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic script of the drawn ramp core, its EXTBlock step and the picture script |
-| doc/ | design review, design notes and the picture of the drawn core |
+| doc/ | design review, design notes, crossings and the picture of the drawn core |
