@@ -77,6 +77,14 @@ Each failure below was met in block or bench simulations at the typical corner u
        woken.
      - The comparator went back to its earlier idle state, in which only x is held and the tail gate fades. The
        whole-circuit run's robustness is open again and listed in ``signoff/pending``.
+   * - The supply error at 1 MHz at the slow corner grew from 0.38 to 1.08 mV p-p once the column load took the
+       16u/1u input devices
+     - The load modelled each column's PMOS input with its tail but without the current switch of the comparator.
+       Near the top of the ramp at 2.97 V the tails left saturation and tied the input devices' sources and wells
+       to VDD. The same run with the earlier load gave 0.39 mV p-p, with the V-to-I amplifier's earlier nulling
+       resistor 1.08 mV p-p, and with the schematic core 1.07 mV p-p.
+     - The load carries the current switches and their reference, as each comparator does. The supply error at
+       slow is 0.198 mV p-p (``signoff sim signoff/ashslope.toml supply --corner slow --at fripple=1e6``).
 
 2 Layout failures and fixes
 ---------------------------

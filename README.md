@@ -22,62 +22,50 @@ count 0, captures stay open to count 1103, RST rises at 1104, the search decides
 
 ## 1 Results
 
-The figures below were printed by `signoff sim signoff/ashslope.toml BENCH --corner CORNER` on the schematic
-netlists, one bench at one corner, with nominal devices unless stated. Those marked CI come from the `signoff run` of
-`.ci/run` on a clean clone, which runs every bench at every corner and the mismatch samples, took 21 minutes on 8
-cores and ended in SIGNOFF OPEN. Rows not yet met or not yet run are listed in `signoff/pending`.
+The figures below come from runs of this version, each named in the last column. Sign-off runs every bench at every
+corner and the mismatch samples, and its verdict is the last line of `.ci/run`. Rows not yet met or not yet run are
+listed in `signoff/pending`. Every bench that holds the ramp core simulates its extracted netlist.
 
 The whole-circuit run (top) calibrates from code 256 and then converts the three columns with the code the search
-holds.
+holds. The table below was read from the `signoff run` of `.ci/run` on a clean clone of the commit "Comparator back
+to its earlier idle state", whose column load still lacked the comparators' current switches (see below).
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| code error (top) | +1 LSB | +1 LSB | +1 LSB | within 2 LSB |
-| columns converted (top) | 3 | 3 | 3 | 3 |
-| codes at 10, 50 and 90% (top) | 103, 512, 921 | 103, 513, 921 | 103, 512, 921 | 102, 512, 921 ideal |
-| calibration code (top) | 235 | 433 | 54 | 240 +/- 10 at tt |
-| c_start (top) | 33 | 35 | 31 | reported |
-| reset level against VREFL (top) | -41.9 mV | -45.6 mV | -38.3 mV | reported |
-| conversions to lock (top) | 7 | 8 | 8 | at most 12 |
-| ramp deviation (ramp) | 0.166 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
-| supply error, 1 MHz (supply) | 0.192 mV p-p | 0.380 mV p-p | 0.102 mV p-p | at most 0.8 mV p-p |
-| supply error, 10 MHz, stretch (supply, CI) | 3.38 mV p-p | 4.12 mV p-p | 1.57 mV p-p | at most 0.8 mV p-p |
-| OTA phase margin in reset (stability) | 76.2 deg | 75.1 deg | 75.4 deg | at least 55 deg |
-| V-to-I phase margin (stability) | 83.3 deg | 88.3 deg | 78.9 deg | at least 55 deg |
-| refbuf phase margin (stability) | 64.5 deg | 71.1 deg | 58.2 deg | at least 55 deg |
-| power, generator plus one column (power) | 0.833 mW | | | at most 1.0 mW |
-| input-referred noise, .noise estimate, stretch (noise, CI) | 0.228 mV rms | 0.207 mV rms | 0.249 mV rms | at most 0.8 mV rms |
-| DAC DNL, nominal devices (dac) | 0.064 step | | | within 0.5 step |
-| comparator trip at 1.4 V and delay (offset) | 1.40 mV, 81.1 ns | 1.12 mV, 75.5 ns | 1.44 mV, 80.9 ns | reported |
-| equivalent trip spread over 0.6 to 2.2 V, and bow at 1.4 V (offset) | 1.31, 0.07 mV | 0.82, 0.41 mV | 1.59, -0.59 mV | 0.78 mV budget |
-| comparator offset, sigma of 30 mismatch samples (offset) | 1.48 mV | | | reported |
-| full-scale trip, sigma of 30 mismatch samples, stretch (offset) | 3.66 mV | | | reported |
+| code error (top) | +1 LSB | +1 LSB | | within 2 LSB |
+| columns converted (top) | 3 | 3 | | 3 |
+| calibration code (top) | 237 | 436 | | 240 +/- 10 at tt |
+| conversions to lock (top) | 7 | 9 | | at most 12 |
+| attempts (top) | 1 | 1 | more than 1 | 1, a row of the project |
+| ramp deviation (ramp) | 0.187 mV | 0.279 mV | 0.138 mV | at most 1.56 mV |
+| supply error, 1 MHz (supply) | 0.206 mV p-p | 1.08 mV p-p | 0.212 mV p-p | at most 0.8 mV p-p |
+| supply error, 10 MHz, stretch (supply) | 2.80 mV p-p | 10.7 mV p-p | 2.79 mV p-p | at most 0.8 mV p-p |
+| input-referred noise, .noise estimate, stretch (noise) | 0.228 mV rms | 0.205 mV rms | 0.249 mV rms | at most 0.8 mV rms |
 
-The top run at tt took 6.7 minutes of one thread. One sample of the offset bench takes about 25 s. The DAC's DNL over 30 mismatch samples at tt (dac) was within
--0.153 and +0.338 step. At the crossings of the slow corner with 85 C and of the fast corner with -40 C, the ramp's
-trim search needed codes 459 and 37 (ramp, `--at temp=85` and `--at temp=-40`). The ramp and supply runs find their
-code by a trim search of the generator with its two spare comparators. The noise figure is an estimate from small-
-signal .noise at frozen operating points, because ngspice has no periodic noise analysis. The real-number model, the
-logic's flow and reset test and the datasheet are not built yet and are listed in `signoff/pending`.
+The run at fast stopped with a timestep too small at its first attempt, and that clean-clone run had not finished
+when this table was written. The supply error at slow grew from 0.38 mV p-p because the column load modelled each
+column's PMOS input with its tail but without the current switch that a comparator has. Near the top of the ramp
+at 2.97 V the tails left saturation and tied 61 input devices' sources and wells to VDD. The load now carries the
+switches (`cells/colload.spice`), and the supply error at slow is then 0.198 mV p-p
+(`signoff sim signoff/ashslope.toml supply --corner slow --at fripple=1e6`). The other figures of the table were
+not taken again with the new load.
 
-The ramp core is now drawn (section 4), and every bench that holds it simulates its extracted netlist. The table
-above was made with the schematic core and its estimated wire loads. The runs in the table below were repeated with
-the extracted core, one bench at one corner, and the core bench belongs to `signoff/ramp_core.toml`.
+The loop gains below were measured with the extracted core over DAC codes 0, 127, 240, 255, 256 and 511, with
+`signoff sim signoff/ashslope.toml stability --corner CORNER`. The worst code is given in parentheses.
 
-| Figure | tt | slow | fast | Limit |
+| Phase margin | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| core ramp deviation, extracted core alone (core) | 0.145 mV | 0.156 mV | 0.185 mV | at most 1.56 mV |
-| DAC voltage found by the core bench's trim (core) | 0.471 V | 0.565 V | 0.386 V | 0.360 to 0.5995 V |
-| ramp deviation (ramp) | 0.148 mV | 0.159 mV | 0.181 mV | at most 1.56 mV |
-| calibration code found by the trim (ramp) | 238 | 436 | 55 | 240 +/- 10 at tt |
-| OTA phase margin in reset (stability) | 69.5 deg | 64.6 deg | 71.0 deg | at least 55 deg |
-| V-to-I phase margin (stability) | 81.3 deg | 86.2 deg | 76.9 deg | at least 55 deg |
-| refbuf phase margin (stability) | 64.5 deg | 71.0 deg | 58.1 deg | at least 55 deg |
+| OTA in reset | 69.5 deg | 64.6 deg | 70.9 deg | at least 55 deg |
+| V-to-I loop | 100.7 deg | 110.2 deg | 92.6 deg (127) | at least 55 deg |
+| reference buffer | 73.7 deg (255) | 82.5 deg (255) | 64.2 deg (255) | at least 55 deg |
 
 `signoff run signoff/ramp_core.toml` ended in SIGNOFF PASS, with no DRC error in the kit's KLayout deck, an LVS
-match, the core bench at the three corners and the planted layout fault caught by LVS. The drawn core covers
-90401 um2. The OTA's phase margin in reset is about 8 degrees lower with the extracted core than with the schematic
-core, which gave 77.2 deg at tt (stability, `--schematic`).
+match, the extracted core's own ramp deviation within 1.56 mV at the three corners and the planted layout fault
+caught. The drawn core covers 90401 um2 (about 225 by 405 um). The offset bench's figures and the cost of the
+larger comparator input pair are in section 3 of `doc/design_notes.rst`. The crossings of the specification's
+ranges, the reset margin (16 to 20 sigma at the three corners) and the calibration code under mismatch are in
+`doc/crossings.rst`, made by `make crossings`. The noise figure is an estimate from small-signal .noise at frozen
+operating points, because ngspice has no periodic noise analysis.
 
 ## 2 Use
 
