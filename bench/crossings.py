@@ -156,7 +156,7 @@ def table(lines, header, rows, widths):
     lines.append("")
 
 
-def report(runs):
+def report(runs, missing=()):
     by_name = {run.name: run for run in runs}
     lines = [".. ------------------------------------------------------------------",
              ".. crossings.rst  benches at the crossings and mismatch margins",
@@ -166,7 +166,7 @@ def report(runs):
              "1 Crossings", "-----------", "",
              "The shortest bench of each block was run once at each crossing of the specification's ranges below, "
              "outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole "
-             "circuit ran at the two crossings that put the calibration code nearest the ends of its range.", ""]
+             "circuit is run at the two crossings that put the calibration code nearest the ends of its range.", ""]
     corners = [[name, words] for name, words in {**CROSSINGS, **CODE_ENDS}.items()]
     table(lines, ["Crossing", "Transistors, supply, temperature, passives"], corners, [20, 80])
 
@@ -182,6 +182,8 @@ def report(runs):
             shown, verdict = "no figures", f"failed: {' '.join(run.error)}"
         rows.append([run.corner, run.bench, shown, verdict, f"``{run.command}``"])
     table(lines, ["Crossing", "Bench", "Figures", "Rows", "Command"], rows, [12, 9, 34, 25, 20])
+    if missing:
+        lines += [f"These runs have no results yet: {', '.join(missing)}.", ""]
 
     lines += ["2 Reset margin under mismatch", "-----------------------------", "",
               "The integrator resets below VREFL so that the start comparator stays untripped while it is armed. "
@@ -243,9 +245,9 @@ def main():
             state = f"failed ({' '.join(run.error)})" if run.error else "done"
             print(f"[{count}/{len(todo)}] {run.name}: {state} in {run.seconds / 60:.1f} min", flush=True)
     kept = [run for run in runs if run in todo or run.load()]
-    report(kept)
     failed = [run.name for run in kept if run.error]
     missing = [run.name for run in runs if run not in kept]
+    report(kept, missing)
     print(f"wrote {REPORT.relative_to(ROOT)}; failed: {' '.join(failed) or 'none'}; not run: {' '.join(missing) or 'none'}")
     return 1 if failed or missing else 0
 

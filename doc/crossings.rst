@@ -9,7 +9,7 @@ ashslope crossings and mismatch margins
 1 Crossings
 -----------
 
-The shortest bench of each block was run once at each crossing of the specification's ranges below, outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole circuit ran at the two crossings that put the calibration code nearest the ends of its range.
+The shortest bench of each block was run once at each crossing of the specification's ranges below, outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole circuit is run at the two crossings that put the calibration code nearest the ends of its range.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +166,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ramp_linearity met: 0.191642 mV (at most 1.56) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_hot -j 1 --out build/crossings/ramp-ff_wcs_hot --samples 0``
 
+These runs have no results yet: top-code_high, top-code_low, code-code_low.
+
 2 Reset margin under mismatch
 -----------------------------
 
@@ -217,7 +219,3 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - 466 460 456 456 455 461 467 459 466 467
      - 44
      - ``signoff sim bench/crossings.toml ramp --corner code_high -j 3 --out build/crossings/code-code_high``
-   * - code_low
-     - 40 33 (3 more stopped with a timestep too small and gave no code)
-     - 33
-     - ``signoff sim bench/crossings.toml ramp --corner code_low -j 3 --out build/crossings/code-code_low``
