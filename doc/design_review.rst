@@ -114,7 +114,7 @@ A second reading of the plan and the specification found two more cases. Nothing
      - The random error of IR is budgeted at 2.5% (3 sigma) in all: amplifier offsets below about 2 mV sigma and
        mirror ratios below about 0.4% sigma, with large devices in strong inversion.
      - The ramp bench's trim search over 10 mismatch samples needs codes 455 to 467 at ss, 2.97 V, 85 C with wcs
-       passives (44 codes left)(``make crossings``, ``doc/crossings.rst`` section 3). At ff, 3.63 V, -40 C with bcs
+       passives (44 codes left, ``make crossings``, ``doc/crossings.rst`` section 3). At ff, 3.63 V, -40 C with bcs
        passives a run before the column load's current switches gave codes 32 to 43 (32 codes left) in 7 of 10
        samples, and 3 stopped with a timestep too small in the search's first ramp. That run is to be repeated
        and stays listed in ``signoff/pending``.
