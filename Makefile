@@ -38,7 +38,7 @@ build/gds/ramp_core.gds: layout/ramp_core.tcl layout/extblock.py
 snapshot: build/gds/ramp_core.gds
 	klayout -zz -r layout/snapshot.py -rd source=$< -rd target=doc/ramp_core_layout.png -rd height=1000
 
-# Typical corner outside the sign-off tool
+# Whole circuit at the typical corner outside the sign-off tool, calibrating from power-up
 build/tt/header.spice:
 	mkdir -p build/tt
 	printf '%s\n' '.lib $(MODELS)/cornerMOSlv.lib mos_tt' '.lib $(MODELS)/cornerMOShv.lib mos_tt' \
@@ -53,7 +53,7 @@ build/tt/cells.spice: $(addprefix cells/,$(addsuffix .spice,$(LEAVES)))
 top: cosim build/tt/header.spice build/tt/cells.spice
 	mkdir -p build/tt/top
 	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
-	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py
+	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py --calibrate
 
 # Ramp line capacitance at the typical corner, a budget check outside sign-off
 linecap:

@@ -2,8 +2,8 @@
 # ------------------------------------------------------------------
 # crossings.py  benches at the crossings and mismatch margins
 # ------------------------------------------------------------------
-"""Runs the shortest bench of each block at the crossings of bench/crossings.toml, the whole circuit at the two ends
-of the DAC range, and the mismatch runs of the reset margin and the calibration code, then writes
+"""Runs the shortest bench of each block and the whole circuit at the crossings of bench/crossings.toml and at the two
+ends of the DAC range, and the mismatch runs of the reset margin and the calibration code, then writes
 doc/crossings.rst. Each run is one `signoff sim` in its own folder under build/crossings/, on one core, or on three for mismatch
 samples.
 
@@ -42,13 +42,13 @@ CODE_ENDS = {
 }
 SIGN_OFF = ("tt", "slow", "fast")
 SAMPLE_CORES = 3
-BLOCK_BENCHES = ("stability", "dac", "offset", "ramp")
+BLOCK_BENCHES = ("stability", "dac", "offset", "ramp", "top")
 SHOWN = {
     "stability": ("ota_pm_deg", "vtoi_pm_deg", "refbuf_pm_deg", "refbuf_worst_code"),
     "dac":       ("dnl_worst_step",),
     "offset":    ("trip_mv_0p6", "trip_mv_1p4", "trip_mv_2p2", "delay_ns_0p6", "delay_ns_1p4", "delay_ns_2p2"),
     "ramp":      ("code", "deviation_mv"),
-    "top":       ("code_error_lsb", "columns_converted", "calibration_code", "conversions_to_lock", "attempts",
+    "top":       ("code_error_lsb", "columns_converted", "range_columns_read", "calibration_code", "attempts",
                   "spurious_counts"),
 }
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
@@ -166,7 +166,8 @@ def report(runs, missing=()):
              "1 Crossings", "-----------", "",
              "The shortest bench of each block was run once at each crossing of the specification's ranges below, "
              "outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole "
-             "circuit is run at the two crossings that put the calibration code nearest the ends of its range.", ""]
+             "circuit is run at every crossing and at the two that put the calibration code nearest the ends of its "
+             "range.", ""]
     corners = [[name, words] for name, words in {**CROSSINGS, **CODE_ENDS}.items()]
     table(lines, ["Crossing", "Transistors, supply, temperature, passives"], corners, [20, 80])
 

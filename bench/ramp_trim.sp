@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------
 * The code is found as the calibration loop would find it: the calibration comparator must trip 1023.5
 * counts after the start comparator. The first pass estimates the slope from the ramp itself, so that a
-* first code far off still gives a usable step. VFLAG carries the deck's supply_run into the control block.
+* first code far off still gives a usable step, and needs only the ramp's first 14 us. VFLAG carries the deck's
+* supply_run into the control block.
 VFLAG flag 0 {supply_run}
 
 .control
@@ -16,7 +17,11 @@ while pass <= 3
   alterparam code = $&code
   alterparam ripple = 0
   reset
-  tran 10n 24.5u
+  if pass = 1
+    tran 10n 14.5u
+  else
+    tran 10n 24.5u
+  end
   let half = v(vddl)[0] / 2
   meas tran early find v(ramp_far) at=6u
   meas tran late find v(ramp_far) at=14u

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# top.py  whole-circuit run with calibration and one measured ramp
+# top.py  whole-circuit run at the searched DAC code
 # ------------------------------------------------------------------
 """Runs bench/top_circuit.sp in ngspice with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, in
-$SIGNOFF_DIR. The control logic calibrates from power-up and the last conversion is the measured one. The column
-inputs are the case numbered by $SIGNOFF_INPUTS: 0 (the default) puts them at 10, 50 and 90% of full scale, and 1
-puts one below VREFL, one within 2 LSB of full scale and one above VREFH. Prints the figures as 'name = value'
-and exits non-zero when the run or its log cannot give them."""
+$SIGNOFF_DIR, and prints the figures as 'name = value'. Exits non-zero when a run or its log cannot give them.
+
+By default the DAC code is held, as the calibration loop holds it once locked. A first run at code 240 and
+further runs at the corrected code search for the code whose calibration count lies in the loop's window, and
+the last of them is the measured one. With --calibrate the logic drives the DAC from power-up and the 13th
+conversion is the measured one."""
 
 import math
 import os
@@ -17,23 +19,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 VREFL, LSB = 0.6, 1.6 / 1024
-INPUTS = (0.76016, 1.40078, 2.03984)
-RANGE_INPUTS = (0.59141, 2.19766, 2.20391)
-RANGE_CODES = ({0}, {1022, 1023}, {1023})
-CASES = {"0": INPUTS, "1": RANGE_INPUTS}
-CONVERSIONS = 13
+INPUTS = (0.76016, 1.40078, 2.03984, 0.59141, 2.19766, 2.20391)
+EXPECTED = ({102}, {512}, {921}, {0}, {1022, 1023}, {1023})
+MEASURED, RANGE = (0, 1, 2), (3, 4, 5)
 PERIOD = 20e-9
 CONVERSION_COUNTS = 1152
 FIRST_RELEASE = 1.033e-6
+WINDOW_LOW, WINDOW_HIGH = 1023, 1024
 LOCK_LOW, LOCK_HIGH = 1022, 1025
 START_EARLIEST = 8
 CAL_EARLIEST = 600
 TRACKING_LOW, TRACKING_HIGH = 1000, 1047
+SEARCH_START = 240
+SEARCH_RUNS = 5
+CALIBRATE_CONVERSIONS = 13
 STEP_LIMITS = ("10n", "9n", "8n")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) caltripped ([01]) tracking ([01]) "
-                      r"codes (\d+) (\d+) (\d+) rises (\d+) (\d+) (\d+) (\d+) (\d+)")
+                      r"codes" + r" (\d+)" * 6 + r" rises" + r" (\d+)" * 8)
+NAMES = ("column 0", "column 1", "column 2", "column 3", "column 4", "column 5", "start", "calibration")
 
 
 class TopError(Exception):
@@ -42,19 +47,22 @@ class TopError(Exception):
 
 # Reading the run
 
+def record_of(match, before):
+    number, dac, start, cal, tripped, tracking, *rest = (int(word) for word in match.groups())
+    codes, rises = rest[:6], rest[6:]
+    if any(now < then for now, then in zip(rises, before)):
+        raise TopError(f"the trip edge counts fall in conversion {number}")
+    return {"number": number, "dac": dac, "start": start, "cal": cal, "tripped": bool(tripped),
+            "tracking": bool(tracking), "codes": codes, "rises": rises,
+            "trips": [now - then for now, then in zip(rises, before)]}
+
+
 def conversions(text):
     """Conversion records from the control logic's log lines, in order."""
-    found = []
-    before = [0] * 5
+    found, before = [], [0] * 8
     for match in LOG_LINE.finditer(text):
-        number, dac, start, cal, tripped, tracking, *rest = (int(word) for word in match.groups())
-        codes, rises = rest[:3], rest[3:]
-        if any(now < then for now, then in zip(rises, before)):
-            raise TopError(f"the trip edge counts fall in conversion {number}")
-        found.append({"number": number, "dac": dac, "start": start, "cal": cal, "tripped": bool(tripped),
-                      "tracking": bool(tracking), "codes": codes,
-                      "trips": [now - then for now, then in zip(rises, before)]})
-        before = rises
+        found.append(record_of(match, before))
+        before = found[-1]["rises"]
     if [record["number"] for record in found] != list(range(1, len(found) + 1)):
         raise TopError("the conversion records are missing or out of order")
     return found
@@ -64,7 +72,7 @@ def ideal_code(volts):
     return min(1023, max(0, math.floor((volts - VREFL) / LSB + 1e-9)))
 
 
-def code_error(codes, inputs=INPUTS):
+def code_error(codes, inputs=INPUTS[:3]):
     """Signed error of largest magnitude against floor((VIN - VREFL) / LSB)."""
     errors = [code - ideal_code(volts) for code, volts in zip(codes, inputs)]
     return max(errors, key=abs)
@@ -77,12 +85,15 @@ def columns_converted(codes, trips):
     return sum(1 for code, count in zip(codes, trips) if count == 1 and 0 < code < 1023)
 
 
+def columns_read(codes, trips, expected=EXPECTED[3:]):
+    """Columns that tripped exactly once and read one of their expected codes."""
+    return sum(1 for code, count, allowed in zip(codes, trips, expected) if count == 1 and code in allowed)
+
+
 def spurious(record):
     """Why no design at any corner could have produced this conversion record; empty when it could.
-    trips holds the edges of columns 0 to 2, the start and the calibration comparator within the conversion."""
-    reasons = []
-    names = ("column 0", "column 1", "column 2", "start", "calibration")
-    reasons += [f"{name} tripped {count} times" for name, count in zip(names, record["trips"]) if count > 1]
+    trips holds the edges of columns 0 to 5, the start and the calibration comparator within the conversion."""
+    reasons = [f"{name} tripped {count} times" for name, count in zip(NAMES, record["trips"]) if count > 1]
     if not START_EARLIEST <= record["start"] <= 1103:
         reasons.append(f"c_start {record['start']}")
     if record["tripped"] and record["cal"] < CAL_EARLIEST:
@@ -90,11 +101,6 @@ def spurious(record):
     elif record["tracking"] and not (record["tripped"] and TRACKING_LOW <= record["cal"] <= TRACKING_HIGH):
         reasons.append(f"c_cal {record['cal'] if record['tripped'] else 'none'} while tracking")
     return reasons
-
-
-def columns_read(codes, trips, expected=RANGE_CODES):
-    """Live columns that tripped exactly once and read one of their expected codes."""
-    return sum(1 for code, count, allowed in zip(codes, trips, expected) if count == 1 and code in allowed)
 
 
 def conversions_to_lock(records):
@@ -106,118 +112,180 @@ def conversions_to_lock(records):
     return locked
 
 
+def next_code(code, record, slope):
+    """Code that scales the ramp's current by the ratio of the calibration count to 1023.5. The DAC sets a share
+    0.6 + 0.4 code / 512 of the base current. Without a calibration trip the ramp's measured slope stands in."""
+    if record["tripped"]:
+        factor = record["cal"] / 1023.5
+    elif slope and slope > 0:
+        factor = 1.6 / (1023.5 * PERIOD * slope)
+    else:
+        raise TopError(f"code {code} gave neither a calibration trip nor a rising ramp")
+    share = (0.6 + 0.4 * code / 512) * factor
+    return min(511, max(0, math.floor((share - 0.6) / 0.4 * 512 + 0.5)))
+
+
+def in_window(record):
+    return record["tripped"] and WINDOW_LOW <= record["cal"] <= WINDOW_HIGH
+
+
 def rising_edges(values, half):
     return sum(1 for before, after in zip(values, values[1:]) if before < half <= after)
 
 
 # Running it
 
-def deck(header, netlist, count, supplies, inputs, step_limit):
+def deck(header, netlist, count, supplies, step_limit, code=None):
     tstop = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD + 1110 * PERIOD
+    last_release = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD
     circuit = (ROOT / "bench/top_circuit.sp").read_text().replace("$ROOT", str(ROOT))
-    window_start = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD - 200e-9
+    drivers = "top_code_logic.sp" if code is None else "top_code_held.sp"
     vdd, vddl = supplies
+    held = "" if code is None else f" code={code}"
+    trips = " ".join(f"v(trip{k})" for k in range(6))
     return f"""* ashslope whole circuit, {count} conversions
 .include "{header}"
 .include "{netlist}"
 .include "{STDCELLS}"
 {circuit}
+.include "{ROOT / 'bench' / drivers}"
 * ngspice keeps the last definition of a parameter, so the corner's supplies follow the circuit's defaults.
-.param vdd={vdd} vddl={vddl} vin0={inputs[0]} vin1={inputs[1]} vin2={inputs[2]}
+.param vdd={vdd} vddl={vddl}{held}
 .control
-save v(ramp) v(rst) v(vrefl) v(trip0) v(trip1) v(trip2) i(VDD)
-tran 2n {tstop:.6e} {window_start:.6e} {step_limit}
+save v(ramp) v(rst) v(vrefl) {trips} i(VDD)
+tran 2n {tstop:.6e} {last_release - 200e-9:.6e} {step_limit}
 meas tran release when v(rst)={vddl / 2:.4f} fall=1
 let before = release - 40n
 meas tran reset_ramp find v(ramp) at=$&before
 meas tran reset_vrefl find v(vrefl) at=$&before
 let reset_level_mv = 1000 * (reset_ramp - reset_vrefl)
 print reset_level_mv
+meas tran ramp_early find v(ramp) at={last_release + 300 * PERIOD:.6e}
+meas tran ramp_late find v(ramp) at={last_release + 700 * PERIOD:.6e}
+let slope_v_per_s = (ramp_late - ramp_early) / {400 * PERIOD:.6e}
+print slope_v_per_s
 set wr_singlescale
 set wr_vecnames
-wrdata trips.dat v(trip0) v(trip1) v(trip2)
+wrdata trips.dat {trips}
 .endc
 .end
 """
 
 
-def run(count=CONVERSIONS, inputs=INPUTS):
+def ngspice(path, tag, code):
+    """Runs one deck, printing each conversion record as it arrives. Returns the whole log and the exit code."""
+    lines = []
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT, text=True, bufsize=1) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if line.startswith("ashslope conversion"):
+                words = line.split()
+                dac = words[4] if code is None else code
+                print(f"{tag}conversion {words[2]}: code {dac}, c_start {words[6]}, c_cal {words[8]}, "
+                      f"columns {' '.join(words[14:20])}", flush=True)
+    return "".join(lines), process.returncode
+
+
+def run(folder, count, supplies, code, name):
     """Runs the deck. A run that stops with a timestep too small is repeated with a shorter step limit, at most
     three times in all. The repeat is only a fallback: every attempt is logged and their number is a figure."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     if not header or not netlist:
         raise TopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    supplies = float(os.environ.get("SIGNOFF_VDD", "3.3")), float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     for attempt, step_limit in enumerate(STEP_LIMITS, 1):
-        path = folder / "top.sp"
-        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, supplies, inputs, step_limit))
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"top_{attempt}.log").write_text(done.stdout + done.stderr)
-        stalled = "Timestep too small" in done.stdout + done.stderr
-        failed = done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", done.stdout)
-        print(f"attempt {attempt}: step limit {step_limit}, "
-              f"{'stopped with a timestep too small' if stalled else 'failed' if failed else 'completed'}")
+        path = folder / f"{name}.sp"
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, supplies, step_limit, code))
+        text, returncode = ngspice(path, f"{name}: ", code)
+        (folder / f"{name}_{attempt}.log").write_text(text)
+        stalled = "Timestep too small" in text
+        failed = returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text)
+        print(f"{name}: attempt {attempt}, step limit {step_limit}, "
+              f"{'stopped with a timestep too small' if stalled else 'failed' if failed else 'completed'}", flush=True)
         if not stalled and not failed:
-            return done.stdout, folder, attempt
+            records = conversions(text)
+            if len(records) < count:
+                raise TopError(f"{name}: only {len(records)} of {count} conversions finished")
+            return text, records[:count], attempt
         if not stalled:
             break
-    raise TopError(f"ngspice failed; see {folder}/top_{attempt}.log")
+    raise TopError(f"ngspice failed; see {folder}/{name}_{attempt}.log")
 
 
-def trip_counts(folder, vddl):
+def number(text, name):
+    found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not found:
+        raise TopError(f"{name} was not measured")
+    return float(found[1])
+
+
+def search(folder, supplies):
+    """Held-code runs until the calibration count of a run's last conversion lies in the loop's window. The first
+    run has one conversion; every later run has two and is judged by its second."""
+    code, runs, tried = SEARCH_START, [], set()
+    for index in range(1, SEARCH_RUNS + 1):
+        count = 1 if index == 1 else 2
+        text, records, attempts = run(folder, count, supplies, code, f"search_{index}")
+        runs.append({"code": code, "text": text, "records": records, "attempts": attempts})
+        last = records[-1]
+        if count == 2 and in_window(last):
+            return runs
+        tried.add(code)
+        code = next_code(code, last, number(text, "slope_v_per_s"))
+        if code in tried and count == 2:
+            return runs
+    raise TopError(f"no code put the calibration count in {WINDOW_LOW} to {WINDOW_HIGH} within {SEARCH_RUNS} runs")
+
+
+def figures(folder, runs, vddl, calibrate):
+    final = runs[-1]
+    records = [record for each in runs for record in each["records"]]
+    last = final["records"][-1]
     lines = (folder / "trips.dat").read_text().split("\n")
     rows = [[float(word) for word in line.split()] for line in lines[1:] if line.strip()]
-    if not rows:
+    if not rows or len(rows[0]) != 7:
         raise TopError("trips.dat holds no data")
-    return [rising_edges([row[k] for row in rows], vddl / 2) for k in (1, 2, 3)]
-
-
-def figures(text, folder, count, vddl, case):
-    records = conversions(text)
-    if len(records) < count:
-        raise TopError(f"only {len(records)} of {count} conversions finished")
-    records = records[:count]
-    last = records[-1]
-    level = re.search(r"(?m)^reset_level_mv\s*=\s*(\S+)", text)
-    if not level:
-        raise TopError("the reset level was not measured")
-    lock = conversions_to_lock(records)
-    if case == "1":
-        found = {"range_columns_read": columns_read(last["codes"], last["trips"][:3])}
-    else:
-        trips = trip_counts(folder, vddl)
-        found = {"code_error_lsb": code_error(last["codes"]), "columns_converted": columns_converted(last["codes"], trips)}
-    return found | {
+    trips = [rising_edges([row[k + 1] for row in rows], vddl / 2) for k in MEASURED]
+    found = {
+        "code_error_lsb": code_error([last["codes"][k] for k in MEASURED]),
+        "columns_converted": columns_converted([last["codes"][k] for k in MEASURED], trips),
+        "range_columns_read": columns_read([last["codes"][k] for k in RANGE], [last["trips"][k] for k in RANGE]),
         "spurious_counts": sum(1 for record in records if spurious(record)),
-        "code_0": last["codes"][0], "code_1": last["codes"][1], "code_2": last["codes"][2],
-        "calibration_code": last["dac"],
+        "attempts": max(each["attempts"] for each in runs),
+        "calibration_code": last["dac"] if calibrate else final["code"],
         "c_start": last["start"],
         "c_cal": last["cal"],
-        "reset_level_mv": float(level[1]),
-        "conversions_to_lock": lock if lock is not None else -1,
+        "reset_level_mv": number(final["text"], "reset_level_mv"),
     }
+    for k in range(6):
+        found[f"code_{k}"] = last["codes"][k]
+    if calibrate:
+        lock = conversions_to_lock(final["records"])
+        found["conversions_to_lock"] = lock if lock is not None else -1
+    else:
+        found["search_runs"] = len(runs)
+    return found
 
 
 def main():
-    count = int(sys.argv[1]) if len(sys.argv) > 1 else CONVERSIONS
-    case = os.environ.get("SIGNOFF_INPUTS", "0").strip()
-    case = case[:-2] if case.endswith(".0") else case
-    vddl = float(os.environ.get("SIGNOFF_VDDL", "1.2"))
+    calibrate = "--calibrate" in sys.argv[1:]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    supplies = float(os.environ.get("SIGNOFF_VDD", "3.3")), float(os.environ.get("SIGNOFF_VDDL", "1.2"))
     try:
-        if case not in CASES:
-            raise TopError(f"no input case '{case}'; the cases are {', '.join(CASES)}")
-        text, folder, attempts = run(count, CASES[case])
-        found = figures(text, folder, count, vddl, case)
-        found["attempts"] = attempts
+        if calibrate:
+            text, records, attempts = run(folder, CALIBRATE_CONVERSIONS, supplies, None, "calibrate")
+            runs = [{"code": None, "text": text, "records": records, "attempts": attempts}]
+        else:
+            runs = search(folder, supplies)
+        found = figures(folder, runs, supplies[1], calibrate)
     except (TopError, OSError, ValueError) as error:
         print(f"top.py: {error}", file=sys.stderr)
         return 1
-    for record in conversions(text):
-        reasons = spurious(record)
-        print(f"conversion {record['number']:2d}: code {record['dac']:3d}, c_start {record['start']}, c_cal {record['cal']}"
-              f"{'' if record['tripped'] else ' (not tripped)'}, columns {' '.join(map(str, record['codes']))}, "
-              f"trips {' '.join(map(str, record['trips']))}{', spurious: ' + '; '.join(reasons) if reasons else ''}")
+    for each in runs:
+        for record in each["records"]:
+            reasons = spurious(record)
+            if reasons:
+                print(f"spurious record, conversion {record['number']} at code {record['dac']}: {'; '.join(reasons)}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -20,6 +20,41 @@ XMR1 gpm   gb   VSS  VSS sg13_hv_nmos w=1u   l=2u    $ quarter unit, 1.25 uA
 XMR2 gpm   gpm  VDD  VDD sg13_hv_pmos w=2u   l=2u    $ diode
 
 * ---------------------------------------------------------------
+* idle levels
+* ---------------------------------------------------------------
+* A disabled comparator would otherwise leave its tail, mirror, fold and latch nodes to leakage, and the
+* solver then lost its step at later trips and power-downs elsewhere on the line. The sinks stay connected,
+* so that no switch moves their drains and kicks VBIAS. Each takes about 30 nA, at most 6% of a branch, and
+* keeps the sources of the pairs and the latch following their gates. The PMOS tails are cut by a clamp
+* that follows soft, which falls at about 1.2 V/us once EN is low, so it acts after the fade.
+XMF1 soft  enb  VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ holds soft high while enabled, VGS reaches VDD
+XMF2 soft  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 30 nA
+XMF3 VSS   soft VSS  VSS sg13_hv_nmos w=2u   l=2u    $ about 20 fF on soft
+XMK1 gpm   soft VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ PMOS tails off, VGS reaches VDD
+
+* sinks
+XMK2 sn    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK3 sl    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK9 x     VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ pair with XMK10, no offset
+XMK10 y    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ holds y on its diode while x is clamped
+XMK4 nd    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK5 vref  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK6 vmid  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK7 sp    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+XMK8 sq    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
+
+* ---------------------------------------------------------------
+* blanking after arming
+* ---------------------------------------------------------------
+* ready is precharged to VDD while disabled and discharged by about 0.4 uA once armed. The output stage is
+* held clear until ready falls below a threshold, 170 to 300 ns, so that the latch only reports after both
+* input paths have woken. The release still falls inside the 320 ns between arming and the ramp's start.
+XMW1 ready enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ precharge, VGS reaches VDD
+XMW2 ready enh  rsk  VSS sg13_hv_nmos w=0.5u l=0.6u  $ sink switch, VGS reaches VDD
+XMW3 rsk   VBIAS VSS VSS sg13_hv_nmos w=0.3u l=4u    $ about 0.04 unit
+XMW4 VSS   ready VSS VSS sg13_hv_nmos w=2u   l=2u    $ about 20 fF on ready
+
+* ---------------------------------------------------------------
 * preamplifier, NMOS pair
 * ---------------------------------------------------------------
 * The NMOS tail carries only what the current switch takes from the PMOS tail, so the sum of the
@@ -83,18 +118,22 @@ XMO3 o     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror of the y side
 XMO4 w     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror diode
 
 * clear while disabled
-XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ holds the untripped state, VGS reaches VDD
-XMC2 o     enb  VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+* x is clamped high and y sits on its diode, so the latch idles in the untripped state and every arming
+* starts from it. o stays clear until the blanking ends.
+XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ VGS reaches VDD
+XMC2 o     ready VSS VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+XMC3 w     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
+XMC4 u     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
+XMC5 v     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
 
 * set-reset latch, reset while EN is low
-XMS1 s1    enb  VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
-XMS2 q     qb   s1   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
-XMS3 q     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
-XMS4 q     qb   VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
-XMS5 s2    o    VDD  VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
-XMS6 qb    q    s2   VDD sg13_hv_pmos w=2u   l=0.5u  $ series pair, DR9 length
-XMS7 qb    o    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
-XMS8 qb    q    VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ DR9 length
+* Two inverters with ratioed set and reset devices leave no series node to float.
+XMS1 qb    q    VDD  VDD sg13_hv_pmos w=0.5u l=1u    $ weaker than the set device
+XMS2 qb    q    VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+XMS3 q     qb   VDD  VDD sg13_hv_pmos w=0.5u l=1u    $ weaker than the reset device
+XMS4 q     qb   VSS  VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
+XMS5 qb    o    VSS  VSS sg13_hv_nmos w=2u   l=0.6u  $ set, VGS reaches VDD
+XMS6 q     enb  VSS  VSS sg13_hv_nmos w=2u   l=0.6u  $ reset, VGS reaches VDD
 
 * trip shift
 XDN VDD VDDL VSS q TRIP lshift_dn

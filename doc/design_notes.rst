@@ -72,11 +72,33 @@ Each failure below was met in block or bench simulations at the typical corner u
    * - With every idle node of a disabled comparator held (30 nA sinks on the pair, latch, fold and reference
        nodes, a slow clamp on the PMOS tails, x clamped high and y on its diode), the comparator at 0.6 V tripped
        106 ns after arming, with INP 40 mV below INN, in 1 of 30 mismatch samples of the offset bench at tt
-     - The cause was not found. The same sample with the earlier idle state trips at the crossing (-0.03 mV).
-       At 0.6 V only the PMOS path decides, and the held idle state lets the latch resolve before that path has
+     - At 0.6 V only the PMOS path decides, and the held idle state let the latch report before that path had
        woken.
-     - The comparator went back to its earlier idle state, in which only x is held and the tail gate fades. The
-       whole-circuit run's robustness is open again and listed in ``signoff/pending``.
+     - The output stage is held clear after arming until a node precharged to VDD while disabled has been
+       discharged by about 0.4 uA (blanking of 241, 173 and 300 ns at tt, ss at 2.97 V and -40 C, and ff at
+       3.63 V and 85 C, inside the 320 ns between arming and the ramp's start). With the held idle state back,
+       30 mismatch samples of the offset bench at tt trip at 0.6 V between -3.85 and +4.27 mV
+       (``signoff sim signoff/ashslope.toml offset --corner tt -j 3``).
+   * - Whole-circuit runs stopped with a timestep too small at a logic output edge (arming, a column's power-down
+       after its capture, the reset), in about one run in four and repeatably at the fast corner
+     - Two causes were found. A small deck of the DAC driven by a counter through the same bridges stopped at the
+       first level-shifter flip in every run with 1 ns bridge edges and a step limit of 6 to 50 ns, and passed
+       with edges of 2 ns or more, or with a step limit of 5 ns or less. In the whole circuit 4 ns edges alone
+       still stopped at fast, at a column's power-down, while the disabled comparators' tail, fold and latch
+       nodes were left to leakage.
+     - Logic outputs reach the buffers with 4 ns edges, and a disabled comparator holds every node (the entry
+       above). The held-code runs at the sign-off corners and at the crossings of ``doc/crossings.rst`` completed
+       at their first attempt. A 13-conversion calibration from power-up at fast still stopped once, in its
+       seventh conversion, and the same deck with 1 ns instead of 1 ps trip delays, without ``xmu`` or with Gear
+       integration passed that point, so the stop depends on the exact sequence of steps. Its cause inside
+       ngspice was not found. The retry with shorter step limits stays, logged, as a fallback.
+   * - The whole-circuit bench took about 18 minutes of one loaded core for each of six runs (three corners, two
+       input cases), about half of the CPU time that CI may spend
+     - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
+     - The sign-off run holds the DAC code, as the calibrated loop does, at the code whose calibration count lies
+       in the loop's window, found by one run at code 240 and one or more two-conversion runs at the corrected
+       code. The range inputs are three more live columns of the same run. The calibration from power-up is the
+       model's record and ``make top`` (``bench/top.py --calibrate``).
    * - The supply error at 1 MHz at the slow corner grew from 0.38 to 1.08 mV p-p once the column load took the
        16u/1u input devices
      - The load modelled each column's PMOS input with its tail but without the current switch of the comparator.

@@ -151,16 +151,19 @@ and what now covers it.
        the arming, one in every attempt, and one calibration comparator latched at the start comparator's trip
        (c_cal = 0).
      - serious
-     - Every node of a disabled comparator was given a level (30 nA sinks from VBIAS on the pair, latch, fold and
-       reference nodes, a slow clamp on the PMOS tails, the latch held in its untripped state) and the output latch
-       became two ratioed inverters. That comparator tripped at arming in 1 of 30 mismatch samples of the offset
-       bench at tt, so it was withdrawn (``doc/design_notes.rst``, section 1). What stays is in the bench: the
-       whole-circuit deck damps trapezoidal ringing with ``xmu=0.4``, and the top bench prints its attempts and
-       the conversion records that no working circuit produces. The case is open.
-     - Rows of the project: the top bench's attempts (at most 1) and conversion records that no working circuit
-       produces (none), for the 10, 50 and 90% inputs and for a second case with inputs below VREFL, within 2 LSB
-       of full scale and above VREFH, at every corner. The retry stays as a logged fallback. Listed in
-       ``signoff/pending`` (top_robustness).
+     - Logic outputs reach their buffers with 4 ns edges instead of 1 ns, because a small deck of the DAC and a
+       counter stopped at every level-shifter flip with 1 ns edges and a 10 ns step limit. Every node of a disabled
+       comparator has a level (30 nA sinks from VBIAS on the pair, latch, fold and reference nodes, a slow clamp
+       on the PMOS tails, the latch held in its untripped state), and its output latch is two ratioed inverters
+       with no series node. The output stage stays clear for 170 to 300 ns after arming, so that the latch
+       reports only once both input paths are awake. Without that blanking the held comparator tripped at arming
+       in 1 of 30 mismatch samples. The whole-circuit bench holds the DAC code at the searched code and carries
+       the three range inputs as columns 3 to 5 of the same run.
+     - Rows of the project: the largest number of attempts of any whole-circuit run (at most 1), conversion
+       records that no working circuit produces (none), and the range columns read 0, 1022 or 1023, and 1023,
+       at every corner. The whole circuit at the crossings in ``doc/crossings.rst``. The retry stays as a logged
+       fallback. The calibration from power-up at fast (``bench/top.py --calibrate``) still stopped once, at its
+       seventh conversion, so the case stays listed in ``signoff/pending`` (top_robustness).
    * - V3
      - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
      - minor

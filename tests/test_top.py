@@ -13,22 +13,25 @@ sys.path.insert(0, str(ROOT / "bench"))
 import top  # noqa: E402
 
 
-def line(number, start=33, cal=1024, tripped=1, tracking=0, codes=(102, 512, 921), rises=(1, 1, 1, 1, 1)):
+CODES = (102, 512, 921, 0, 1022, 1023)
+
+
+def line(number, start=33, cal=1024, tripped=1, tracking=0, codes=CODES, rises=(1,) * 8):
     return (f"ashslope conversion {number} dac 240 start {start} cal {cal} caltripped {tripped} tracking {tracking} "
             f"codes {' '.join(map(str, codes))} rises {' '.join(map(str, rises))}")
 
 
-def record(start=33, cal=1024, tripped=True, tracking=True, trips=(1, 1, 1, 1, 1)):
+def record(start=33, cal=1024, tripped=True, tracking=True, trips=(1,) * 8):
     return {"number": 1, "dac": 240, "start": start, "cal": cal, "tripped": tripped, "tracking": tracking,
-            "codes": [102, 512, 921], "trips": list(trips)}
+            "codes": list(CODES), "trips": list(trips)}
 
 
 # Log records
 
 def test_trips_are_counted_within_each_conversion():
-    text = "\n".join([line(1), line(2, rises=(2, 2, 3, 2, 2)), line(3, rises=(3, 3, 3, 3, 4))])
+    text = "\n".join([line(1), line(2, rises=(2, 2, 3, 2, 2, 2, 2, 2)), line(3, rises=(3, 3, 3, 3, 3, 3, 3, 4))])
     trips = [found["trips"] for found in top.conversions(text)]
-    assert trips == [[1, 1, 1, 1, 1], [1, 1, 2, 1, 1], [1, 1, 0, 1, 2]]
+    assert trips == [[1] * 8, [1, 1, 2, 1, 1, 1, 1, 1], [1, 1, 0, 1, 1, 1, 1, 2]]
 
 
 def test_records_out_of_order_fail():
@@ -38,7 +41,7 @@ def test_records_out_of_order_fail():
 
 def test_falling_edge_counts_fail():
     with pytest.raises(top.TopError):
-        top.conversions("\n".join([line(1, rises=(2, 1, 1, 1, 1)), line(2, rises=(1, 2, 2, 2, 2))]))
+        top.conversions("\n".join([line(1, rises=(2,) + (1,) * 7), line(2, rises=(1,) + (2,) * 7)]))
 
 
 def test_garbled_line_gives_no_record():
@@ -76,11 +79,12 @@ def test_impossible_start_counts(start):
 
 
 def test_double_trips_name_their_comparator():
-    assert top.spurious(record(trips=(1, 2, 1, 1, 1))) == ["column 1 tripped 2 times"]
-    assert top.spurious(record(trips=(1, 1, 1, 1, 3))) == ["calibration tripped 3 times"]
+    assert top.spurious(record(trips=(1, 2, 1, 1, 1, 1, 1, 1))) == ["column 1 tripped 2 times"]
+    assert top.spurious(record(trips=(1, 1, 1, 1, 2, 1, 1, 1))) == ["column 4 tripped 2 times"]
+    assert top.spurious(record(trips=(1, 1, 1, 1, 1, 1, 1, 3))) == ["calibration tripped 3 times"]
 
 
-# Range case
+# Range columns
 
 @pytest.mark.parametrize("codes, read", [((0, 1022, 1023), 3), ((0, 1023, 1023), 3), ((1, 1022, 1023), 2),
                                          ((0, 1021, 1023), 2), ((0, 1022, 1022), 2), ((1023, 0, 0), 0)])
@@ -88,18 +92,50 @@ def test_range_columns_read_their_codes(codes, read):
     assert top.columns_read(codes, (1, 1, 1)) == read
 
 
-def test_range_column_that_tripped_twice_is_not_read():
+def test_range_column_that_tripped_twice_or_never_is_not_read():
     assert top.columns_read((0, 1022, 1023), (1, 2, 1)) == 2
     assert top.columns_read((0, 1022, 1023), (1, 1, 0)) == 2
 
 
-def test_range_inputs_give_their_expected_codes():
-    assert [top.ideal_code(volts) for volts in top.RANGE_INPUTS] == [0, 1022, 1023]
-    assert [top.ideal_code(volts) for volts in top.INPUTS] == [102, 512, 921]
+def test_inputs_give_their_expected_codes():
+    assert [{top.ideal_code(volts)} for volts in top.INPUTS] == [{102}, {512}, {921}, {0}, {1022}, {1023}]
+    assert all(top.ideal_code(volts) in allowed for volts, allowed in zip(top.INPUTS, top.EXPECTED))
 
 
-def test_unknown_input_case_fails(tmp_path):
-    environment = dict(os.environ, SIGNOFF_INPUTS="7", SIGNOFF_HEADER="none", SIGNOFF_NETLIST="none",
-                       SIGNOFF_DIR=str(tmp_path))
+# Code search
+
+def test_steep_ramp_lowers_the_code():
+    steep = record(cal=1013, tripped=True)
+    shallow = record(cal=1034, tripped=True)
+    assert top.next_code(240, steep, None) < 240 < top.next_code(240, shallow, None)
+
+
+def test_code_step_is_about_one_count():
+    # A share of 0.7875 at code 240 moves by 0.4 / 512 a code, so 1% of count is about 10 codes.
+    assert top.next_code(240, record(cal=1013.265, tripped=True), None) == 230
+    assert top.next_code(240, record(cal=1023, tripped=True), None) == 240
+
+
+def test_untripped_search_uses_the_slope():
+    ideal = 1.6 / (1023.5 * top.PERIOD)
+    assert top.next_code(240, record(cal=-36, tripped=False), ideal) == 240
+    assert top.next_code(240, record(cal=-36, tripped=False), ideal * 0.9) > 300
+
+
+def test_untripped_search_without_a_ramp_fails():
+    with pytest.raises(top.TopError):
+        top.next_code(240, record(cal=-36, tripped=False), 0.0)
+
+
+@pytest.mark.parametrize("cal, tripped, inside", [(1023, True, True), (1024, True, True), (1022, True, False),
+                                                  (1025, True, False), (1023, False, False)])
+def test_window(cal, tripped, inside):
+    assert top.in_window(record(cal=cal, tripped=tripped)) is inside
+
+
+def test_missing_models_fail(tmp_path):
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    environment.pop("SIGNOFF_HEADER", None)
+    environment.pop("SIGNOFF_NETLIST", None)
     done = subprocess.run([sys.executable, str(ROOT / "bench/top.py")], env=environment, capture_output=True, text=True)
-    assert done.returncode != 0 and "no input case" in done.stderr
+    assert done.returncode != 0 and "SIGNOFF_HEADER" in done.stderr
