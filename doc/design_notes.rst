@@ -89,9 +89,11 @@ Each failure below was met in block or bench simulations at the typical corner u
      - Logic outputs reach the buffers with 4 ns edges, and a disabled comparator holds every node (the entry
        above). The held-code runs at the sign-off corners and at the crossings of ``doc/crossings.rst`` completed
        at their first attempt. A 13-conversion calibration from power-up at fast still stopped once, in its
-       seventh conversion, and the same deck with 1 ns instead of 1 ps trip delays, without ``xmu`` or with Gear
-       integration passed that point, so the stop depends on the exact sequence of steps. Its cause inside
-       ngspice was not found. The retry with shorter step limits stays, logged, as a fallback.
+       seventh conversion, while the trips reached the logic 1 ps after their step. The same deck with 1 ns trip
+       delays, without ``xmu`` or with Gear integration passed that point, so the stop depends on the exact
+       sequence of steps, and its cause inside ngspice was not found. The decks now use 1 ns, and with it the
+       same calibration at fast completed its 13 conversions at the first attempt. The retry with shorter step
+       limits stays, logged, as a fallback.
    * - The whole-circuit bench took about 18 minutes of one loaded core for each of six runs (three corners, two
        input cases), about half of the CPU time that CI may spend
      - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
@@ -107,6 +109,15 @@ Each failure below was met in block or bench simulations at the typical corner u
        resistor 1.08 mV p-p, and with the schematic core 1.07 mV p-p.
      - The load carries the current switches and their reference, as each comparator does. The supply error at
        slow is 0.198 mV p-p (``signoff sim signoff/ashslope.toml supply --corner slow --at fripple=1e6``).
+
+   * - A mismatch sample of the DAC bench took over 10 minutes of a loaded core, so its 30 samples would have
+       taken most of the CI time
+     - ``rshunt=1e12``, added so that the first op converged at ss with bcs passives and -40 C, made the op at
+       about half of the 512 codes fall back on gmin stepping. Over the first 48 codes of a sample, 34 ops
+       needed gmin stepping with it and 2 without, and the outputs differed by at most 0.12 uV.
+     - The DAC bench runs without rshunt. Its first op at ss with bcs passives and -40 C had not converged without
+       it, the figure of that crossing in ``doc/crossings.rst`` was made with it, and the case is listed in
+       ``signoff/pending``.
 
 2 Layout failures and fixes
 ---------------------------

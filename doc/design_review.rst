@@ -162,8 +162,9 @@ and what now covers it.
      - Rows of the project: the largest number of attempts of any whole-circuit run (at most 1), conversion
        records that no working circuit produces (none), and the range columns read 0, 1022 or 1023, and 1023,
        at every corner. The whole circuit at the crossings in ``doc/crossings.rst``. The retry stays as a logged
-       fallback. The calibration from power-up at fast (``bench/top.py --calibrate``) still stopped once, at its
-       seventh conversion, so the case stays listed in ``signoff/pending`` (top_robustness).
+       fallback. Before the trip delays went from 1 ps to 1 ns, the calibration from power-up at fast
+       (``bench/top.py --calibrate``) stopped once in its seventh conversion. The cause was not found, so the case
+       stays listed in ``signoff/pending`` (top_robustness).
    * - V3
      - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
      - minor
