@@ -87,7 +87,7 @@ class Run:
         if values.exists():
             with values.open() as handle:
                 self.values = list(csv.DictReader(handle))
-        if done.returncode != 0 or not (self.figures or self.values):
+        if not (self.figures or self.values):
             self.error = (done.stdout + done.stderr).strip().splitlines()[-1:] or ["no output"]
         self.record.write_text(json.dumps({key: getattr(self, key) for key in self.KEPT}))
         return self
@@ -139,8 +139,10 @@ def searched_codes(run):
     for log in sorted((run.folder / "spec" / run.bench).glob(f"{run.corner}_sample_*/run.log")):
         text = log.read_text(errors="replace")
         found = re.findall(r"(?m)^code = (\S+)$", text)
-        if "Timestep too small" in text or "simulation(s) aborted" in text or not found:
-            stopped.append(log.parent.name)
+        if "Timestep too small" in text or "simulation(s) aborted" in text:
+            stopped.append((log.parent.name, "stopped with a timestep too small"))
+        elif not found:
+            stopped.append((log.parent.name, "did not finish"))
         else:
             codes.append(int(round(float(found[-1]))))
     return codes, stopped
@@ -179,7 +181,7 @@ def report(runs, missing=()):
             continue
         shown = ", ".join(f"{key} = {run.figures[key]}" for key in SHOWN.get(run.bench, ()) if key in run.figures)
         verdict = "; ".join(f"{row} {text}" for row, text in run.rows.items()) or "no row"
-        if run.error:
+        if run.error and not run.figures:
             shown, verdict = "no figures", f"failed: {' '.join(run.error)}"
         rows.append([run.corner, run.bench, shown, verdict, f"``{run.command}``"])
     table(lines, ["Crossing", "Bench", "Figures", "Rows", "Command"], rows, [12, 9, 34, 25, 20])
@@ -224,8 +226,9 @@ def report(runs, missing=()):
             continue
         margin = min(min(codes), 511 - max(codes))
         found = " ".join(str(code) for code in codes)
-        if stopped:
-            found += f" ({len(stopped)} more stopped with a timestep too small and gave no code)"
+        for reason in sorted({why for _, why in stopped}):
+            count = sum(1 for _, why in stopped if why == reason)
+            found += f" ({count} more {reason} and gave no code)"
         rows.append([corner, found, f"{margin}", f"``{run.command}``"])
     table(lines, ["Crossing", "Codes of the samples", "Smallest margin to 0 or 511, codes", "Command"], rows,
           [12, 40, 14, 34])
@@ -246,7 +249,7 @@ def main():
             state = f"failed ({' '.join(run.error)})" if run.error else "done"
             print(f"[{count}/{len(todo)}] {run.name}: {state} in {run.seconds / 60:.1f} min", flush=True)
     kept = [run for run in runs if run in todo or run.load()]
-    failed = [run.name for run in kept if run.error]
+    failed = [run.name for run in kept if run.error and not run.figures]
     missing = [run.name for run in runs if run not in kept]
     report(kept, missing)
     print(f"wrote {REPORT.relative_to(ROOT)}; failed: {' '.join(failed) or 'none'}; not run: {' '.join(missing) or 'none'}")

@@ -9,7 +9,7 @@ ashslope crossings and mismatch margins
 1 Crossings
 -----------
 
-The shortest bench of each block was run once at each crossing of the specification's ranges below, outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole circuit is run at the two crossings that put the calibration code nearest the ends of its range.
+The shortest bench of each block was run once at each crossing of the specification's ranges below, outside sign-off, on the netlists that sign-off simulates (the drawn ramp core extracted). The whole circuit is run at every crossing and at the two that put the calibration code nearest the ends of its range.
 
 .. list-table::
    :header-rows: 1
@@ -47,8 +47,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - Command
    * - slow_cold
      - stability
-     - ota_pm_deg = 64.861, vtoi_pm_deg = 104.32, refbuf_pm_deg = 75.42, refbuf_worst_code = 255
-     - ota_phase_margin met: 64.8608 deg (at least 55) at slow_cold; vtoi_phase_margin met: 104.318 deg (at least 55) at slow_cold; refbuf_phase_margin met: 75.4204 deg (at least 55) at slow_cold
+     - ota_pm_deg = 64.366, vtoi_pm_deg = 104.32, refbuf_pm_deg = 75.42, refbuf_worst_code = 255
+     - ota_phase_margin met: 64.3663 deg (at least 55) at slow_cold; vtoi_phase_margin met: 104.318 deg (at least 55) at slow_cold; refbuf_phase_margin met: 75.4204 deg (at least 55) at slow_cold
      - ``signoff sim bench/crossings.toml stability --corner slow_cold -j 1 --out build/crossings/stability-slow_cold --samples 0``
    * - slow_cold
      - dac
@@ -57,18 +57,23 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
    * - slow_cold
      - offset
-     - trip_mv_0p6 = 1.1229, trip_mv_1p4 = 1.122, trip_mv_2p2 = 1.178, delay_ns_0p6 = 75.219, delay_ns_1p4 = 75.186, delay_ns_2p2 = 65.3
-     - offset_nominal measured: 1.122 mV (no limit) at slow_cold
+     - trip_mv_0p6 = 0.9715, trip_mv_1p4 = 0.972, trip_mv_2p2 = 1.089, delay_ns_0p6 = 67.887, delay_ns_1p4 = 67.843, delay_ns_2p2 = 58.683
+     - offset_nominal measured: 0.972 mV (no limit) at slow_cold
      - ``signoff sim bench/crossings.toml offset --corner slow_cold -j 1 --out build/crossings/offset-slow_cold --samples 0``
    * - slow_cold
      - ramp
-     - code = 228, deviation_mv = 0.26854
-     - ramp_linearity met: 0.268538 mV (at most 1.56) at slow_cold
+     - code = 228, deviation_mv = 0.25261
+     - ramp_linearity met: 0.252614 mV (at most 1.56) at slow_cold
      - ``signoff sim bench/crossings.toml ramp --corner slow_cold -j 1 --out build/crossings/ramp-slow_cold --samples 0``
+   * - slow_cold
+     - top
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 228, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at slow_cold; function_typical met: 3 (at least 3) at slow_cold; function_corners met: 3 (at least 3) at slow_cold; top_attempts met: 1 (at most 1) at slow_cold; top_spurious met: 0 (at most 0) at slow_cold; range_function met: 3 (at least 3) at slow_cold
+     - ``signoff sim bench/crossings.toml top --corner slow_cold -j 1 --out build/crossings/top-slow_cold --samples 0``
    * - fast_hot_low
      - stability
-     - ota_pm_deg = 67.888, vtoi_pm_deg = 97.707, refbuf_pm_deg = 71.691, refbuf_worst_code = 255
-     - ota_phase_margin met: 67.8875 deg (at least 55) at fast_hot_low; vtoi_phase_margin met: 97.7074 deg (at least 55) at fast_hot_low; refbuf_phase_margin met: 71.691 deg (at least 55) at fast_hot_low
+     - ota_pm_deg = 67.764, vtoi_pm_deg = 97.707, refbuf_pm_deg = 71.69, refbuf_worst_code = 255
+     - ota_phase_margin met: 67.764 deg (at least 55) at fast_hot_low; vtoi_phase_margin met: 97.7069 deg (at least 55) at fast_hot_low; refbuf_phase_margin met: 71.6904 deg (at least 55) at fast_hot_low
      - ``signoff sim bench/crossings.toml stability --corner fast_hot_low -j 1 --out build/crossings/stability-fast_hot_low --samples 0``
    * - fast_hot_low
      - dac
@@ -77,18 +82,23 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
    * - fast_hot_low
      - offset
-     - trip_mv_0p6 = 1.4896, trip_mv_1p4 = 1.412, trip_mv_2p2 = 1.38, delay_ns_0p6 = 90.825, delay_ns_1p4 = 77.96, delay_ns_2p2 = 75.571
-     - offset_nominal measured: 1.412 mV (no limit) at fast_hot_low
+     - trip_mv_0p6 = 1.2462, trip_mv_1p4 = 1.268, trip_mv_2p2 = 1.236, delay_ns_0p6 = 79.298, delay_ns_1p4 = 68.228, delay_ns_2p2 = 65.799
+     - offset_nominal measured: 1.268 mV (no limit) at fast_hot_low
      - ``signoff sim bench/crossings.toml offset --corner fast_hot_low -j 1 --out build/crossings/offset-fast_hot_low --samples 0``
    * - fast_hot_low
      - ramp
-     - code = 249, deviation_mv = 0.17018
-     - ramp_linearity met: 0.170177 mV (at most 1.56) at fast_hot_low
+     - code = 249, deviation_mv = 0.19643
+     - ramp_linearity met: 0.196426 mV (at most 1.56) at fast_hot_low
      - ``signoff sim bench/crossings.toml ramp --corner fast_hot_low -j 1 --out build/crossings/ramp-fast_hot_low --samples 0``
+   * - fast_hot_low
+     - top
+     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 2, calibration_code = 249, attempts = 1, spurious_counts = 0
+     - code_error met: 0 LSB (at least -2, at most 2) at fast_hot_low; function_typical met: 3 (at least 3) at fast_hot_low; function_corners met: 3 (at least 3) at fast_hot_low; top_attempts met: 1 (at most 1) at fast_hot_low; top_spurious met: 0 (at most 0) at fast_hot_low; range_function missed: 2 (at least 3) at fast_hot_low
+     - ``signoff sim bench/crossings.toml top --corner fast_hot_low -j 1 --out build/crossings/top-fast_hot_low --samples 0``
    * - ss_bcs_cold
      - stability
-     - ota_pm_deg = 62.628, vtoi_pm_deg = 98.253, refbuf_pm_deg = 66.987, refbuf_worst_code = 127
-     - ota_phase_margin met: 62.6279 deg (at least 55) at ss_bcs_cold; vtoi_phase_margin met: 98.2526 deg (at least 55) at ss_bcs_cold; refbuf_phase_margin met: 66.9866 deg (at least 55) at ss_bcs_cold
+     - ota_pm_deg = 62.129, vtoi_pm_deg = 98.253, refbuf_pm_deg = 66.987, refbuf_worst_code = 127
+     - ota_phase_margin met: 62.1288 deg (at least 55) at ss_bcs_cold; vtoi_phase_margin met: 98.2526 deg (at least 55) at ss_bcs_cold; refbuf_phase_margin met: 66.9866 deg (at least 55) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_cold -j 1 --out build/crossings/stability-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - dac
@@ -97,18 +107,23 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - offset
-     - trip_mv_0p6 = 1.2631, trip_mv_1p4 = 1.262, trip_mv_2p2 = 1.185, delay_ns_0p6 = 79.674, delay_ns_1p4 = 79.621, delay_ns_2p2 = 66.408
-     - offset_nominal measured: 1.262 mV (no limit) at ss_bcs_cold
+     - trip_mv_0p6 = 1.1125, trip_mv_1p4 = 1.112, trip_mv_2p2 = 1.078, delay_ns_0p6 = 71.591, delay_ns_1p4 = 71.454, delay_ns_2p2 = 58.527
+     - offset_nominal measured: 1.112 mV (no limit) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml offset --corner ss_bcs_cold -j 1 --out build/crossings/offset-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - ramp
-     - code = 39, deviation_mv = 0.14304
-     - ramp_linearity met: 0.143037 mV (at most 1.56) at ss_bcs_cold
+     - code = 39, deviation_mv = 0.2469
+     - ramp_linearity met: 0.246902 mV (at most 1.56) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_cold -j 1 --out build/crossings/ramp-ss_bcs_cold --samples 0``
+   * - ss_bcs_cold
+     - top
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 39, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at ss_bcs_cold; function_typical met: 3 (at least 3) at ss_bcs_cold; function_corners met: 3 (at least 3) at ss_bcs_cold; top_attempts met: 1 (at most 1) at ss_bcs_cold; top_spurious met: 0 (at most 0) at ss_bcs_cold; range_function met: 3 (at least 3) at ss_bcs_cold
+     - ``signoff sim bench/crossings.toml top --corner ss_bcs_cold -j 1 --out build/crossings/top-ss_bcs_cold --samples 0``
    * - ss_bcs_hot
      - stability
-     - ota_pm_deg = 64.457, vtoi_pm_deg = 92.04, refbuf_pm_deg = 63.909, refbuf_worst_code = 255
-     - ota_phase_margin met: 64.4567 deg (at least 55) at ss_bcs_hot; vtoi_phase_margin met: 92.0398 deg (at least 55) at ss_bcs_hot; refbuf_phase_margin met: 63.909 deg (at least 55) at ss_bcs_hot
+     - ota_pm_deg = 64.127, vtoi_pm_deg = 92.039, refbuf_pm_deg = 63.909, refbuf_worst_code = 255
+     - ota_phase_margin met: 64.1271 deg (at least 55) at ss_bcs_hot; vtoi_phase_margin met: 92.0393 deg (at least 55) at ss_bcs_hot; refbuf_phase_margin met: 63.9086 deg (at least 55) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_hot -j 1 --out build/crossings/stability-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - dac
@@ -117,18 +132,23 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - offset
-     - trip_mv_0p6 = 1.6273, trip_mv_1p4 = 1.603, trip_mv_2p2 = 1.483, delay_ns_0p6 = 100.03, delay_ns_1p4 = 93.01, delay_ns_2p2 = 82.02
-     - offset_nominal measured: 1.603 mV (no limit) at ss_bcs_hot
+     - trip_mv_0p6 = 1.3876, trip_mv_1p4 = 1.421, trip_mv_2p2 = 1.33, delay_ns_0p6 = 88.479, delay_ns_1p4 = 81.856, delay_ns_2p2 = 71.463
+     - offset_nominal measured: 1.421 mV (no limit) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml offset --corner ss_bcs_hot -j 1 --out build/crossings/offset-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - ramp
-     - code = 56, deviation_mv = 0.14824
-     - ramp_linearity met: 0.148238 mV (at most 1.56) at ss_bcs_hot
+     - code = 56, deviation_mv = 0.22888
+     - ramp_linearity met: 0.22888 mV (at most 1.56) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_hot -j 1 --out build/crossings/ramp-ss_bcs_hot --samples 0``
+   * - ss_bcs_hot
+     - top
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 56, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at ss_bcs_hot; function_typical met: 3 (at least 3) at ss_bcs_hot; function_corners met: 3 (at least 3) at ss_bcs_hot; top_attempts met: 1 (at most 1) at ss_bcs_hot; top_spurious met: 0 (at most 0) at ss_bcs_hot; range_function met: 3 (at least 3) at ss_bcs_hot
+     - ``signoff sim bench/crossings.toml top --corner ss_bcs_hot -j 1 --out build/crossings/top-ss_bcs_hot --samples 0``
    * - ff_wcs_cold
      - stability
-     - ota_pm_deg = 69.67, vtoi_pm_deg = 111.1, refbuf_pm_deg = 82.753, refbuf_worst_code = 511
-     - ota_phase_margin met: 69.6701 deg (at least 55) at ff_wcs_cold; vtoi_phase_margin met: 111.102 deg (at least 55) at ff_wcs_cold; refbuf_phase_margin met: 82.7528 deg (at least 55) at ff_wcs_cold
+     - ota_pm_deg = 69.416, vtoi_pm_deg = 111.1, refbuf_pm_deg = 82.753, refbuf_worst_code = 511
+     - ota_phase_margin met: 69.4159 deg (at least 55) at ff_wcs_cold; vtoi_phase_margin met: 111.101 deg (at least 55) at ff_wcs_cold; refbuf_phase_margin met: 82.7527 deg (at least 55) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml stability --corner ff_wcs_cold -j 1 --out build/crossings/stability-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - dac
@@ -137,18 +157,23 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - offset
-     - trip_mv_0p6 = 1.2503, trip_mv_1p4 = 1.178, trip_mv_2p2 = 1.114, delay_ns_0p6 = 75.709, delay_ns_1p4 = 68.464, delay_ns_2p2 = 62.046
-     - offset_nominal measured: 1.178 mV (no limit) at ff_wcs_cold
+     - trip_mv_0p6 = 1.1088, trip_mv_1p4 = 1.059, trip_mv_2p2 = 1.004, delay_ns_0p6 = 67.307, delay_ns_1p4 = 60.077, delay_ns_2p2 = 53.806
+     - offset_nominal measured: 1.059 mV (no limit) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml offset --corner ff_wcs_cold -j 1 --out build/crossings/offset-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - ramp
-     - code = 436, deviation_mv = 0.25042
-     - ramp_linearity met: 0.250424 mV (at most 1.56) at ff_wcs_cold
+     - code = 436, deviation_mv = 0.31493
+     - ramp_linearity met: 0.314926 mV (at most 1.56) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_cold -j 1 --out build/crossings/ramp-ff_wcs_cold --samples 0``
+   * - ff_wcs_cold
+     - top
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 436, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at ff_wcs_cold; function_typical met: 3 (at least 3) at ff_wcs_cold; function_corners met: 3 (at least 3) at ff_wcs_cold; top_attempts met: 1 (at most 1) at ff_wcs_cold; top_spurious met: 0 (at most 0) at ff_wcs_cold; range_function met: 3 (at least 3) at ff_wcs_cold
+     - ``signoff sim bench/crossings.toml top --corner ff_wcs_cold -j 1 --out build/crossings/top-ff_wcs_cold --samples 0``
    * - ff_wcs_hot
      - stability
-     - ota_pm_deg = 68.549, vtoi_pm_deg = 102.72, refbuf_pm_deg = 78.486, refbuf_worst_code = 511
-     - ota_phase_margin met: 68.5486 deg (at least 55) at ff_wcs_hot; vtoi_phase_margin met: 102.718 deg (at least 55) at ff_wcs_hot; refbuf_phase_margin met: 78.4856 deg (at least 55) at ff_wcs_hot
+     - ota_pm_deg = 68.419, vtoi_pm_deg = 102.72, refbuf_pm_deg = 78.485, refbuf_worst_code = 511
+     - ota_phase_margin met: 68.4191 deg (at least 55) at ff_wcs_hot; vtoi_phase_margin met: 102.718 deg (at least 55) at ff_wcs_hot; refbuf_phase_margin met: 78.485 deg (at least 55) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml stability --corner ff_wcs_hot -j 1 --out build/crossings/stability-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - dac
@@ -157,16 +182,29 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - offset
-     - trip_mv_0p6 = 1.5933, trip_mv_1p4 = 1.408, trip_mv_2p2 = 1.376, delay_ns_0p6 = 95.523, delay_ns_1p4 = 78.423, delay_ns_2p2 = 76.133
-     - offset_nominal measured: 1.408 mV (no limit) at ff_wcs_hot
+     - trip_mv_0p6 = 1.3715, trip_mv_1p4 = 1.25, trip_mv_2p2 = 1.219, delay_ns_0p6 = 83.803, delay_ns_1p4 = 67.405, delay_ns_2p2 = 65.078
+     - offset_nominal measured: 1.25 mV (no limit) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml offset --corner ff_wcs_hot -j 1 --out build/crossings/offset-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - ramp
-     - code = 461, deviation_mv = 0.19164
-     - ramp_linearity met: 0.191642 mV (at most 1.56) at ff_wcs_hot
+     - code = 462, deviation_mv = 0.19858
+     - ramp_linearity met: 0.198583 mV (at most 1.56) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_hot -j 1 --out build/crossings/ramp-ff_wcs_hot --samples 0``
-
-These runs have no results yet: top-code_high, top-code_low, code-code_low.
+   * - ff_wcs_hot
+     - top
+     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 461, attempts = 1, spurious_counts = 0
+     - code_error met: 0 LSB (at least -2, at most 2) at ff_wcs_hot; function_typical met: 3 (at least 3) at ff_wcs_hot; function_corners met: 3 (at least 3) at ff_wcs_hot; top_attempts met: 1 (at most 1) at ff_wcs_hot; top_spurious met: 0 (at most 0) at ff_wcs_hot; range_function met: 3 (at least 3) at ff_wcs_hot
+     - ``signoff sim bench/crossings.toml top --corner ff_wcs_hot -j 1 --out build/crossings/top-ff_wcs_hot --samples 0``
+   * - code_high
+     - top
+     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 463, attempts = 1, spurious_counts = 0
+     - code_error met: 0 LSB (at least -2, at most 2) at code_high; function_typical met: 3 (at least 3) at code_high; function_corners met: 3 (at least 3) at code_high; top_attempts met: 1 (at most 1) at code_high; top_spurious met: 0 (at most 0) at code_high; range_function met: 3 (at least 3) at code_high
+     - ``signoff sim bench/crossings.toml top --corner code_high -j 1 --out build/crossings/top-code_high --samples 0``
+   * - code_low
+     - top
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 39, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at code_low; function_typical met: 3 (at least 3) at code_low; function_corners met: 3 (at least 3) at code_low; top_attempts met: 1 (at most 1) at code_low; top_spurious met: 0 (at most 0) at code_low; range_function met: 3 (at least 3) at code_low
+     - ``signoff sim bench/crossings.toml top --corner code_low -j 1 --out build/crossings/top-code_low --samples 0``
 
 2 Reset margin under mismatch
 -----------------------------
@@ -185,21 +223,21 @@ The integrator resets below VREFL so that the start comparator stays untripped w
      - Commands
    * - tt
      - -42.47 (1.05)
-     - 1.74 (2.19)
-     - -44.21
-     - 18.2
+     - 0.92 (2.28)
+     - -43.39
+     - 17.2
      - ``signoff sim bench/crossings.toml reset --corner tt -j 3 --out build/crossings/reset-tt`` and ``signoff sim bench/crossings.toml offset --corner tt -j 3 --out build/crossings/trip-tt``
    * - slow
      - -45.69 (1.19)
-     - 1.41 (2.07)
-     - -47.11
-     - 19.7
+     - 0.67 (2.08)
+     - -46.36
+     - 19.3
      - ``signoff sim bench/crossings.toml reset --corner slow -j 3 --out build/crossings/reset-slow`` and ``signoff sim bench/crossings.toml offset --corner slow -j 3 --out build/crossings/trip-slow``
    * - fast
      - -39.27 (0.94)
-     - 1.97 (2.33)
-     - -41.24
-     - 16.4
+     - 1.02 (2.54)
+     - -40.29
+     - 14.8
      - ``signoff sim bench/crossings.toml reset --corner fast -j 3 --out build/crossings/reset-fast`` and ``signoff sim bench/crossings.toml offset --corner fast -j 3 --out build/crossings/trip-fast``
 
 3 Calibration code under mismatch
@@ -216,6 +254,10 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - Smallest margin to 0 or 511, codes
      - Command
    * - code_high
-     - 466 460 456 456 455 461 467 459 466 467
+     - 467 455 (3 more did not finish and gave no code)
      - 44
      - ``signoff sim bench/crossings.toml ramp --corner code_high -j 3 --out build/crossings/code-code_high``
+   * - code_low
+     - 44 33 (3 more did not finish and gave no code)
+     - 33
+     - ``signoff sim bench/crossings.toml ramp --corner code_low -j 3 --out build/crossings/code-code_low``

@@ -104,8 +104,8 @@ A second reading of the plan and the specification found two more cases. Nothing
        fed by half of a tail current derived from IREF), so the integrator resets about 40 mV below VREFL, beyond
        the combined 4-sigma offsets. Captures open at count 0, and the conversion grows to 1152 counts so that the
        captures close at count 1103.
-     - The top bench prints ``reset_level_mv``. Over 30 mismatch samples the reset level lies 44.2, 47.1 and
-       41.2 mV below the start comparator's trip at 0.6 V at tt, slow and fast, which is 18.2, 19.7 and 16.4 sigma
+     - The top bench prints ``reset_level_mv``. Over 30 mismatch samples the reset level lies 43.4, 46.4 and
+       40.3 mV below the start comparator's trip at 0.6 V at tt, slow and fast, which is 17.2, 19.3 and 14.8 sigma
        of the two combined (``make crossings``, ``doc/crossings.rst`` section 2).
    * - R2
      - With both passives +10% at 85 C, a tt code of 250 leaves 33 codes (2.6% of IR) for mismatch, while a 2 mV
@@ -113,11 +113,10 @@ A second reading of the plan and the specification found two more cases. Nothing
      - serious
      - The random error of IR is budgeted at 2.5% (3 sigma) in all: amplifier offsets below about 2 mV sigma and
        mirror ratios below about 0.4% sigma, with large devices in strong inversion.
-     - The ramp bench's trim search over 10 mismatch samples needs codes 455 to 467 at ss, 2.97 V, 85 C with wcs
-       passives (44 codes left, ``make crossings``, ``doc/crossings.rst`` section 3). At ff, 3.63 V, -40 C with bcs
-       passives a run before the column load's current switches gave codes 32 to 43 (32 codes left) in 7 of 10
-       samples, and 3 stopped with a timestep too small in the search's first ramp. That run is to be repeated
-       and stays listed in ``signoff/pending``.
+     - The ramp bench's trim search under ``make crossings`` gave codes 455 to 472 in 8 samples at ss, 2.97 V,
+       85 C with wcs passives (39 codes left) and 33 to 44 in 7 samples at ff, 3.63 V, -40 C with bcs passives
+       (33 codes left). The other samples passed their time limit at the lowest priority beside a CI run, so the
+       run of 10 samples at each end stays listed in ``signoff/pending``.
 
 3 Findings from simulating the landed design
 --------------------------------------------

@@ -50,21 +50,31 @@ at the lower edge of the window. The case is listed in `signoff/pending`. The 13
 at fast (the deck that `bench/top.py --calibrate` writes, run in ngspice) reached code 56 and tracked from conversion 10, with codes 102, 511 and 921 in its last conversion. With
 1 ps instead of 1 ns trip delays the same run had stopped with a timestep too small (`doc/design_notes.rst`).
 
-The loop gains below were measured with the extracted core over DAC codes 0, 127, 240, 255, 256 and 511, with
-`signoff sim signoff/ashslope.toml stability --corner CORNER`. The worst code is given in parentheses.
+The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "DAC bench without
+rshunt", with the extracted core. The loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
 
-| Phase margin | tt | slow | fast | Limit |
+| Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| OTA in reset | 69.5 deg | 64.6 deg | 70.9 deg | at least 55 deg |
-| V-to-I loop | 100.7 deg | 110.2 deg | 92.6 deg (127) | at least 55 deg |
-| reference buffer | 73.7 deg (255) | 82.5 deg (255) | 64.2 deg (255) | at least 55 deg |
+| ramp deviation (ramp) | 0.260 mV | 0.267 mV | 0.191 mV | at most 1.56 mV |
+| supply error, 1 MHz (supply) | 0.217 mV p-p | 0.199 mV p-p | 0.258 mV p-p | at most 0.8 mV p-p |
+| supply error, 10 MHz, stretch (supply) | 4.06 mV p-p | 3.89 mV p-p | 4.40 mV p-p | at most 0.8 mV p-p |
+| input-referred noise, .noise estimate, stretch (noise) | 0.225 mV rms | 0.203 mV rms | 0.251 mV rms | at most 0.8 mV rms |
+| OTA phase margin in reset (stability) | 67.3 deg | 66.0 deg | 66.3 deg | at least 55 deg |
+| V-to-I phase margin (stability) | 100.7 deg | 110.1 deg | 92.6 deg | at least 55 deg |
+| reference buffer phase margin (stability) | 73.7 deg | 82.5 deg | 64.2 deg | at least 55 deg |
+| power, generator and one column (power) | 0.819 mW | | | at most 1.0 mW at tt |
+| DAC DNL over 30 mismatch samples (dac) | -0.153 to +0.338 step | | | within 0.5 step |
+| comparator offset, sigma of 30 samples (offset) | 1.37 mV | | | reported |
+| full-scale trip difference, sigma of 30 samples (offset) | 3.87 mV | | | reported, 2 LSB is 3.1 mV |
 
 `signoff run signoff/ramp_core.toml` ended in SIGNOFF PASS, with no DRC error in the kit's KLayout deck, an LVS
 match, the extracted core's own ramp deviation within 1.56 mV at the three corners and the planted layout fault
 caught. The drawn core covers 90401 um2 (about 225 by 405 um). The offset bench's figures and the cost of the
 larger comparator input pair are in section 3 of `doc/design_notes.rst`. The crossings of the specification's
-ranges, the reset margin (16 to 20 sigma at the three corners) and the calibration code under mismatch are in
-`doc/crossings.rst`, made by `make crossings`. The noise figure is an estimate from small-signal .noise at frozen
+ranges, the reset margin (14.8 to 19.3 sigma at the three corners) and the calibration code under mismatch are in
+`doc/crossings.rst`, made by `make crossings`. At every crossing and at both ends of the DAC range every
+whole-circuit run completed at its first attempt with no spurious record, and every phase margin is at least
+62.1 deg. The noise figure is an estimate from small-signal .noise at frozen
 operating points, because ngspice has no periodic noise analysis.
 
 ## 2 Use
