@@ -142,6 +142,7 @@ def deck(header, netlist, count, supplies, step_limit, code=None):
     drivers = "top_code_logic.sp" if code is None else "top_code_held.sp"
     vdd, vddl = supplies
     held = "" if code is None else f" code={code}"
+    inputs = " ".join(f"vin{k}={volts}" for k, volts in enumerate(INPUTS))
     trips = " ".join(f"v(trip{k})" for k in range(6))
     return f"""* ashslope whole circuit, {count} conversions
 .include "{header}"
@@ -149,8 +150,8 @@ def deck(header, netlist, count, supplies, step_limit, code=None):
 .include "{STDCELLS}"
 {circuit}
 .include "{ROOT / 'bench' / drivers}"
-* ngspice keeps the last definition of a parameter, so the corner's supplies follow the circuit's defaults.
-.param vdd={vdd} vddl={vddl}{held}
+* ngspice keeps the last definition of a parameter, so the corner's supplies and the inputs follow the defaults.
+.param vdd={vdd} vddl={vddl} {inputs}{held}
 .control
 save v(ramp) v(rst) v(vrefl) {trips} i(VDD)
 tran 2n {tstop:.6e} {last_release - 200e-9:.6e} {step_limit}
