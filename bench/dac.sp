@@ -55,10 +55,10 @@ XU0    d0 b0 vddl 0 sg13g2_buf_1
 * solver settings
 * Every op starts from scratch, and without these nodesets each of the 512 needs gmin stepping. A level
 * shifter that flips needs more than the default 100 iterations, and falls back on gmin stepping without itl1.
-* Without rshunt, because with it every op of a mismatch sample fell back on gmin stepping at about half of the
-* codes and a sample took over 10 minutes. At ss with bcs passives and -40 C, a crossing outside sign-off, the
-* first op had found the leg nodes behind the open switches singular without it.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=1000
+* rshunt of 1e13 (0.1 pS a node, 1e-8 of the ladder current) stopped gmin stepping at ss, -40 C with bcs
+* passives, where one op in 512 had failed, and cut a mismatch sample's time by a sixth. 1e12 did the opposite
+* at tt, so the value is not a free choice.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=1000 rshunt=1e13
 .nodeset v(iref)=1.85 v(vbias)=0.82 v(ibref)=2.23 v(ibvtoi)=2.23 v(ibmir)=2.23 v(ibota)=2.23
 .nodeset v(vr)=0.6 v(xref.out1)=0.7 v(xref.dn)=0.8 v(xref.tail)=1.3
 

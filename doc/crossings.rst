@@ -52,8 +52,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner slow_cold -j 1 --out build/crossings/stability-slow_cold --samples 0``
    * - slow_cold
      - dac
-     - dnl_worst_step = 0.050919
-     - dac_nominal measured: 0.0509194 step (no limit) at slow_cold
+     - dnl_worst_step = 0.050922
+     - dac_nominal measured: 0.0509224 step (no limit) at slow_cold
      - ``signoff sim bench/crossings.toml dac --corner slow_cold -j 1 --out build/crossings/dac-slow_cold --samples 0``
    * - slow_cold
      - offset
@@ -77,8 +77,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner fast_hot_low -j 1 --out build/crossings/stability-fast_hot_low --samples 0``
    * - fast_hot_low
      - dac
-     - dnl_worst_step = 0.08
-     - dac_nominal measured: 0.08 step (no limit) at fast_hot_low
+     - dnl_worst_step = 0.080001
+     - dac_nominal measured: 0.0800014 step (no limit) at fast_hot_low
      - ``signoff sim bench/crossings.toml dac --corner fast_hot_low -j 1 --out build/crossings/dac-fast_hot_low --samples 0``
    * - fast_hot_low
      - offset
@@ -102,8 +102,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_cold -j 1 --out build/crossings/stability-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - dac
-     - dnl_worst_step = 0.05794
-     - dac_nominal measured: 0.0579398 step (no limit) at ss_bcs_cold
+     - dnl_worst_step = 0.05793
+     - dac_nominal measured: 0.0579296 step (no limit) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_cold -j 1 --out build/crossings/dac-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - offset
@@ -127,8 +127,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_hot -j 1 --out build/crossings/stability-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - dac
-     - dnl_worst_step = 0.091404
-     - dac_nominal measured: 0.0914044 step (no limit) at ss_bcs_hot
+     - dnl_worst_step = 0.091406
+     - dac_nominal measured: 0.091406 step (no limit) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ss_bcs_hot -j 1 --out build/crossings/dac-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - offset
@@ -152,8 +152,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner ff_wcs_cold -j 1 --out build/crossings/stability-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - dac
-     - dnl_worst_step = 0.059735
-     - dac_nominal measured: 0.0597352 step (no limit) at ff_wcs_cold
+     - dnl_worst_step = 0.059747
+     - dac_nominal measured: 0.0597469 step (no limit) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_cold -j 1 --out build/crossings/dac-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - offset
@@ -177,8 +177,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml stability --corner ff_wcs_hot -j 1 --out build/crossings/stability-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - dac
-     - dnl_worst_step = 0.071679
-     - dac_nominal measured: 0.0716788 step (no limit) at ff_wcs_hot
+     - dnl_worst_step = 0.071681
+     - dac_nominal measured: 0.0716809 step (no limit) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml dac --corner ff_wcs_hot -j 1 --out build/crossings/dac-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - offset
@@ -254,10 +254,10 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - Smallest margin to 0 or 511, codes
      - Command
    * - code_high
-     - 467 455 (3 more did not finish and gave no code)
-     - 44
+     - 467 460 455 455 456 462 472 463 464 464
+     - 39
      - ``signoff sim bench/crossings.toml ramp --corner code_high -j 3 --out build/crossings/code-code_high``
    * - code_low
-     - 44 33 (3 more did not finish and gave no code)
+     - 44 37 33 33 33 39 46 39 41 39
      - 33
      - ``signoff sim bench/crossings.toml ramp --corner code_low -j 3 --out build/crossings/code-code_low``

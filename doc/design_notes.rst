@@ -93,7 +93,10 @@ Each failure below was met in block or bench simulations at the typical corner u
        delays, without ``xmu`` or with Gear integration passed that point, so the stop depends on the exact
        sequence of steps, and its cause inside ngspice was not found. The decks now use 1 ns, and with it the
        same calibration at fast completed its 13 conversions at the first attempt. The retry with shorter step
-       limits stays, logged, as a fallback.
+       limits stays, logged, as a fallback. ``make top`` at tt (schematic core, 1 ns trip delays) then stopped in
+       conversion 9 at its first attempt and in conversion 2 at the other two, each within a few counts of a
+       comparator trip or the ramp reset, with no trouble node named by ngspice and no warning from d_cosim. The
+       case stays listed in ``signoff/pending`` (top_robustness).
    * - The whole-circuit bench took about 18 minutes of one loaded core for each of six runs (three corners, two
        input cases), about half of the CPU time that CI may spend
      - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
@@ -115,9 +118,14 @@ Each failure below was met in block or bench simulations at the typical corner u
      - ``rshunt=1e12``, added so that the first op converged at ss with bcs passives and -40 C, made the op at
        about half of the 512 codes fall back on gmin stepping. Over the first 48 codes of a sample, 34 ops
        needed gmin stepping with it and 2 without, and the outputs differed by at most 0.12 uV.
-     - The DAC bench runs without rshunt. Its first op at ss with bcs passives and -40 C had not converged without
-       it, the figure of that crossing in ``doc/crossings.rst`` was made with it, and the case is listed in
-       ``signoff/pending``.
+     - The DAC bench first ran without rshunt. At ss with bcs passives and -40 C, a crossing, nearly every op then
+       fell back on gmin stepping because the first Newton iteration found rppd nodes singular, and the op at code
+       332 failed after every fallback. Which op fails depends on the solution that the previous op leaves, so
+       the same code passed when it followed code 0 directly. ``rshunt=1e13`` removed the gmin stepping at that
+       crossing (21 ops in 1957 iterations instead of 15353) and at tt cut six mismatch samples from 10.6 to 8.9
+       minutes of CPU with the same DNL to five digits (``signoff sim`` of the deck with and without it, seeds 1
+       to 6). At ss, 2.97 V, -40 C with typical passives every op still takes gmin stepping with or without it;
+       that corner is only a crossing for this bench, and its ops converge.
 
 2 Layout failures and fixes
 ---------------------------

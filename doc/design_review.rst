@@ -113,10 +113,9 @@ A second reading of the plan and the specification found two more cases. Nothing
      - serious
      - The random error of IR is budgeted at 2.5% (3 sigma) in all: amplifier offsets below about 2 mV sigma and
        mirror ratios below about 0.4% sigma, with large devices in strong inversion.
-     - The ramp bench's trim search under ``make crossings`` gave codes 455 to 472 in 8 samples at ss, 2.97 V,
-       85 C with wcs passives (39 codes left) and 33 to 44 in 7 samples at ff, 3.63 V, -40 C with bcs passives
-       (33 codes left). The other samples passed their time limit at the lowest priority beside a CI run, so the
-       run of 10 samples at each end stays listed in ``signoff/pending``.
+     - The ramp bench's trim search under ``make crossings`` gave codes 455 to 472 in 10 mismatch samples at ss,
+       2.97 V, 85 C with wcs passives (39 codes left) and 33 to 46 in 10 samples at ff, 3.63 V, -40 C with bcs
+       passives (33 codes left), ``doc/crossings.rst`` section 3.
 
 3 Findings from simulating the landed design
 --------------------------------------------

@@ -47,8 +47,9 @@ code".
 
 At fast the column at VREFL + 1022.5 LSB reads 1021, one count under the row's 1022, with the calibration count
 at the lower edge of the window. The case is listed in `signoff/pending`. The 13-conversion calibration from power-up
-at fast (the deck that `bench/top.py --calibrate` writes, run in ngspice) reached code 56 and tracked from conversion 10, with codes 102, 511 and 921 in its last conversion. With
-1 ps instead of 1 ns trip delays the same run had stopped with a timestep too small (`doc/design_notes.rst`).
+at fast (the deck that `bench/top.py --calibrate` writes, run in ngspice) reached code 56 and tracked from conversion 10, with codes 102, 511 and 921 in its last conversion. At tt,
+`make top` stopped with a timestep too small in conversion 9 at its first attempt and in conversion 2 at its other
+two, so the calibration from power-up on transistors is listed in `signoff/pending` (`doc/design_notes.rst`).
 
 The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "DAC bench without
 rshunt", with the extracted core. The loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
@@ -74,7 +75,8 @@ larger comparator input pair are in section 3 of `doc/design_notes.rst`. The cro
 ranges, the reset margin (14.8 to 19.3 sigma at the three corners) and the calibration code under mismatch are in
 `doc/crossings.rst`, made by `make crossings`. At every crossing and at both ends of the DAC range every
 whole-circuit run completed at its first attempt with no spurious record, and every phase margin is at least
-62.1 deg. The noise figure is an estimate from small-signal .noise at frozen
+62.1 deg. Over 10 mismatch samples the calibration code stays 39 codes from 511 at ss, 2.97 V, 85 C with wcs
+passives and 33 codes from 0 at ff, 3.63 V, -40 C with bcs passives. The noise figure is an estimate from small-signal .noise at frozen
 operating points, because ngspice has no periodic noise analysis.
 
 ## 2 Use
