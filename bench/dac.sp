@@ -53,12 +53,15 @@ XU1    d1 b1 vddl 0 sg13g2_buf_1
 XU0    d0 b0 vddl 0 sg13g2_buf_1
 
 * solver settings
-* Every op starts from scratch, and without these nodesets each of the 512 needs gmin stepping. A level
-* shifter that flips needs more than the default 100 iterations, and falls back on gmin stepping without itl1.
+* Every op starts from scratch, and without these nodesets each of the 512 needs gmin stepping. itl1=200
+* lets a level shifter that flips take more than the default 100 iterations. An op that has not converged by
+* then goes on to fail anyway: in two tt mismatch samples the same ops (4 and 62) took gmin stepping at an itl1
+* of 60, 100, 200 and 1000 with the same outputs to the last digit, and 200 cut the samples' time from 68 and
+* 146 s to 55 and 82 s against 1000.
 * rshunt of 1e13 (0.1 pS a node, 1e-8 of the ladder current) stopped gmin stepping at ss, -40 C with bcs
 * passives, where one op in 512 had failed, and cut a mismatch sample's time by a sixth. 1e12 did the opposite
 * at tt, so the value is not a free choice.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=1000 rshunt=1e13
+.options reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=200 rshunt=1e13
 .nodeset v(iref)=1.85 v(vbias)=0.82 v(ibref)=2.23 v(ibvtoi)=2.23 v(ibmir)=2.23 v(ibota)=2.23
 .nodeset v(vr)=0.6 v(xref.out1)=0.7 v(xref.dn)=0.8 v(xref.tail)=1.3
 

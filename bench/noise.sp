@@ -91,6 +91,12 @@ VCN      cn_src 0 1.40078
 RCN      cn_src cn 1k
 XCOL1    vdd vddl 0 cp cn en t1 vbias comparator
 
+* solver settings
+* Every noise analysis solves its own operating point from scratch, and at the slow corner each fell back on
+* gmin stepping. rshunt of 1e13 (0.1 pS a node) cut the slow run from about 4 to 1.2 minutes of CPU, with the
+* input-referred noise the same to seven digits.
+.options rshunt=1e13
+
 .control
 set wr_singlescale
 set wr_vecnames

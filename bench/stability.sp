@@ -66,6 +66,13 @@ XCOL0    vdd vddl 0 ramp_far in en t0 vbias comparator
 XCOL1    vdd vddl 0 ramp_far in en t1 vbias comparator
 XCOL2    vdd vddl 0 ramp_far in en t2 vbias comparator
 
+* solver settings
+* Each ac analysis solves its own operating point from scratch, so the sweep has no op of its own. At the slow
+* corner nearly every op fell back on gmin stepping. In a run of this deck at slow for code 255 alone,
+* rshunt of 1e13 (0.1 pS a node) cut the CPU time from 151 to 47 s, and dropping the sweep's own op to 38 s,
+* with the same phase margins to six digits.
+.options rshunt=1e13
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -85,8 +92,6 @@ foreach code 0 127 240 255 256 511
     alter vb$bit dc = $&level
     let weight = weight / 2
   end
-  op
-  print v(vr) v(vdac) v(vres) v(vsum) v(ramp)
 
   alter @vpref[acmag] = 1
   ac dec 20 1 1g

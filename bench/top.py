@@ -25,8 +25,10 @@ MEASURED, RANGE = (0, 1, 2), (3, 4, 5)
 PERIOD = 20e-9
 CONVERSION_COUNTS = 1152
 FIRST_RELEASE = 1.033e-6
-WINDOW_LOW, WINDOW_HIGH = 1023, 1024
-LOCK_LOW, LOCK_HIGH = 1022, 1025
+# The loop's window and the lock band are in half counts; the window's centre, 2049, is 1024.5 counts.
+WINDOW_LOW, WINDOW_HIGH = 2048, 2050
+WINDOW_CENTRE = 2049
+LOCK_LOW, LOCK_HIGH = 2046, 2052
 START_EARLIEST = 8
 CAL_EARLIEST = 600
 TRACKING_LOW, TRACKING_HIGH = 1000, 1047
@@ -36,7 +38,8 @@ CALIBRATE_CONVERSIONS = 13
 STEP_LIMITS = ("10n", "9n", "8n")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) caltripped ([01]) tracking ([01]) "
+LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) half (-?\d+) caltripped ([01]) "
+                      r"tracking ([01]) "
                       r"codes" + r" (\d+)" * 6 + r" rises" + r" (\d+)" * 8)
 NAMES = ("column 0", "column 1", "column 2", "column 3", "column 4", "column 5", "start", "calibration")
 
@@ -48,11 +51,11 @@ class TopError(Exception):
 # Reading the run
 
 def record_of(match, before):
-    number, dac, start, cal, tripped, tracking, *rest = (int(word) for word in match.groups())
+    number, dac, start, cal, half, tripped, tracking, *rest = (int(word) for word in match.groups())
     codes, rises = rest[:6], rest[6:]
     if any(now < then for now, then in zip(rises, before)):
         raise TopError(f"the trip edge counts fall in conversion {number}")
-    return {"number": number, "dac": dac, "start": start, "cal": cal, "tripped": bool(tripped),
+    return {"number": number, "dac": dac, "start": start, "cal": cal, "half": half, "tripped": bool(tripped),
             "tracking": bool(tracking), "codes": codes, "rises": rises,
             "trips": [now - then for now, then in zip(rises, before)]}
 
@@ -107,18 +110,19 @@ def conversions_to_lock(records):
     """First conversion from which every calibration count stays inside the lock band; None if it never settles."""
     locked = None
     for record in records:
-        inside = record["tripped"] and LOCK_LOW <= record["cal"] <= LOCK_HIGH
+        inside = record["tripped"] and LOCK_LOW <= record["half"] <= LOCK_HIGH
         locked = (locked or record["number"]) if inside else None
     return locked
 
 
 def next_code(code, record, slope):
-    """Code that scales the ramp's current by the ratio of the calibration count to 1023.5. The DAC sets a share
-    0.6 + 0.4 code / 512 of the base current. Without a calibration trip the ramp's measured slope stands in."""
+    """Code that scales the ramp's current by the ratio of the calibration count to the window's centre, in half
+    counts. The DAC sets a share 0.6 + 0.4 code / 512 of the base current. Without a calibration trip the ramp's
+    measured slope stands in."""
     if record["tripped"]:
-        factor = record["cal"] / 1023.5
+        factor = record["half"] / WINDOW_CENTRE
     elif slope and slope > 0:
-        factor = 1.6 / (1023.5 * PERIOD * slope)
+        factor = 1.6 / (WINDOW_CENTRE / 2 * PERIOD * slope)
     else:
         raise TopError(f"code {code} gave neither a calibration trip nor a rising ramp")
     share = (0.6 + 0.4 * code / 512) * factor
@@ -126,7 +130,7 @@ def next_code(code, record, slope):
 
 
 def in_window(record):
-    return record["tripped"] and WINDOW_LOW <= record["cal"] <= WINDOW_HIGH
+    return record["tripped"] and WINDOW_LOW <= record["half"] <= WINDOW_HIGH
 
 
 def rising_edges(values, half):
@@ -183,8 +187,8 @@ def ngspice(path, tag, code):
             if line.startswith("ashslope conversion"):
                 words = line.split()
                 dac = words[4] if code is None else code
-                print(f"{tag}conversion {words[2]}: code {dac}, c_start {words[6]}, c_cal {words[8]}, "
-                      f"columns {' '.join(words[14:20])}", flush=True)
+                print(f"{tag}conversion {words[2]}: code {dac}, c_start {words[6]}, c_cal {words[8]} "
+                      f"({words[10]} half counts), columns {' '.join(words[16:22])}", flush=True)
     return "".join(lines), process.returncode
 
 
@@ -235,7 +239,8 @@ def search(folder, supplies):
         code = next_code(code, last, number(text, "slope_v_per_s"))
         if code in tried and count == 2:
             return runs
-    raise TopError(f"no code put the calibration count in {WINDOW_LOW} to {WINDOW_HIGH} within {SEARCH_RUNS} runs")
+    raise TopError(f"no code put the calibration count in {WINDOW_LOW} to {WINDOW_HIGH} half counts within "
+                   f"{SEARCH_RUNS} runs")
 
 
 def figures(folder, runs, vddl, calibrate):
@@ -256,6 +261,7 @@ def figures(folder, runs, vddl, calibrate):
         "calibration_code": last["dac"] if calibrate else final["code"],
         "c_start": last["start"],
         "c_cal": last["cal"],
+        "c_cal_half": last["half"],
         "reset_level_mv": number(final["text"], "reset_level_mv"),
     }
     for k in range(6):

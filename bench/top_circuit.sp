@@ -125,5 +125,9 @@ XCOL5    vdd_c5 vddl_c5 0 ramp_far in5 en5 trip5 vbias comparator
 
 * Solver
 * With 10 ns steps the trapezoidal rule leaves stiff logic and latch nodes ringing from step to step, and the
-* first step after a logic event then failed to converge at any size. xmu=0.4 damps that ringing.
-.options reltol=1e-3 rshunt=1e12 xmu=0.4
+* first step after a logic event then failed to converge at any size. xmu=0.4 damped that ringing, but at
+* ff, 3.63 V, -40 C with bcs passives the held run at code 38 still stopped at the first release, at every
+* attempt with a 10 ns step limit (node vrefl, 1.034 us), and minbreak=1p did not help. Gear integration damps
+* stiff nodes by itself: the same deck passed with the same codes in 241 s of CPU, against 237 s for the
+* trapezoidal rule's second attempt with a 9 ns limit.
+.options method=gear reltol=1e-3 rshunt=1e12

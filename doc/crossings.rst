@@ -67,13 +67,13 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner slow_cold -j 1 --out build/crossings/ramp-slow_cold --samples 0``
    * - slow_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 228, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 227, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at slow_cold; function_typical met: 3 (at least 3) at slow_cold; function_corners met: 3 (at least 3) at slow_cold; top_attempts met: 1 (at most 1) at slow_cold; top_spurious met: 0 (at most 0) at slow_cold; range_function met: 3 (at least 3) at slow_cold
      - ``signoff sim bench/crossings.toml top --corner slow_cold -j 1 --out build/crossings/top-slow_cold --samples 0``
    * - fast_hot_low
      - stability
      - ota_pm_deg = 67.764, vtoi_pm_deg = 97.707, refbuf_pm_deg = 71.69, refbuf_worst_code = 255
-     - ota_phase_margin met: 67.764 deg (at least 55) at fast_hot_low; vtoi_phase_margin met: 97.7069 deg (at least 55) at fast_hot_low; refbuf_phase_margin met: 71.6904 deg (at least 55) at fast_hot_low
+     - ota_phase_margin met: 67.764 deg (at least 55) at fast_hot_low; vtoi_phase_margin met: 97.7068 deg (at least 55) at fast_hot_low; refbuf_phase_margin met: 71.6903 deg (at least 55) at fast_hot_low
      - ``signoff sim bench/crossings.toml stability --corner fast_hot_low -j 1 --out build/crossings/stability-fast_hot_low --samples 0``
    * - fast_hot_low
      - dac
@@ -92,8 +92,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner fast_hot_low -j 1 --out build/crossings/ramp-fast_hot_low --samples 0``
    * - fast_hot_low
      - top
-     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 2, calibration_code = 249, attempts = 1, spurious_counts = 0
-     - code_error met: 0 LSB (at least -2, at most 2) at fast_hot_low; function_typical met: 3 (at least 3) at fast_hot_low; function_corners met: 3 (at least 3) at fast_hot_low; top_attempts met: 1 (at most 1) at fast_hot_low; top_spurious met: 0 (at most 0) at fast_hot_low; range_function missed: 2 (at least 3) at fast_hot_low
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 248, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at fast_hot_low; function_typical met: 3 (at least 3) at fast_hot_low; function_corners met: 3 (at least 3) at fast_hot_low; top_attempts met: 1 (at most 1) at fast_hot_low; top_spurious met: 0 (at most 0) at fast_hot_low; range_function met: 3 (at least 3) at fast_hot_low
      - ``signoff sim bench/crossings.toml top --corner fast_hot_low -j 1 --out build/crossings/top-fast_hot_low --samples 0``
    * - ss_bcs_cold
      - stability
@@ -117,13 +117,13 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_cold -j 1 --out build/crossings/ramp-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 39, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 38, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at ss_bcs_cold; function_typical met: 3 (at least 3) at ss_bcs_cold; function_corners met: 3 (at least 3) at ss_bcs_cold; top_attempts met: 1 (at most 1) at ss_bcs_cold; top_spurious met: 0 (at most 0) at ss_bcs_cold; range_function met: 3 (at least 3) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml top --corner ss_bcs_cold -j 1 --out build/crossings/top-ss_bcs_cold --samples 0``
    * - ss_bcs_hot
      - stability
      - ota_pm_deg = 64.127, vtoi_pm_deg = 92.039, refbuf_pm_deg = 63.909, refbuf_worst_code = 255
-     - ota_phase_margin met: 64.1271 deg (at least 55) at ss_bcs_hot; vtoi_phase_margin met: 92.0393 deg (at least 55) at ss_bcs_hot; refbuf_phase_margin met: 63.9086 deg (at least 55) at ss_bcs_hot
+     - ota_phase_margin met: 64.1271 deg (at least 55) at ss_bcs_hot; vtoi_phase_margin met: 92.0392 deg (at least 55) at ss_bcs_hot; refbuf_phase_margin met: 63.9086 deg (at least 55) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml stability --corner ss_bcs_hot -j 1 --out build/crossings/stability-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - dac
@@ -148,7 +148,7 @@ Each figure below was printed by the command in the last column, with bench/cros
    * - ff_wcs_cold
      - stability
      - ota_pm_deg = 69.416, vtoi_pm_deg = 111.1, refbuf_pm_deg = 82.753, refbuf_worst_code = 511
-     - ota_phase_margin met: 69.4159 deg (at least 55) at ff_wcs_cold; vtoi_phase_margin met: 111.101 deg (at least 55) at ff_wcs_cold; refbuf_phase_margin met: 82.7527 deg (at least 55) at ff_wcs_cold
+     - ota_phase_margin met: 69.4158 deg (at least 55) at ff_wcs_cold; vtoi_phase_margin met: 111.101 deg (at least 55) at ff_wcs_cold; refbuf_phase_margin met: 82.7526 deg (at least 55) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml stability --corner ff_wcs_cold -j 1 --out build/crossings/stability-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - dac
@@ -167,7 +167,7 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_cold -j 1 --out build/crossings/ramp-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 436, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 435, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at ff_wcs_cold; function_typical met: 3 (at least 3) at ff_wcs_cold; function_corners met: 3 (at least 3) at ff_wcs_cold; top_attempts met: 1 (at most 1) at ff_wcs_cold; top_spurious met: 0 (at most 0) at ff_wcs_cold; range_function met: 3 (at least 3) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml top --corner ff_wcs_cold -j 1 --out build/crossings/top-ff_wcs_cold --samples 0``
    * - ff_wcs_hot
@@ -192,17 +192,17 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_hot -j 1 --out build/crossings/ramp-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - top
-     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 461, attempts = 1, spurious_counts = 0
-     - code_error met: 0 LSB (at least -2, at most 2) at ff_wcs_hot; function_typical met: 3 (at least 3) at ff_wcs_hot; function_corners met: 3 (at least 3) at ff_wcs_hot; top_attempts met: 1 (at most 1) at ff_wcs_hot; top_spurious met: 0 (at most 0) at ff_wcs_hot; range_function met: 3 (at least 3) at ff_wcs_hot
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 460, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at ff_wcs_hot; function_typical met: 3 (at least 3) at ff_wcs_hot; function_corners met: 3 (at least 3) at ff_wcs_hot; top_attempts met: 1 (at most 1) at ff_wcs_hot; top_spurious met: 0 (at most 0) at ff_wcs_hot; range_function met: 3 (at least 3) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml top --corner ff_wcs_hot -j 1 --out build/crossings/top-ff_wcs_hot --samples 0``
    * - code_high
      - top
-     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 463, attempts = 1, spurious_counts = 0
-     - code_error met: 0 LSB (at least -2, at most 2) at code_high; function_typical met: 3 (at least 3) at code_high; function_corners met: 3 (at least 3) at code_high; top_attempts met: 1 (at most 1) at code_high; top_spurious met: 0 (at most 0) at code_high; range_function met: 3 (at least 3) at code_high
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 462, attempts = 1, spurious_counts = 0
+     - code_error met: 1 LSB (at least -2, at most 2) at code_high; function_typical met: 3 (at least 3) at code_high; function_corners met: 3 (at least 3) at code_high; top_attempts met: 1 (at most 1) at code_high; top_spurious met: 0 (at most 0) at code_high; range_function met: 3 (at least 3) at code_high
      - ``signoff sim bench/crossings.toml top --corner code_high -j 1 --out build/crossings/top-code_high --samples 0``
    * - code_low
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 39, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 38, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at code_low; function_typical met: 3 (at least 3) at code_low; function_corners met: 3 (at least 3) at code_low; top_attempts met: 1 (at most 1) at code_low; top_spurious met: 0 (at most 0) at code_low; range_function met: 3 (at least 3) at code_low
      - ``signoff sim bench/crossings.toml top --corner code_low -j 1 --out build/crossings/top-code_low --samples 0``
 

@@ -95,8 +95,10 @@ Each failure below was met in block or bench simulations at the typical corner u
        same calibration at fast completed its 13 conversions at the first attempt. The retry with shorter step
        limits stays, logged, as a fallback. ``make top`` at tt (schematic core, 1 ns trip delays) then stopped in
        conversion 9 at its first attempt and in conversion 2 at the other two, each within a few counts of a
-       comparator trip or the ramp reset, with no trouble node named by ngspice and no warning from d_cosim. The
-       case stays listed in ``signoff/pending`` (top_robustness).
+       comparator trip or the ramp reset, with no trouble node named by ngspice and no warning from d_cosim.
+       With the loop timed to half a count, ``make top`` at tt completed its 13 conversions at the first attempt,
+       locked from conversion 8 at code 234. The cause of the earlier stops was not found, so one completed run
+       shows only that this sequence of steps passes; the logged retry stays.
    * - The whole-circuit bench took about 18 minutes of one loaded core for each of six runs (three corners, two
        input cases), about half of the CPU time that CI may spend
      - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
@@ -126,6 +128,44 @@ Each failure below was met in block or bench simulations at the typical corner u
        minutes of CPU with the same DNL to five digits (``signoff sim`` of the deck with and without it, seeds 1
        to 6). At ss, 2.97 V, -40 C with typical passives every op still takes gmin stepping with or without it;
        that corner is only a crossing for this bench, and its ops converge.
+   * - At code_low (ff, 3.63 V, -40 C, bcs passives) the held whole-circuit run at code 38 stopped with a timestep
+       too small at the first release (1.034 us, node vrefl) and completed only at its second attempt
+     - The trapezoidal rule, even damped by xmu=0.4, did not converge through the first release at that crossing
+       with a 10 ns step limit; the stop repeats exactly on a rerun of the same deck, and minbreak=1p does not
+       move it. The cause inside the circuit's solution was not traced further.
+     - Gear integration in the whole-circuit deck, which passed that deck with the same codes and about the same
+       CPU time. An earlier version of the deck, with 1 ns logic edges and no held comparator nodes, had stopped
+       more often with Gear; with Gear now, the held runs at tt, slow and fast (``signoff sim``, schematic core)
+       and at all eight crossings (``bench/crossings.py --only top-``) completed at their first attempt, at codes
+       within one of the trapezoidal rule's, with the same code errors and range columns.
+   * - A clean-clone ``.ci/run`` took 245.9 minutes of CPU against a budget of about 200
+     - A sign-off run of the same version on this machine, with each ngspice run timed, spent 59.0 minutes in the
+       DAC's 30 mismatch samples, 24.6 in the supply bench, 20.1 in the whole circuit, 17.2 in the stability bench
+       and 17.3 more when the planted fault reran it at the three corners, 9.1 in the ramp, 8.5 in the offset
+       samples, 5.8 in the noise bench and 1.6 in the power bench (163 minutes in ngspice, 165 in the whole
+       ``signoff run``). An op of the DAC sweep that has not converged in 200
+       Newton iterations does not converge in 1000 either, and took gmin stepping after spending them. The
+       stability bench's slow run took 12.2 minutes, because each of its ops there fell back on gmin stepping
+       and each ac analysis solves its own op on top of the sweep's own; the noise bench's ops at slow did the
+       same. The whole circuit's search needed three runs.
+     - ``itl1=200`` in the DAC bench, with the same outputs to the last digit; ``rshunt=1e13`` in the stability
+       and noise benches, with the same figures to six and seven digits, and no sweep op in the stability bench;
+       the half-count loop below, after which the whole circuit's search needs two runs (``signoff sim``
+       at tt, slow and fast).
+   * - At fast, and at ff, 2.97 V, 85 C, the column at VREFL + 1022.5 LSB read 1021, one code under its row
+     - The loop's window held the calibration count, start trip to calibration trip in whole counts, at 1023 or
+       1024, so the full scale could lie anywhere from 1022 to 1025 counts. A column reads the whole counts from
+       the start trip to its own, so at 1023 counts or less and an unlucky clock phase that column reads 1021.
+       No window of whole counts that the DAC step allows holds 1022 at every phase: a one-count window lets the
+       code cycle, because the step is up to 1.33 counts. A window moved up by one count still admits 1023 counts.
+     - The start and calibration trips are timed to half a count: a flop on the falling clock edge samples both,
+       synchronised like the others, and the capture notes whether it saw the trip first. The loop holds the
+       calibration count at 2048 to 2050 half counts, 1023.5 to 1025.5 counts, three half counts wide against the
+       largest DAC step of 2.7. The column then reads 1022 or 1023 at every phase, and the 90% input reads its
+       code plus 0 to 2 (``tb/ashslope_ctrl_tb.sv``, cases ``phases_typical``, ``phases_slow`` and
+       ``phases_fast``, which move the comparator delay across the clock period and let the passives drift
+       across the window). The whole circuit at tt, slow and fast (schematic core, ``signoff sim
+       signoff/ashslope.toml top --corner CORNER``) read 0, 1022 or 1023, and 1023 at all three.
 
 2 Layout failures and fixes
 ---------------------------

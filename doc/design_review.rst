@@ -156,13 +156,17 @@ and what now covers it.
        with no series node. The output stage stays clear for 170 to 300 ns after arming, so that the latch
        reports only once both input paths are awake. Without that blanking the held comparator tripped at arming
        in 1 of 30 mismatch samples. The whole-circuit bench holds the DAC code at the searched code and carries
-       the three range inputs as columns 3 to 5 of the same run.
+       the three range inputs as columns 3 to 5 of the same run. The range column at VREFL + 1022.5 LSB read
+       1021 at fast, because a window of whole counts let the full scale lie at 1022 to 1025 counts; the loop now
+       times the start and calibration trips to half a count and holds 2048 to 2050 half counts, where the
+       architecture had 1023 to 1024 counts (``doc/design_notes.rst``).
      - Rows of the project: the largest number of attempts of any whole-circuit run (at most 1), conversion
        records that no working circuit produces (none), and the range columns read 0, 1022 or 1023, and 1023,
        at every corner. The whole circuit at the crossings in ``doc/crossings.rst``. The retry stays as a logged
        fallback. Before the trip delays went from 1 ps to 1 ns, the calibration from power-up at fast
-       (``bench/top.py --calibrate``) stopped once in its seventh conversion. The cause was not found, so the case
-       stays listed in ``signoff/pending`` (top_robustness).
+       (``bench/top.py --calibrate``) stopped once in its seventh conversion, and later ``make top`` at tt in
+       conversions 9 and 2. With the loop timed to half a count ``make top`` at tt completed at its first attempt.
+       The cause of the earlier stops was not found (``doc/design_notes.rst``).
    * - V3
      - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
      - minor

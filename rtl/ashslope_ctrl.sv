@@ -16,6 +16,7 @@ module ashslope_ctrl #(
     output logic [COLUMNS-1:0][9:0]   column_code,
     output logic [10:0]               start_count,
     output logic signed [11:0]        cal_count,
+    output logic signed [12:0]        cal_half,
     output logic                      cal_tripped,
     output logic                      result_valid,
     output logic                      tracking,
@@ -29,8 +30,12 @@ module ashslope_ctrl #(
     localparam int DECIDE        = 1106;
     localparam int ARM           = 1136;
     localparam int FULL_SCALE    = 1023;
-    localparam logic signed [11:0] WINDOW_LOW  = 12'sd1023;
-    localparam logic signed [11:0] WINDOW_HIGH = 12'sd1024;
+    // The loop's window is counted in half counts. A column at VREFL + 1022.5 LSB then reads 1022 or 1023 at every
+    // clock phase, which needs at least 1023.5 counts from the start trip to the calibration trip; a calibration
+    // count of 2048 half counts or more ensures that. The window is three half counts wide, wider than the largest
+    // DAC step (1.33 counts at code 0), so that the code never cycles.
+    localparam logic signed [12:0] WINDOW_LOW  = 13'sd2048;
+    localparam logic signed [12:0] WINDOW_HIGH = 13'sd2050;
     localparam logic signed [12:0] CODE_TOP    = 13'sd1023;
     localparam int SEARCH_START  = 256;
 
@@ -70,11 +75,35 @@ module ashslope_ctrl #(
         end
     end
 
+    // Falling-edge samples of the start and calibration trips
+    // A flop on the falling edge samples the two reference comparators, and its output is synchronised like the
+    // others. When the rising-edge chain first reports a trip, the falling-edge chain reports it too only if the
+    // trip came before the falling edge inside the count that the rising edge caught, so the trip is timed to half
+    // a count.
+    logic [1:0] fall, fall_meta, fall_sync;
+
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n)
+            fall <= '0;
+        else
+            fall <= {cal_trip, start_trip};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fall_meta <= '0;
+            fall_sync <= '0;
+        end else begin
+            fall_meta <= fall;
+            fall_sync <= fall_meta;
+        end
+    end
+
     // Captures
     // Captures are open from count 0 to CAPTURE_LAST, so a comparator already tripped at count 0 reads raw count 0.
     logic                     capture_open;
     logic [INPUTS-1:0]        captured;
     logic [INPUTS-1:0][10:0]  raw;
+    logic [1:0]               early;
 
     assign capture_open = (count <= 11'(CAPTURE_LAST));
 
@@ -82,14 +111,18 @@ module ashslope_ctrl #(
         if (!rst_n) begin
             captured <= '0;
             raw      <= '0;
+            early    <= '0;
         end else if (count == 11'(RESET_FIRST)) begin
             captured <= '0;
             raw      <= '0;
+            early    <= '0;
         end else if (capture_open) begin
             for (int i = 0; i < INPUTS; i++)
                 if (trip_sync[i] && !captured[i]) begin
                     captured[i] <= 1'b1;
                     raw[i]      <= count;
+                    if (i >= COLUMNS)
+                        early[i - COLUMNS] <= fall_sync[i - COLUMNS];
                 end
         end
     end
@@ -113,9 +146,15 @@ module ashslope_ctrl #(
     logic [10:0]        origin;
     logic signed [12:0] column_offset [COLUMNS];
     logic signed [12:0] cal_offset;
+    logic signed [13:0] start_half, cal_half_time, cal_half_offset;
 
     assign origin     = captured[START] ? raw[START] : 11'(CAPTURE_LAST + 1);
     assign cal_offset = $signed({2'b00, raw[CAL]}) - $signed({2'b00, origin});
+
+    // Half-count times: twice the raw count, less one for a trip that the falling edge saw first.
+    assign start_half      = $signed({2'b00, origin, 1'b0}) - $signed({13'd0, captured[START] & early[0]});
+    assign cal_half_time   = $signed({2'b00, raw[CAL], 1'b0}) - $signed({13'd0, early[1]});
+    assign cal_half_offset = cal_half_time - start_half;
 
     always_comb
         for (int i = 0; i < COLUMNS; i++)
@@ -127,6 +166,7 @@ module ashslope_ctrl #(
             column_code  <= '0;
             start_count  <= '0;
             cal_count    <= '0;
+            cal_half     <= '0;
             cal_tripped  <= 1'b0;
             result_valid <= 1'b0;
         end else begin
@@ -141,6 +181,7 @@ module ashslope_ctrl #(
                         column_code[i] <= 10'(column_offset[i]);
                 start_count <= origin;
                 cal_count   <= 12'(cal_offset);
+                cal_half    <= 13'(cal_half_offset);
                 cal_tripped <= captured[CAL];
             end
         end
@@ -151,8 +192,8 @@ module ashslope_ctrl #(
     logic [3:0] bit_index;
     logic       too_shallow, too_steep;
 
-    assign too_shallow = !cal_tripped || cal_count > WINDOW_HIGH;
-    assign too_steep   = cal_tripped && cal_count < WINDOW_LOW;
+    assign too_shallow = !cal_tripped || cal_half > WINDOW_HIGH;
+    assign too_steep   = cal_tripped && cal_half < WINDOW_LOW;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ["typical", "slow", "fast", "never_trips", "saturate_high", "saturate_low", "out_of_range"]
+CASES = ["typical", "slow", "fast", "phases_typical", "phases_slow", "phases_fast", "never_trips", "saturate_high", "saturate_low", "out_of_range"]
 
 
 @pytest.fixture(scope="module")

@@ -17,13 +17,13 @@ CODES = (102, 512, 921, 0, 1022, 1023)
 
 
 def line(number, start=33, cal=1024, tripped=1, tracking=0, codes=CODES, rises=(1,) * 8):
-    return (f"ashslope conversion {number} dac 240 start {start} cal {cal} caltripped {tripped} tracking {tracking} "
-            f"codes {' '.join(map(str, codes))} rises {' '.join(map(str, rises))}")
+    return (f"ashslope conversion {number} dac 240 start {start} cal {cal} half {2 * cal} caltripped {tripped} "
+            f"tracking {tracking} codes {' '.join(map(str, codes))} rises {' '.join(map(str, rises))}")
 
 
-def record(start=33, cal=1024, tripped=True, tracking=True, trips=(1,) * 8):
-    return {"number": 1, "dac": 240, "start": start, "cal": cal, "tripped": tripped, "tracking": tracking,
-            "codes": list(CODES), "trips": list(trips)}
+def record(start=33, cal=1024, tripped=True, tracking=True, trips=(1,) * 8, half=None):
+    return {"number": 1, "dac": 240, "start": start, "cal": cal, "half": 2 * cal if half is None else half,
+            "tripped": tripped, "tracking": tracking, "codes": list(CODES), "trips": list(trips)}
 
 
 # Log records
@@ -112,12 +112,13 @@ def test_steep_ramp_lowers_the_code():
 
 def test_code_step_is_about_one_count():
     # A share of 0.7875 at code 240 moves by 0.4 / 512 a code, so 1% of count is about 10 codes.
-    assert top.next_code(240, record(cal=1013.265, tripped=True), None) == 230
-    assert top.next_code(240, record(cal=1023, tripped=True), None) == 240
+    assert top.next_code(240, record(half=2049 * 0.99, tripped=True), None) == 230
+    assert top.next_code(240, record(half=2049, tripped=True), None) == 240
+    assert top.next_code(240, record(half=2048, tripped=True), None) == 240
 
 
 def test_untripped_search_uses_the_slope():
-    ideal = 1.6 / (1023.5 * top.PERIOD)
+    ideal = 1.6 / (1024.5 * top.PERIOD)
     assert top.next_code(240, record(cal=-36, tripped=False), ideal) == 240
     assert top.next_code(240, record(cal=-36, tripped=False), ideal * 0.9) > 300
 
@@ -127,10 +128,10 @@ def test_untripped_search_without_a_ramp_fails():
         top.next_code(240, record(cal=-36, tripped=False), 0.0)
 
 
-@pytest.mark.parametrize("cal, tripped, inside", [(1023, True, True), (1024, True, True), (1022, True, False),
-                                                  (1025, True, False), (1023, False, False)])
-def test_window(cal, tripped, inside):
-    assert top.in_window(record(cal=cal, tripped=tripped)) is inside
+@pytest.mark.parametrize("half, tripped, inside", [(2048, True, True), (2050, True, True), (2047, True, False),
+                                                   (2051, True, False), (2049, False, False)])
+def test_window(half, tripped, inside):
+    assert top.in_window(record(half=half, tripped=tripped)) is inside
 
 
 def test_missing_models_fail(tmp_path):

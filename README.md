@@ -4,7 +4,9 @@ ashslope is the shared ramp generator and column comparator of a 10-bit single-s
 integrator turns a trimmed current into a ramp from 0.6 to 2.2 V in 1024 counts of a 50 MHz clock (1 LSB = 1.5625 mV).
 The ramp's full scale calibrates itself: a spare column comparator against VREFL marks the code origin, a second one
 against VREFH marks full scale, and the control logic trims a 9-bit R-2R DAC until the two trips lie 1024 counts
-apart. A successive-approximation start from code 256 is followed by up/down tracking with a two-count window.
+apart. A successive-approximation start from code 256 is followed by up/down tracking. The start and calibration
+trips are timed to half a count, and the loop holds their distance at 2048 to 2050 half counts, so that a column
+at VREFL + 1022.5 LSB reads 1022 or 1023 at every clock phase.
 
 ```
 VREFL -> refbuf -VR-> caldac (R-2R) -VDAC-> vtoi -IV-> mirror -IR-> VSUM
@@ -31,25 +33,29 @@ full scale and one above VREFH. In sign-off it holds the DAC code, as the locked
 calibration count lies in the loop's window. A first run at code 240 and two-conversion runs at the corrected code
 find it, and the last conversion of the last run is the measured one. The calibration from power-up, which takes
 13 conversions on transistors, is `make top` (`bench/top.py --calibrate`). The table below was read from
-`signoff sim signoff/ashslope.toml top --corner CORNER -j 1` on the commit "Whole-circuit run at the searched DAC
-code".
+`signoff sim signoff/ashslope.toml top --corner CORNER -j 1`, which simulates the schematic core, on the commit
+"Calibration loop timed to half a count".
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| code error, 10/50/90% columns | 0 LSB | 0 LSB | -1 LSB | within 2 LSB |
+| code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB |
 | columns converted | 3 | 3 | 3 | 3 |
-| range columns reading 0, 1022 or 1023, 1023 | 3 | 3 | 2 (1021) | 3, a row of the project |
-| calibration code | 238 | 437 | 56 | 240 +/- 10 at tt |
-| calibration count | 1023 | 1023 | 1023 | 1023 to 1024 |
+| range columns reading 0, 1022 or 1023, 1023 | 3 | 3 | 3 | 3, a row of the project |
+| calibration code | 237 | 436 | 55 | 240 +/- 10 at tt |
+| calibration count, half counts | 2048 | 2048 | 2049 | 2048 to 2050 |
 | reset level below VREFL | 41.8 mV | 45.4 mV | 38.0 mV | |
 | attempts of any run | 1 | 1 | 1 | 1, a row of the project |
 | conversion records no working circuit produces | 0 | 0 | 0 | 0, a row of the project |
 
-At fast the column at VREFL + 1022.5 LSB reads 1021, one count under the row's 1022, with the calibration count
-at the lower edge of the window. The case is listed in `signoff/pending`. The 13-conversion calibration from power-up
-at fast (the deck that `bench/top.py --calibrate` writes, run in ngspice) reached code 56 and tracked from conversion 10, with codes 102, 511 and 921 in its last conversion. At tt,
-`make top` stopped with a timestep too small in conversion 9 at its first attempt and in conversion 2 at its other
-two, so the calibration from power-up on transistors is listed in `signoff/pending` (`doc/design_notes.rst`).
+The loop holds the full scale at 1023.5 to 1025.5 counts, so the 90% input reads its code plus 0 to 2 and the column
+at VREFL + 1022.5 LSB reads 1022 or 1023 at every clock phase; the logic cases `phases_typical`, `phases_slow` and
+`phases_fast` of `tb/ashslope_ctrl_tb.sv` check both over the whole clock period. `make top` at tt on the same
+commit completed its 13 conversions at the first attempt and held code 234 from conversion 8, with 2049 half counts,
+codes 103, 513 and 922, and 0, 1023 and 1023 in its last conversion. The held runs' code at tt is 237: in the held
+run the calibration count is measured in the second conversion after power-up, and code 237 there gives about what
+code 234 gives in the 13th conversion, which suggests that something in the circuit still settles over the first
+conversions; the loop follows it, and the cause was not looked for yet. Earlier versions' `make top` at tt stopped
+with a timestep too small, whose cause was not found (`doc/design_notes.rst`).
 
 The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "DAC bench without
 rshunt", with the extracted core. The loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
