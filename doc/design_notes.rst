@@ -151,7 +151,8 @@ Each failure below was met in block or bench simulations at the typical corner u
      - ``itl1=200`` in the DAC bench, with the same outputs to the last digit; ``rshunt=1e13`` in the stability
        and noise benches, with the same figures to six and seven digits, and no sweep op in the stability bench;
        the half-count loop below, after which the whole circuit's search needs two runs (``signoff sim``
-       at tt, slow and fast).
+       at tt, slow and fast). A clean-clone ``.ci/run`` of the commit "Calibration loop timed to half a count"
+       on this machine then took 18.3 minutes and 115 minutes of CPU (``/usr/bin/time``).
    * - At fast, and at ff, 2.97 V, 85 C, the column at VREFL + 1022.5 LSB read 1021, one code under its row
      - The loop's window held the calibration count, start trip to calibration trip in whole counts, at 1023 or
        1024, so the full scale could lie anywhere from 1022 to 1025 counts. A column reads the whole counts from

@@ -166,7 +166,8 @@ and what now covers it.
        fallback. Before the trip delays went from 1 ps to 1 ns, the calibration from power-up at fast
        (``bench/top.py --calibrate``) stopped once in its seventh conversion, and later ``make top`` at tt in
        conversions 9 and 2. With the loop timed to half a count ``make top`` at tt completed at its first attempt.
-       The cause of the earlier stops was not found (``doc/design_notes.rst``).
+       The cause of the earlier stops was not found (``doc/design_notes.rst``). The whole-circuit deck integrates
+       with Gear, since the trapezoidal rule stopped at the first release at the code_low crossing.
    * - V3
      - The offset bench's operating point failed at the slow corner, so the comparator had no slow figure.
      - minor

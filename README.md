@@ -57,8 +57,9 @@ code 234 gives in the 13th conversion, which suggests that something in the circ
 conversions; the loop follows it, and the cause was not looked for yet. Earlier versions' `make top` at tt stopped
 with a timestep too small, whose cause was not found (`doc/design_notes.rst`).
 
-The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "DAC bench without
-rshunt", with the extracted core. The loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
+The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "Calibration loop
+timed to half a count", with the extracted core; the earlier commit "DAC bench without rshunt" gave the same. The
+loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
