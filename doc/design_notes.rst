@@ -165,7 +165,8 @@ Each failure below was met in block or bench simulations at the typical corner u
        largest DAC step of 2.7. The column then reads 1022 or 1023 at every phase, and the 90% input reads its
        code plus 0 to 2 (``tb/ashslope_ctrl_tb.sv``, cases ``phases_typical``, ``phases_slow`` and
        ``phases_fast``, which move the comparator delay across the clock period and let the passives drift
-       across the window). The whole circuit at tt, slow and fast (schematic core, ``signoff sim
+       across the window). The logic case ``typical`` (923 for 921) now misses its bar of 1 LSB and stays in
+       ``tests/test_ctrl.py`` as a listed miss. The whole circuit at tt, slow and fast (schematic core, ``signoff sim
        signoff/ashslope.toml top --corner CORNER``) read 0, 1022 or 1023, and 1023 at all three.
 
 2 Layout failures and fixes

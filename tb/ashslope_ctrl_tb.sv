@@ -123,8 +123,9 @@ module ashslope_ctrl_tb;
         return code < 0 ? 0 : code > 1023 ? 1023 : code;
     endfunction
 
-    // A perfect ramp reads k or k + 1 for an input at VREFL + (k + 0.5) LSB; the loop's window adds up to 1.35
-    // counts at the 90% input.
+    // A perfect ramp reads k or k + 1 for an input at VREFL + (k + 0.5) LSB. The loop's window of 1023.5 to 1025.5
+    // counts adds up to 1.35 counts at the 90% input, so the phase cases allow the specification's 2 LSB, while
+    // the corner cases keep their earlier bar of 1.
     task automatic expect_codes(input string name, input int allowed);
         for (int i = 0; i < 3; i++) begin
             int error;
@@ -168,7 +169,7 @@ module ashslope_ctrl_tb;
             expect_that(cal_tripped && cal_half >= 2044 && cal_half <= 2052,
                         $sformatf("full scale within 2 LSB by conversion 12 (%0d half counts)", cal_half));
             run_conversions(1);
-            expect_codes(name, 2);
+            expect_codes(name, 1);
             expect_that(highest_after_search - lowest_after_search <= 2, "tracking holds the code within two steps");
         end else if (phases) begin
             run_conversions(12);
