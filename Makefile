@@ -12,7 +12,12 @@ MAGICRC  = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS  = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 
-.PHONY: all top cosim layout snapshot linecap test signoff crossings clean
+MODEL_SOURCES = model/ashslope_params.sv model/ashslope_model.sv model/model_tb.sv rtl/ashslope_ctrl.sv
+PLOT_RUN ?= build/signoff/ashslope
+
+FLOW_GDS = build/flow/results/ihp-sg13g2/ashslope_ctrl/base/6_final.gds
+
+.PHONY: all top cosim model logic flow layout snapshot linecap test signoff crossings plots clean
 
 all: top
 
@@ -24,6 +29,24 @@ build/cosim/ashslope_cosim.so: bench/ashslope_cosim.sv rtl/ashslope_ctrl.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1 || { tail -20 vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# Real-number model driven by the control logic
+model: build/model/Vmodel
+
+build/model/Vmodel: $(MODEL_SOURCES)
+	rm -rf build/model/obj && mkdir -p build/model
+	verilator --binary --timing -j 0 -Wno-fatal --timescale 1ns/1ps --top-module model_tb --Mdir build/model/obj \
+	  -o Vmodel $^ > build/model/verilator.log 2>&1 || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/Vmodel $@
+
+# Logic bench outside sign-off
+logic:
+	SIGNOFF_DIR=build/logic $(PYTHON) bench/logic.py
+
+# Control logic through the stock OpenROAD flow, and its picture for the documents
+flow:
+	bash flow/run.sh
+	klayout -zz -r layout/snapshot.py -rd source=$(FLOW_GDS) -rd target=doc/ctrl_layout.png -rd height=560
 
 # Drawn ramp core
 # Magic reads the script on standard input and writes the GDS that extblock.py completes.
@@ -59,15 +82,19 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 linecap:
 	cd bench && ngspice -b linecap.sp
 
+# Datasheet plots from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --out doc
+
 # Tests and sign-off
-test: cosim
+test: cosim model
 	$(PYTHON) -m pytest -q tests
 
 # Crossings and mismatch margins outside sign-off, several hours of one core
-crossings: cosim layout
+crossings: cosim model layout
 	$(PYTHON) bench/crossings.py
 
-signoff: cosim layout
+signoff: cosim model layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -19,6 +19,7 @@ module ashslope_cosim (
     logic signed [11:0]          cal_count;
     logic signed [12:0]          cal_half;
     logic                        cal_tripped, result_valid, tracking, in_window;
+    logic [7:0]                  rejected;
     int                          conversion = 0;
 
     assign {clk, rst_n, start_trip, cal_trip, column_trip} = din;
@@ -26,7 +27,8 @@ module ashslope_cosim (
 
     ashslope_ctrl #(.COLUMNS(COLUMNS)) control (
         .clk, .rst_n, .start_trip, .cal_trip, .column_trip, .ramp_reset, .cal_enable, .column_enable, .dac_code,
-        .column_code, .start_count, .cal_count, .cal_half, .cal_tripped, .result_valid, .tracking, .in_window
+        .column_code, .start_count, .cal_count, .cal_half, .cal_tripped, .result_valid, .tracking, .in_window,
+        .rejected
     );
 
     // Trip edges
@@ -42,8 +44,8 @@ module ashslope_cosim (
     always_ff @(posedge clk)
         if (result_valid) begin
             conversion <= conversion + 1;
-            $display("ashslope conversion %0d dac %0d start %0d cal %0d half %0d caltripped %0d tracking %0d codes %0d %0d %0d %0d %0d %0d rises %0d %0d %0d %0d %0d %0d %0d %0d",
-                     conversion + 1, dac_code, start_count, cal_count, cal_half, cal_tripped, tracking,
+            $display("ashslope conversion %0d dac %0d start %0d cal %0d half %0d caltripped %0d tracking %0d rejected %0d codes %0d %0d %0d %0d %0d %0d rises %0d %0d %0d %0d %0d %0d %0d %0d",
+                     conversion + 1, dac_code, start_count, cal_count, cal_half, cal_tripped, tracking, rejected,
                      column_code[0], column_code[1], column_code[2], column_code[3], column_code[4], column_code[5],
                      trip_edges[0].rises, trip_edges[1].rises, trip_edges[2].rises, trip_edges[3].rises,
                      trip_edges[4].rises, trip_edges[5].rises, trip_edges[7].rises, trip_edges[6].rises);

@@ -3,7 +3,8 @@
 # crossings.py  benches at the crossings and mismatch margins
 # ------------------------------------------------------------------
 """Runs the shortest bench of each block and the whole circuit at the crossings of bench/crossings.toml and at the two
-ends of the DAC range, and the mismatch runs of the reset margin and the calibration code, then writes
+ends of the DAC range, the model at those ends, the mismatch runs of the reset margin, the calibration code and
+the whole circuit, and the model with the mismatch samples of the DAC and the comparators, then writes
 doc/crossings.rst. Each run is one `signoff sim` in its own folder under build/crossings/, on one core, or on three for mismatch
 samples.
 
@@ -22,6 +23,9 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
@@ -48,9 +52,13 @@ SHOWN = {
     "dac":       ("dnl_worst_step",),
     "offset":    ("trip_mv_0p6", "trip_mv_1p4", "trip_mv_2p2", "delay_ns_0p6", "delay_ns_1p4", "delay_ns_2p2"),
     "ramp":      ("code", "deviation_mv"),
-    "top":       ("code_error_lsb", "columns_converted", "range_columns_read", "calibration_code", "attempts",
-                  "spurious_counts"),
+    "top":       ("code_error_lsb", "columns_converted", "range_columns_read", "calibration_code", "c_cal_half",
+                  "c_cal_half_below", "fullscale_error_lsb", "attempts", "spurious_counts"),
+    "model":     ("fullscale_error_lsb", "ramp_end_error_pct", "lock_code", "conversions_to_lock",
+                  "conversions_to_lock_from_0", "conversions_to_lock_from_511", "code_changes_after_lock"),
 }
+MODEL_CORNERS = ("tt", "fast")
+TOP_FIGURES = ("code_error_lsb", "fullscale_error_lsb", "calibration_code", "c_start", "code_3", "code_4", "code_5")
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|measured|not measured)[^:]*: (.*)$")
 
@@ -114,7 +122,12 @@ def plan():
             runs.append(Run(f"{bench}-{corner}", bench, corner, samples=False))
     for corner in CODE_ENDS:
         runs.append(Run(f"top-{corner}", "top", corner, samples=False))
+        runs.append(Run(f"model-{corner}", "model", corner, samples=False))
         runs.append(Run(f"code-{corner}", "ramp", corner, samples=True))
+    runs.append(Run("top-mismatch", "top", "tt", samples=True))
+    for corner in MODEL_CORNERS:
+        runs.append(Run(f"model-{corner}", "model", corner, samples=False))
+        runs.append(Run(f"dac-{corner}", "dac", corner, samples=True))
     for corner in SIGN_OFF:
         runs.append(Run(f"reset-{corner}", "reset", corner, samples=True))
         runs.append(Run(f"trip-{corner}", "offset", corner, samples=True))
@@ -146,6 +159,101 @@ def searched_codes(run):
         else:
             codes.append(int(round(float(found[-1]))))
     return codes, stopped
+
+
+def sample_folders(run):
+    """The run's sample folders in the order of their numbers."""
+    folders = (run.folder / "spec" / run.bench).glob(f"{run.corner}_sample_*")
+    return sorted(folders, key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
+
+
+def printed(text):
+    """Figures printed as 'name = value' lines, the last of each name."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^\s*(\w+) = (-?[0-9.eE+-]+)\s*$", text)}
+
+
+# Model under mismatch
+
+def model_parameters(run):
+    path = run.folder / "spec" / run.bench / run.corner / "model.params"
+    if not path.exists():
+        raise ValueError(f"{run.name} left no model.params")
+    return path.read_text().splitlines()
+
+
+def with_table(lines, volts):
+    """Parameter lines with the DAC table replaced."""
+    if len(volts) != 512:
+        raise ValueError(f"a DAC table of {len(volts)} codes")
+    kept = [line for line in lines if not line.startswith("vdac")]
+    return kept + [f"vdac          {code:3d} {value:.9f}" for code, value in enumerate(volts)]
+
+
+def comparator_line(lines, name):
+    for line in lines:
+        words = line.split()
+        if words[:2] == ["comparator", name]:
+            return [float(word) for word in words[2:8]]
+    raise ValueError(f"no comparator {name} in the parameters")
+
+
+def shifted(nominal, level, trip_mv, delay_ns):
+    """A comparator's trips and dynamic delays with the sample's deviation at one level added at all three."""
+    dynamic = delay_ns - 1e-3 * trip_mv / model.BENCH_SLOPE * 1e9
+    trips = [value + trip_mv - nominal[level] for value in nominal[:3]]
+    delays = [value + dynamic - nominal[3 + level] for value in nominal[3:]]
+    return " ".join(f"{value:.6g}" for value in trips + delays)
+
+
+def with_comparators(lines, figures):
+    """Parameter lines with the start comparator at the sample's 0.6 V trip, the calibration comparator at its
+    2.2 V trip and the three measured columns at its 1.4 V trip; the full-scale columns stay nominal."""
+    nominal = comparator_line(lines, "column")
+    kept = [line for line in lines if not line.startswith("comparator")]
+    shift = {level: shifted(nominal, index, figures[f"trip_mv_{level}"], figures[f"delay_ns_{level}"])
+             for index, level in enumerate(model.LEVELS)}
+    kept += [f"comparator    start  {shift['0p6']}", f"comparator    cal    {shift['2p2']}",
+             f"comparator    column {' '.join(f'{value:.6g}' for value in nominal)}"]
+    kept += [f"comparator    column{k} {shift['1p4']}" for k in range(3)]
+    return kept
+
+
+def model_samples(run, parameters, samples, folder):
+    """Loop figures of the model for each set of sample parameter lines."""
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for name, lines in samples:
+        path = folder / f"{name}.params"
+        path.write_text("\n".join(lines) + "\n")
+        figures, _ = model.loop_figures(model.MODEL, folder, path, name)
+        found.append((name, figures))
+    return found
+
+
+def dac_samples(run):
+    tables = []
+    for folder in sample_folders(run):
+        table = model.measure.read_table(folder / "dac.dat")
+        tables.append((folder.name, list(model.measure.column(table, "vdac", "v(vdac)"))))
+    if not tables:
+        raise ValueError(f"{run.name} gave no DAC samples")
+    return tables
+
+
+def offset_samples(run):
+    found = []
+    for folder in sample_folders(run):
+        figures = printed((folder / "run.log").read_text(errors="replace"))
+        needed = [f"{kind}_{level}" for kind in ("trip_mv", "delay_ns") for level in model.LEVELS]
+        if all(name in figures for name in needed):
+            found.append((folder.name, figures))
+    if not found:
+        raise ValueError(f"{run.name} gave no offset samples")
+    return found
+
+
+def summary(values, digits=2):
+    return f"{min(values):+.{digits}f} to {max(values):+.{digits}f}"
 
 
 # Report
@@ -232,6 +340,58 @@ def report(runs, missing=()):
         rows.append([corner, found, f"{margin}", f"``{run.command}``"])
     table(lines, ["Crossing", "Codes of the samples", "Smallest margin to 0 or 511, codes", "Command"], rows,
           [12, 40, 14, 34])
+    lines += ["4 Whole circuit under mismatch", "------------------------------", "",
+              "The whole circuit ran at tt in 10 fixed-seed mismatch samples, each at the lock code of its own "
+              "circuit, found as in sign-off. Column offsets are uncorrected, as the specification allows, and its "
+              "code error row holds for nominal devices only. The full-scale error is that of a column with the "
+              "calibration comparator's delay, read from the last ramp.", ""]
+    rows, run = [], by_name.get("top-mismatch")
+    if run:
+        for folder in sample_folders(run):
+            figures = printed((folder / "command.log").read_text(errors="replace")) if (folder / "command.log").exists() else {}
+            if not all(name in figures for name in TOP_FIGURES):
+                rows.append([folder.name, "no figures", "", "", "", ""])
+                continue
+            rows.append([folder.name, f"{figures['code_error_lsb']:+.0f}", f"{figures['fullscale_error_lsb']:+.2f}",
+                         f"{figures['calibration_code']:.0f}", f"{figures['c_start']:.0f}",
+                         " ".join(f"{figures[f'code_{k}']:.0f}" for k in (3, 4, 5))])
+        table(lines, ["Sample", "Code error, LSB", "Full-scale error, LSB", "Lock code", "c_start",
+                      "Range columns (below VREFL, VREFL + 1022.5 LSB, above VREFH)"], rows, [14, 12, 14, 10, 10, 40])
+        lines += [f"Command: ``{run.command}``.", ""]
+
+    lines += ["5 Model under mismatch", "----------------------", "",
+              "The model ran the loop from power-up at ten clock phases with the parameters of its own bench at the "
+              "corner, once for each mismatch sample of the DAC bench, with that sample's 512-code table in place of "
+              "the nominal one, and once for each mismatch sample of the offset bench at tt, with the start "
+              "comparator at that sample's 0.6 V trip, the calibration comparator at its 2.2 V trip and the three "
+              "measured columns at its 1.4 V trip. Each figure is the worst over conversions 12 to 32 and the "
+              "phases, and a code change after conversion 12 means that no code held the count in the window.", ""]
+    rows = []
+    cases = [(f"DAC samples, {corner}", f"model-{corner}", f"dac-{corner}", "dac") for corner in MODEL_CORNERS]
+    cases.append(("offset samples, tt", "model-tt", "trip-tt", "offset"))
+    for label, model_name, sample_name, kind in cases:
+        nominal, samples = by_name.get(model_name), by_name.get(sample_name)
+        if not nominal or not samples:
+            continue
+        try:
+            lines_nominal = model_parameters(nominal)
+            if kind == "dac":
+                sets = [(name, with_table(lines_nominal, volts)) for name, volts in dac_samples(samples)]
+            else:
+                sets = [(name, with_comparators(lines_nominal, figures)) for name, figures in offset_samples(samples)]
+            found = model_samples(nominal, lines_nominal, sets, OUT / f"model-{sample_name}")
+        except (ValueError, OSError, model.ModelError, model.MeasureError) as error:
+            rows.append([label, "", "", "", "", f"failed: {error}"])
+            continue
+        fullscale = [figures["fullscale_error_lsb"] for _, figures in found]
+        codes = [figures["code_error_lsb"] for _, figures in found]
+        locks = [figures["conversions_to_lock"] for _, figures in found]
+        moving = sum(1 for _, figures in found if figures["code_changes_after_lock"] > 0)
+        outside = sum(1 for value in fullscale if abs(value) > 2)
+        rows.append([f"{label} ({len(found)})", summary(fullscale), f"{outside}", summary(codes, 0),
+                     f"{max(locks) if -1 not in locks else 'never'}", f"{moving}"])
+    table(lines, ["Samples", "Full-scale error, LSB", "Samples beyond 2 LSB", "Code error, LSB",
+                  "Latest lock, conversion", "Samples whose code changes after lock"], rows, [20, 16, 12, 14, 12, 14])
     REPORT.write_text("\n".join(lines).rstrip() + "\n")
 
 

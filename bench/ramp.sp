@@ -9,6 +9,8 @@
 .include sg13g2_stdcell.spice
 .include ../cells/bias.spice
 .include ../cells/miller.spice
+.include ../cells/ramp_core.spice
+.include ../cells/vtoi.spice
 .include ../cells/mirror.spice
 .include ../cells/ota.spice
 .include ../cells/lshift_up.spice

@@ -1,16 +1,14 @@
 * ------------------------------------------------------------------
 * ramp_circuit.sp  generator with its full column load, code from params
 * ------------------------------------------------------------------
-.include ../cells/caldac.spice
-.include ../cells/vtoi.spice
-.include ../cells/rstswitch.spice
-.include ../cells/comparator.spice
-.include ../cells/ramp_core.spice
-.include ../cells/rampgen.spice
-.include ../cells/ashslope.spice
+.include $ROOT/cells/caldac.spice
+.include $ROOT/cells/rstswitch.spice
+.include $ROOT/cells/comparator.spice
+.include $ROOT/cells/rampgen.spice
+.include $ROOT/cells/ashslope.spice
 
 .param vdd=3.3 vddl=1.2 ripple=0 fripple=1e6
-.param code=240 release=2u
+.param code=240 release=2u ramp_length=22.08u
 
 * Supplies
 * The ripple, when asked for, is 30 mV p-p on every 3.3 V supply of the generator and the columns.
@@ -33,8 +31,9 @@ VIN2     in2_src   0  2.03984
 RIN2     in2_src   in2    1k
 
 * Sequence through logic drivers
-* Comparators arm 1 us before the release, and the ramp runs for 1104 counts as in a conversion.
-VRSTS    rst_s     0  pwl(0 {vddl} {release} {vddl} {release + 0.5n} 0 {release + 22.08u} 0 {release + 22.0805u} {vddl})
+* Comparators arm 1 us before the release, and the ramp runs for 1104 counts as in a conversion unless a deck
+* sets ramp_length.
+VRSTS    rst_s     0  pwl(0 {vddl} {release} {vddl} {release + 0.5n} 0 {release + ramp_length} 0 {release + ramp_length + 0.5n} {vddl})
 VENS     en_s      0  pwl(0 0 {release - 1u} 0 {release - 0.9995u} {vddl})
 XBRST    rst    rst_s  vddl 0 sg13g2_buf_1
 XBEN     en     en_s   vddl 0 sg13g2_buf_1

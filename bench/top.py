@@ -5,10 +5,11 @@
 """Runs bench/top_circuit.sp in ngspice with the models of $SIGNOFF_HEADER and the cells of $SIGNOFF_NETLIST, in
 $SIGNOFF_DIR, and prints the figures as 'name = value'. Exits non-zero when a run or its log cannot give them.
 
-By default the DAC code is held, as the calibration loop holds it once locked. A first run at code 240 and
-further runs at the corrected code search for the code whose calibration count lies in the loop's window, and
-the last of them is the measured one. With --calibrate the logic drives the DAC from power-up and the 13th
-conversion is the measured one."""
+By default the DAC code is held at the code on which the calibration loop locks: the smallest code whose
+calibration count is at most the window's top. A first run at code 240 estimates it, and each later run holds the
+code below the estimate in its first conversion and the estimate in its second, until the first lies above the
+window's top and the second does not. The second conversion of the last run is the measured one. With
+--calibrate the logic drives the DAC from power-up and the 13th conversion is the measured one."""
 
 import math
 import os
@@ -17,29 +18,35 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 VREFL, LSB = 0.6, 1.6 / 1024
 INPUTS = (0.76016, 1.40078, 2.03984, 0.59141, 2.19766, 2.20391)
 EXPECTED = ({102}, {512}, {921}, {0}, {1022, 1023}, {1023})
 MEASURED, RANGE = (0, 1, 2), (3, 4, 5)
 PERIOD = 20e-9
+VREFH = 2.2
+# The logic's clock rises first at 10 ns, and every trip reaches the logic through a bridge of 1 ns.
+FIRST_EDGE = 10e-9
+BRIDGE_DELAY = 1e-9
 CONVERSION_COUNTS = 1152
 FIRST_RELEASE = 1.033e-6
-# The loop's window and the lock band are in half counts; the window's centre, 2049, is 1024.5 counts.
-WINDOW_LOW, WINDOW_HIGH = 2048, 2050
-WINDOW_CENTRE = (WINDOW_LOW + WINDOW_HIGH) / 2
-LOCK_LOW, LOCK_HIGH = 2046, 2052
+# The loop's window and the lock band are in half counts; the window's centre, 2048, is 1024 counts.
+WINDOW_LOW, WINDOW_HIGH = 2047, 2049
+LOCK_LOW, LOCK_HIGH = WINDOW_LOW - 2, WINDOW_HIGH + 2
 START_EARLIEST = 8
 CAL_EARLIEST = 600
 TRACKING_LOW, TRACKING_HIGH = 1000, 1047
 SEARCH_START = 240
-SEARCH_RUNS = 5
+SEARCH_RUNS = 6
+CODE_SWITCH_COUNT = 1106
 CALIBRATE_CONVERSIONS = 13
 STEP_LIMITS = ("10n", "9n", "8n")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 LOG_LINE = re.compile(r"ashslope conversion (\d+) dac (\d+) start (\d+) cal (-?\d+) half (-?\d+) caltripped ([01]) "
-                      r"tracking ([01]) "
+                      r"tracking ([01]) rejected (\d+) "
                       r"codes" + r" (\d+)" * 6 + r" rises" + r" (\d+)" * 8)
 NAMES = ("column 0", "column 1", "column 2", "column 3", "column 4", "column 5", "start", "calibration")
 
@@ -50,22 +57,22 @@ class TopError(Exception):
 
 # Reading the run
 
-def record_of(match, before):
-    number, dac, start, cal, half, tripped, tracking, *rest = (int(word) for word in match.groups())
+def record_of(match, before, rejected_before):
+    number, dac, start, cal, half, tripped, tracking, rejected, *rest = (int(word) for word in match.groups())
     codes, rises = rest[:6], rest[6:]
-    if any(now < then for now, then in zip(rises, before)):
-        raise TopError(f"the trip edge counts fall in conversion {number}")
+    if any(now < then for now, then in zip(rises, before)) or rejected < rejected_before:
+        raise TopError(f"the trip edge or rejection counts fall in conversion {number}")
     return {"number": number, "dac": dac, "start": start, "cal": cal, "half": half, "tripped": bool(tripped),
-            "tracking": bool(tracking), "codes": codes, "rises": rises,
-            "trips": [now - then for now, then in zip(rises, before)]}
+            "tracking": bool(tracking), "rejected": rejected, "rejected_now": rejected - rejected_before,
+            "codes": codes, "rises": rises, "trips": [now - then for now, then in zip(rises, before)]}
 
 
 def conversions(text):
     """Conversion records from the control logic's log lines, in order."""
-    found, before = [], [0] * 8
+    found, before, rejected = [], [0] * 8, 0
     for match in LOG_LINE.finditer(text):
-        found.append(record_of(match, before))
-        before = found[-1]["rises"]
+        found.append(record_of(match, before, rejected))
+        before, rejected = found[-1]["rises"], found[-1]["rejected"]
     if [record["number"] for record in found] != list(range(1, len(found) + 1)):
         raise TopError("the conversion records are missing or out of order")
     return found
@@ -97,6 +104,8 @@ def spurious(record):
     """Why no design at any corner could have produced this conversion record; empty when it could.
     trips holds the edges of columns 0 to 5, the start and the calibration comparator within the conversion."""
     reasons = [f"{name} tripped {count} times" for name, count in zip(NAMES, record["trips"]) if count > 1]
+    if record.get("rejected_now"):
+        reasons.append("the logic rejected the calibration record")
     if not START_EARLIEST <= record["start"] <= 1103:
         reasons.append(f"c_start {record['start']}")
     if record["tripped"] and record["cal"] < CAL_EARLIEST:
@@ -115,22 +124,55 @@ def conversions_to_lock(records):
     return locked
 
 
-def next_code(code, record, slope):
-    """Code that scales the ramp's current by the ratio of the calibration count to the window's centre, in half
-    counts. The DAC sets a share 0.6 + 0.4 code / 512 of the base current. Without a calibration trip the ramp's
-    measured slope stands in."""
+def lock_estimate(code, record, slope):
+    """Smallest code whose calibration count would be at most the window's top, by scaling the ramp's current
+    with the ratio of the calibration count to that top. The top stands for true counts up to half a half count
+    above it, so the estimate aims there. The DAC sets a share 0.6 + 0.4 code / 512 of the base
+    current. Without a calibration trip the ramp's measured slope stands in."""
+    aim = WINDOW_HIGH + 0.5
     if record["tripped"]:
-        factor = record["half"] / WINDOW_CENTRE
+        factor = record["half"] / aim
     elif slope and slope > 0:
-        factor = 1.6 / (WINDOW_CENTRE / 2 * PERIOD * slope)
+        factor = 1.6 / (aim / 2 * PERIOD * slope)
     else:
         raise TopError(f"code {code} gave neither a calibration trip nor a rising ramp")
     share = (0.6 + 0.4 * code / 512) * factor
-    return min(511, max(0, math.floor((share - 0.6) / 0.4 * 512 + 0.5)))
+    return min(511, max(0, math.ceil((share - 0.6) / 0.4 * 512 - 1e-9)))
+
+
+def above_window(record):
+    """The loop steps a code up from this record."""
+    return not record["tripped"] or record["half"] > WINDOW_HIGH
 
 
 def in_window(record):
     return record["tripped"] and WINDOW_LOW <= record["half"] <= WINDOW_HIGH
+
+
+def straddles(below, at):
+    """No code lies in the window: the code below is above the window's top and the code itself below its foot."""
+    return above_window(below) and at["tripped"] and at["half"] < WINDOW_LOW
+
+
+def crossing(time, values, level, after):
+    """Time of the first rising crossing of a level at or after a time."""
+    rising = numpy.nonzero((time[:-1] >= after) & (values[:-1] < level) & (values[1:] >= level))[0]
+    if rising.size == 0:
+        raise TopError(f"no rising crossing of {level:.4g} after {after:.4g} s")
+    k = rising[0]
+    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+
+
+def fullscale_error(time, ramp, vrefh, start, cal, vddl):
+    """Input at the 1022-to-1023 transition of a column with the calibration comparator's delay, less
+    VREFL + 1023 LSB, from the last ramp. The start trip is counted at the first clock edge after it reaches the
+    logic, and a column reads 1023 once its trip reaches the logic after the edge 1022 counts later."""
+    start_trip = crossing(time, start, vddl / 2, time[0])
+    edge = FIRST_EDGE + PERIOD * math.ceil((start_trip + BRIDGE_DELAY - FIRST_EDGE) / PERIOD)
+    cal_trip = crossing(time, cal, vddl / 2, start_trip)
+    delay = cal_trip - crossing(time, ramp - vrefh, 0.0, start_trip)
+    level = float(numpy.interp(edge + 1022 * PERIOD - BRIDGE_DELAY - delay, time, ramp))
+    return (level - VREFL) / LSB - 1023
 
 
 def rising_edges(values, half):
@@ -139,13 +181,14 @@ def rising_edges(values, half):
 
 # Running it
 
-def deck(header, netlist, count, supplies, step_limit, code=None):
+def deck(header, netlist, count, supplies, step_limit, codes=None):
     tstop = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD + 1110 * PERIOD
     last_release = FIRST_RELEASE + (count - 1) * CONVERSION_COUNTS * PERIOD
     circuit = (ROOT / "bench/top_circuit.sp").read_text().replace("$ROOT", str(ROOT))
-    drivers = "top_code_logic.sp" if code is None else "top_code_held.sp"
+    drivers = "top_code_logic.sp" if codes is None else "top_code_held.sp"
     vdd, vddl = supplies
-    held = "" if code is None else f" code={code}"
+    switch = FIRST_RELEASE + CODE_SWITCH_COUNT * PERIOD
+    held = "" if codes is None else f" code_first={codes[0]} code={codes[1]} code_switch={switch:.6e}"
     inputs = " ".join(f"vin{k}={volts}" for k, volts in enumerate(INPUTS))
     trips = " ".join(f"v(trip{k})" for k in range(6))
     return f"""* ashslope whole circuit, {count} conversions
@@ -157,7 +200,7 @@ def deck(header, netlist, count, supplies, step_limit, code=None):
 * ngspice keeps the last definition of a parameter, so the corner's supplies and the inputs follow the defaults.
 .param vdd={vdd} vddl={vddl} {inputs}{held}
 .control
-save v(ramp) v(rst) v(vrefl) {trips} i(VDD)
+save v(ramp) v(rst) v(vrefl) v(vrefh) v(starttrip) v(caltrip) {trips} i(VDD)
 tran 2n {tstop:.6e} {last_release - 200e-9:.6e} {step_limit}
 meas tran release when v(rst)={vddl / 2:.4f} fall=1
 let before = release - 40n
@@ -172,12 +215,17 @@ print slope_v_per_s
 set wr_singlescale
 set wr_vecnames
 wrdata trips.dat {trips}
+let ramp = v(ramp)
+let vrefh = v(vrefh)
+let start = v(starttrip)
+let cal = v(caltrip)
+wrdata edges.dat ramp vrefh start cal
 .endc
 .end
 """
 
 
-def ngspice(path, tag, code):
+def ngspice(path, tag, codes):
     """Runs one deck, printing each conversion record as it arrives. Returns the whole log and the exit code."""
     lines = []
     with subprocess.Popen(["ngspice", "-b", path.name], cwd=path.parent, stdout=subprocess.PIPE,
@@ -186,13 +234,13 @@ def ngspice(path, tag, code):
             lines.append(line)
             if line.startswith("ashslope conversion"):
                 words = line.split()
-                dac = words[4] if code is None else code
+                dac = words[4] if codes is None else codes[0] if words[2] == "1" else codes[1]
                 print(f"{tag}conversion {words[2]}: code {dac}, c_start {words[6]}, c_cal {words[8]} "
-                      f"({words[10]} half counts), columns {' '.join(words[16:22])}", flush=True)
+                      f"({words[10]} half counts), columns {' '.join(words[18:24])}", flush=True)
     return "".join(lines), process.returncode
 
 
-def run(folder, count, supplies, code, name):
+def run(folder, count, supplies, codes, name):
     """Runs the deck. A run that stops with a timestep too small is repeated with a shorter step limit, at most
     three times in all. The repeat is only a fallback: every attempt is logged and their number is a figure."""
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -200,18 +248,21 @@ def run(folder, count, supplies, code, name):
         raise TopError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
     for attempt, step_limit in enumerate(STEP_LIMITS, 1):
         path = folder / f"{name}.sp"
-        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, supplies, step_limit, code))
-        text, returncode = ngspice(path, f"{name}: ", code)
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), count, supplies, step_limit, codes))
+        text, returncode = ngspice(path, f"{name}: ", codes)
         (folder / f"{name}_{attempt}.log").write_text(text)
         stalled = "Timestep too small" in text
         failed = returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text)
         print(f"{name}: attempt {attempt}, step limit {step_limit}, "
               f"{'stopped with a timestep too small' if stalled else 'failed' if failed else 'completed'}", flush=True)
         if not stalled and not failed:
-            records = conversions(text)
+            records = conversions(text)[:count]
             if len(records) < count:
                 raise TopError(f"{name}: only {len(records)} of {count} conversions finished")
-            return text, records[:count], attempt
+            if codes is not None:
+                for record in records:
+                    record["held"] = codes[0] if record["number"] == 1 else codes[1]
+            return text, records, attempt
         if not stalled:
             break
     raise TopError(f"ngspice failed; see {folder}/{name}_{attempt}.log")
@@ -225,25 +276,38 @@ def number(text, name):
 
 
 def search(folder, supplies):
-    """Held-code runs until the calibration count of a run's last conversion lies in the loop's window. The first
-    run has one conversion; every later run has two and is judged by its second."""
-    code, runs, tried = SEARCH_START, [], set()
-    for index in range(1, SEARCH_RUNS + 1):
-        count = 1 if index == 1 else 2
-        text, records, attempts = run(folder, count, supplies, code, f"search_{index}")
-        runs.append({"code": code, "text": text, "records": records, "attempts": attempts})
-        last = records[-1]
-        if count == 2 and in_window(last):
-            return runs
-        tried.add(code)
-        code = next_code(code, last, number(text, "slope_v_per_s"))
-        if code in tried and count == 2:
-            return runs
-    raise TopError(f"no code put the calibration count in {WINDOW_LOW} to {WINDOW_HIGH} half counts within "
+    """Held-code runs until one shows the code below its code above the window's top and its code not. Every run
+    narrows the bracket of codes known above and not above the top, and the next code is the estimate from the
+    last run, kept inside that bracket. Returns the runs and the lock code."""
+    text, records, attempts = run(folder, 1, supplies, (SEARCH_START, SEARCH_START), "search_1")
+    runs = [{"codes": (SEARCH_START, SEARCH_START), "text": text, "records": records, "attempts": attempts}]
+    highest_above, lowest_not_above = -1, 512
+    code, last = SEARCH_START, records[-1]
+    for index in range(2, SEARCH_RUNS + 1):
+        if above_window(last):
+            highest_above = max(highest_above, code)
+        else:
+            lowest_not_above = min(lowest_not_above, code)
+        code = lock_estimate(code, last, number(text, "slope_v_per_s"))
+        code = min(max(code, highest_above + 1), lowest_not_above, 511)
+        codes = (max(code - 1, 0), code)
+        text, records, attempts = run(folder, 2, supplies, codes, f"search_{index}")
+        runs.append({"codes": codes, "text": text, "records": records, "attempts": attempts})
+        below, last = records
+        if code == 511 and above_window(last) or code == 0 and not above_window(last):
+            return runs, code
+        if above_window(below) and not above_window(last):
+            return runs, code
+        if above_window(below):
+            highest_above = max(highest_above, code - 1)
+        else:
+            lowest_not_above = min(lowest_not_above, code - 1)
+    raise TopError(f"no run showed a code at most {WINDOW_HIGH} half counts with the code below above it, within "
                    f"{SEARCH_RUNS} runs")
 
 
 def figures(folder, runs, vddl, calibrate):
+    """Figures of the last conversion of the last run. A held search's last run also gives the code below."""
     final = runs[-1]
     records = [record for each in runs for record in each["records"]]
     last = final["records"][-1]
@@ -252,16 +316,20 @@ def figures(folder, runs, vddl, calibrate):
     if not rows or len(rows[0]) != 7:
         raise TopError("trips.dat holds no data")
     trips = [rising_edges([row[k + 1] for row in rows], vddl / 2) for k in MEASURED]
+    edges = numpy.loadtxt(folder / "edges.dat", skiprows=1, ndmin=2)
+    if edges.shape[1] != 5:
+        raise TopError("edges.dat holds no data")
     found = {
         "code_error_lsb": code_error([last["codes"][k] for k in MEASURED]),
         "columns_converted": columns_converted([last["codes"][k] for k in MEASURED], trips),
         "range_columns_read": columns_read([last["codes"][k] for k in RANGE], [last["trips"][k] for k in RANGE]),
         "spurious_counts": sum(1 for record in records if spurious(record)),
         "attempts": max(each["attempts"] for each in runs),
-        "calibration_code": last["dac"] if calibrate else final["code"],
+        "calibration_code": last["dac"] if calibrate else final["codes"][1],
         "c_start": last["start"],
         "c_cal": last["cal"],
         "c_cal_half": last["half"],
+        "fullscale_error_lsb": fullscale_error(*edges.T, vddl),
         "reset_level_mv": number(final["text"], "reset_level_mv"),
     }
     for k in range(6):
@@ -270,6 +338,9 @@ def figures(folder, runs, vddl, calibrate):
         lock = conversions_to_lock(final["records"])
         found["conversions_to_lock"] = lock if lock is not None else -1
     else:
+        below = final["records"][0]
+        found["c_cal_half_below"] = below["half"] if below["tripped"] else -1
+        found["straddle"] = int(straddles(below, last))
         found["search_runs"] = len(runs)
     return found
 
@@ -281,9 +352,9 @@ def main():
     try:
         if calibrate:
             text, records, attempts = run(folder, CALIBRATE_CONVERSIONS, supplies, None, "calibrate")
-            runs = [{"code": None, "text": text, "records": records, "attempts": attempts}]
+            runs = [{"codes": None, "text": text, "records": records, "attempts": attempts}]
         else:
-            runs = search(folder, supplies)
+            runs, _ = search(folder, supplies)
         found = figures(folder, runs, supplies[1], calibrate)
     except (TopError, OSError, ValueError) as error:
         print(f"top.py: {error}", file=sys.stderr)
@@ -292,7 +363,8 @@ def main():
         for record in each["records"]:
             reasons = spurious(record)
             if reasons:
-                print(f"spurious record, conversion {record['number']} at code {record['dac']}: {'; '.join(reasons)}")
+                print(f"spurious record, conversion {record['number']} at code {record.get('held', record['dac'])}: "
+                      f"{'; '.join(reasons)}")
     for name, value in found.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -168,6 +168,40 @@ Each failure below was met in block or bench simulations at the typical corner u
        across the window). The logic case ``typical`` (923 for 921) now misses its bar of 1 LSB and stays in
        ``tests/test_ctrl.py`` as a listed miss. The whole circuit at tt, slow and fast (schematic core, ``signoff sim
        signoff/ashslope.toml top --corner CORNER``) read 0, 1022 or 1023, and 1023 at all three.
+   * - With the window at 2048 to 2050 half counts the full-scale error reached -2.0 LSB at some clock phases,
+       and the 90% input read +2
+     - The search ends on the largest code whose count is above the window's top, and tracking then steps up
+       once, so the loop locks on the smallest code whose count is at most the top, at the window's shallow
+       end. A window reaching 2050 half counts (1025 counts) leaves the 1022-to-1023 transition at
+       VREFL + (1022 + phi) 1024/1025 LSB, -2.0 LSB when the start trip falls just before a clock edge.
+     - The window is 2047 to 2049 half counts, centred on 1024 counts. The phase cases of
+       ``tb/ashslope_ctrl_tb.sv`` print the spread over the clock phase: over the conversions whose count lies
+       in the window the 90% input reads its code plus 0 or 1 and the full-scale error lies between -1.47 and
+       +0.09 LSB at the three corners' passives (-1.64 to +0.09 LSB and +2 at 90% in the conversions where the
+       drifting passives have carried the count out of the window). The column at VREFL + 1022.5 LSB reads 1022
+       or 1023 in every conversion, and the logic case ``typical`` meets its bar of 1 LSB again.
+   * - Started from code 511, the model's loop reached the lock code only after 119 conversions at tt, and started
+       from code 0 at slow it never rose above 255 within 160 conversions
+     - The search set one bit a step and relied on the code's reset value of 256 for the bits below. From 511 every
+       lower bit was already set, so the search ended at 127 and tracking walked up one code a conversion. From 0
+       the trial bit 8 was never set, so a lock code above 255 was out of the search's reach.
+     - The search halves a bracket of codes instead. A code that is too shallow raises the bracket's foot past it,
+       any other lowers its top to it, and the next code is the middle. It ends on the smallest code that is not
+       too shallow, the lock code, in at most ten steps from any start. In the model (``bench/model.py`` with
+       the parameters of its own runs at tt, slow and fast) the loop locks in 9 to 11 conversions from codes 0 and
+       511 at all three corners, and in 9 to 10 from power-up.
+   * - The held whole-circuit run at tt put code 237 in the loop's window in its second conversion after
+       power-up, while ``make top`` locked on code 234 from conversion 8, three codes or about 0.3% of the slope
+       apart, which looked like a node settling over the first conversions
+     - No node settles. Code 234 held for 13 conversions on the schematic core gave 2049 half counts in every
+       conversion, and code 237 held on the extracted core gave 2048 in every conversion that was run (two
+       runs of ``bench/top.py`` at tt with the code held, 13 and 6 conversions). The difference is the netlist:
+       ``make top`` simulates the schematic core, sign-off the extracted one, whose wiring adds 31 fF between
+       RAMP and VSUM in parallel with C_INT. A ramp at code 240 rises at 78.645 mV/us on the schematic core
+       and 78.454 mV/us on the extracted one, 0.24% apart, which is 2.4 codes.
+     - None needed in the circuit. The model and the sign-off whole-circuit run take every transistor figure
+       from the extracted core, and ``make top`` states that it runs the schematic core, whose lock code is
+       about two codes lower.
 
 2 Layout failures and fixes
 ---------------------------
@@ -273,3 +307,30 @@ budget.
 
 The calibration comparator at 2.2 V now sets the full-scale spread. Its NMOS pair (16u/1u) gives about 2.5 mV
 sigma by itself, so the full scale still spreads 2.34 LSB sigma, against the 2 LSB limit of the full-scale row.
+
+4 Logic flow failures and fixes
+-------------------------------
+
+The failures below were met while taking ashslope_ctrl through the kit's stock OpenROAD flow with ``flow/run.sh``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Global placement stopped at 183% utilisation (GPL-0301) in a die of 150 um with a core of 110 um
+     - The 186 flip-flops with asynchronous reset, about 49 um\ :sup:`2` each, make half of the 19,300 um\ :sup:`2`
+       of cells.
+     - A die of 260 um with a core of about 220 um, ``PLACE_DENSITY`` of 0.60.
+   * - The flow took 1139 s of CPU, 203 s of it in global and 358 s in detailed routing
+     - The platform's routing tracks miss the cells' 0.48 um site grid.
+     - ``flow/make_tracks.tcl`` sets pitches of 0.48 and 0.42 um on Metal1 to Metal5 and ``flow/fastroute.tcl`` a
+       layer adjustment of 0.3, which brought the flow to 465 s.
+   * - Pin access took about 50 s of CPU in global routing and again in detailed routing
+     - Abutting cells leave few access points to their pins.
+     - One site of padding on either side of every cell, which brought the flow to about 280 s of CPU.
+   * - The synthesis target period was not the clock's
+     - The platform reads abc's period from the SDC with a pattern that finds only a ``set clk_period`` line or a
+       literal ``-period``.
+     - ``flow/constraint.sdc`` sets ``clk_period``.

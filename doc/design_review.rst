@@ -206,3 +206,71 @@ and what now covers it.
      - DR9 corrected. The pull-downs are 2.7u/0.6u, which keeps their W/L. The datasheet states the 10% excess at
        3.63 V.
      - Reading the netlists. The DAC, stability and top benches exercise the level shifters at every corner.
+
+4 Findings of the review of the half-count loop
+-----------------------------------------------
+
+The half-count loop and the whole-circuit bench were read again after the drawn core landed, and each finding was
+shown with a phase model of the loop's rule or a whole-circuit run with only the stimulus changed. The table gives
+each failing case and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The window of 2048 to 2050 half counts sat one half count high. The search ends one code shallow and
+       tracking steps up once, so the loop locks at the window's shallow end, where a start trip just before a
+       clock edge leaves the full-scale error at -2.0 LSB and the 90% input reads +2.
+     - serious
+     - The window is 2047 to 2049 half counts, centred on 1024 counts (``rtl/ashslope_ctrl.sv``).
+     - Logic cases ``phases_typical``, ``phases_slow`` and ``phases_fast`` in Icarus print the spread over the clock
+       phase: -1.47 to +0.09 LSB of full-scale error and 0 or +1 at the 90% input over the conversions whose count
+       lies in the window. The model row ``fullscale_model`` takes the worst over ten clock phases. The logic
+       bench's phase cases found the cost: in a conversion whose count a step of the phase has carried to 2046,
+       the column at VREFL + 1022.5 LSB reads 1021, and the loop steps down at that conversion's decision.
+   * - W2
+     - The whole-circuit search accepted any code whose count lay in the window, so tt and slow were measured at
+       the window's steep end, the most favourable to the 90% column.
+     - serious
+     - ``bench/top.py`` holds the code on which the loop locks, the smallest whose count is at most the window's
+       top, and its last run holds the code below it in the first conversion, which must lie above the top.
+     - Top bench at every corner prints ``c_cal_half_below`` and ``straddle``; ``tests/test_top.py`` runs the
+       search against tables of counts, one with a step that jumps the window.
+   * - W3
+     - The held run at tt needed code 237 where ``make top`` locked on 234, which looked like a node settling
+       over the first conversions.
+     - serious
+     - No node settles. Code 234 held on the schematic core gave 2049 half counts in all 13 conversions, and
+       code 237 on the extracted core 2048 in every conversion run. The extracted core's 31 fF from RAMP to VSUM
+       adds 0.24% to C_INT, 2.4 codes (``doc/design_notes.rst``).
+     - The model takes every transistor figure from the extracted core, and ``model_agreement`` compares it
+       with the transistors at the lock code.
+   * - W4
+     - At fast a DAC step of 1.62 counts, a DNL of +0.3 step within the DAC row, is wider than the window of 1.5
+       counts, so at some clock phases no code lands in the window and the loop toggles between two codes.
+     - minor
+     - None needed. The model ran the loop from power-up at ten clock phases with each of the 30 mismatch tables of
+       the DAC bench at fast: no sample changed its code after lock, and the worst full-scale error over
+       conversions 12 to 32 was -1.47 LSB.
+     - ``make crossings``, ``doc/crossings.rst`` section 5.
+   * - W5
+     - Three mismatch samples of the whole circuit at tt read code errors of +1, +5 and -3 LSB, and the column at
+       VREFL + 1022.5 LSB read 1020 and 1021 in two of them. Column offsets are uncorrected, as the specification
+       allows, and the start comparator's offset moves every code.
+     - reported
+     - Reported in the datasheet with the model's figures under mismatch.
+     - ``make crossings`` runs the whole circuit at tt in 10 fixed-seed mismatch samples and the model with the
+       offset bench's 30 samples, ``doc/crossings.rst`` sections 4 and 5.
+   * - M1
+     - The model's runs from start codes 0 and 511 needed 119 conversions at tt from 511, and from 0 at slow the
+       search never rose above code 255, because it set one bit a step and relied on the reset value of 256.
+     - serious
+     - The search halves a bracket of codes and ends on the lock code from any start (``doc/design_notes.rst``).
+     - Model bench figures ``conversions_to_lock_from_0`` and ``conversions_to_lock_from_511`` at every corner;
+       the logic bench's case ``start_code`` and its reference of every search step.

@@ -20,7 +20,8 @@ module ashslope_ctrl #(
     output logic                      cal_tripped,
     output logic                      result_valid,
     output logic                      tracking,
-    output logic                      in_window
+    output logic                      in_window,
+    output logic [7:0]                rejected
 );
 
     // Sequence
@@ -30,14 +31,18 @@ module ashslope_ctrl #(
     localparam int DECIDE        = 1106;
     localparam int ARM           = 1136;
     localparam int FULL_SCALE    = 1023;
-    // The loop's window is counted in half counts. A column at VREFL + 1022.5 LSB then reads 1022 or 1023 at every
-    // clock phase, which needs at least 1023.5 counts from the start trip to the calibration trip; a calibration
-    // count of 2048 half counts or more ensures that. The window is three half counts wide, wider than the largest
-    // DAC step (1.33 counts at code 0), so that the code never cycles.
-    localparam logic signed [12:0] WINDOW_LOW  = 13'sd2048;
-    localparam logic signed [12:0] WINDOW_HIGH = 13'sd2050;
+    // The loop's window is counted in half counts and centred on 2048, full scale at exactly 1024 counts. The
+    // search stops on the smallest code whose count is at most the window's top, so a window reaching above 2048
+    // would put the locked full scale above 1024 counts at most clock phases. A column at VREFL + 1022.5 LSB still
+    // reads 1022 or 1023 at every phase, and the window's three half counts span the largest DAC step (2.7 half
+    // counts at code 0), so that the code does not cycle.
+    localparam logic signed [12:0] WINDOW_LOW  = 13'sd2047;
+    localparam logic signed [12:0] WINDOW_HIGH = 13'sd2049;
     localparam logic signed [12:0] CODE_TOP    = 13'sd1023;
     localparam int SEARCH_START  = 256;
+    // No code at any corner puts the calibration trip less than about 645 counts after the start trip (code 511
+    // with both passives 10% low at -40 C), so an earlier trip is a false record.
+    localparam logic signed [12:0] CAL_EARLIEST = 13'sd1200;
 
     logic [10:0] count;
     logic        converted;
@@ -188,34 +193,46 @@ module ashslope_ctrl #(
     end
 
     // Search
-    // An untripped calibration comparator means the ramp is too shallow, in the search and in tracking alike.
-    logic [3:0] bit_index;
-    logic       too_shallow, too_steep;
+    // The search halves a bracket of codes. Every code below its foot is known to be too shallow and its top is
+    // known not to be, so it ends on the smallest code that is not too shallow, whatever code it started from.
+    // An untripped calibration comparator means the ramp is too shallow, in the search and in tracking alike. A
+    // false record holds the code and the bracket, so that the step is repeated, and is counted.
+    logic [8:0] foot, top, next_foot, next_top;
+    logic [9:0] middle;
+    logic       too_shallow, too_steep, implausible;
 
+    assign implausible = cal_tripped && cal_half < CAL_EARLIEST;
     assign too_shallow = !cal_tripped || cal_half > WINDOW_HIGH;
     assign too_steep   = cal_tripped && cal_half < WINDOW_LOW;
+    assign next_foot   = too_shallow ? (dac_code == 9'd511 ? 9'd511 : dac_code + 9'd1) : foot;
+    assign next_top    = too_shallow ? top : dac_code;
+    assign middle      = ({1'b0, next_foot} + {1'b0, next_top}) >> 1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             converted <= 1'b0;
             dac_code  <= 9'(SEARCH_START);
-            bit_index <= 4'd8;
+            foot      <= 9'd0;
+            top       <= 9'd511;
             tracking  <= 1'b0;
             in_window <= 1'b0;
+            rejected  <= '0;
         end else begin
             if (count == 11'(CAPTURE_LAST))
                 converted <= 1'b1;
             if (count == 11'(DECIDE) && converted) begin
                 in_window <= !too_shallow && !too_steep;
-                if (!tracking) begin
-                    if (!too_shallow)
-                        dac_code[bit_index] <= 1'b0;
-                    if (bit_index == 4'd0)
+                if (implausible) begin
+                    if (rejected != 8'hff)
+                        rejected <= rejected + 8'd1;
+                end else if (!tracking) begin
+                    foot <= next_foot;
+                    top  <= next_top;
+                    if (next_foot >= next_top) begin
                         tracking <= 1'b1;
-                    else begin
-                        dac_code[bit_index - 4'd1] <= 1'b1;
-                        bit_index <= bit_index - 4'd1;
-                    end
+                        dac_code <= too_shallow ? next_foot : next_top;
+                    end else
+                        dac_code <= middle[8:0];
                 end else if (too_shallow && dac_code != 9'd511)
                     dac_code <= dac_code + 9'd1;
                 else if (too_steep && dac_code != 9'd0)

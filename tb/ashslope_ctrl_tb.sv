@@ -27,6 +27,7 @@ module ashslope_ctrl_tb;
     logic signed [11:0] cal_count;
     logic signed [12:0] cal_half;
     logic       cal_tripped, result_valid, tracking, in_window;
+    logic [7:0] rejected;
 
     real corner = 1.0;
     real column_input [3];
@@ -34,6 +35,8 @@ module ashslope_ctrl_tb;
     real release_time = 0.0;
     real delay = 40.0;
     bit  phases = 1'b0;
+    int  false_trip_in = 0;
+    int  conversion = 0;
     string name;
 
     ashslope_ctrl dut (.*);
@@ -74,12 +77,30 @@ module ashslope_ctrl_tb;
         column_trip = trips[2:0];
         start_trip  = trips[3];
         cal_trip    = trips[4];
+        // False calibration trip
+        // In the chosen conversion the calibration comparator trips 200 ns after the release.
+        if (false_trip_in == conversion + 1 && !ramp_reset && $realtime - release_time >= 200.0)
+            cal_trip = cal_enable;
     end
 
     // Checks
     int failures = 0;
-    int conversion = 0;
     int lowest_after_search = 511, highest_after_search = 0;
+    real fullscale_lowest [2] = '{1e9, 1e9}, fullscale_highest [2] = '{-1e9, -1e9};
+    int  top_error_lowest [2] = '{1023, 1023}, top_error_highest [2] = '{-1023, -1023};
+    int  outside_window = 0;
+
+    // Full-scale error of the current ramp
+    // The column at VREFL + 1023 LSB is read against the start trip, whose clock edge falls phi counts after it,
+    // so the 1022-to-1023 transition lies at VREFL + (1022 + phi) counts of the ramp.
+    function automatic real fullscale_error();
+        real slope, start, first_edge, phi;
+        slope = slope_of(dac_code);
+        start = release_time + (VREFL - RESET_LEVEL) / slope + delay;
+        first_edge = PERIOD / 2 + PERIOD * $ceil((start - PERIOD / 2) / PERIOD);
+        phi   = (first_edge - start) / PERIOD;
+        return (1022.0 + phi) * slope * PERIOD / LSB - 1023.0;
+    endfunction
 
     task automatic expect_that(input bit condition, input string what);
         if (!condition) begin
@@ -101,6 +122,21 @@ module ashslope_ctrl_tb;
         // 1.3 ns a conversion, so that the start trip visits every part of the clock period, and the passives drift
         // by 0.01% a conversion, so that the loop steps its code and the full scale crosses the whole window.
         if (phases && conversion > 12) begin
+            real fullscale;
+            int  top_error;
+            bit  counted_in_window;
+            // Spreads, index 0 over every conversion and 1 over those whose count lies in the window
+            fullscale = fullscale_error();
+            top_error = int'(column_code[1]) - ideal_code(column_input[1]);
+            counted_in_window = cal_tripped && cal_half >= 2047 && cal_half <= 2049;
+            if (!counted_in_window) outside_window++;
+            for (int k = 0; k < 2; k++)
+                if (k == 0 || counted_in_window) begin
+                    if (fullscale < fullscale_lowest[k]) fullscale_lowest[k] = fullscale;
+                    if (fullscale > fullscale_highest[k]) fullscale_highest[k] = fullscale;
+                    if (top_error < top_error_lowest[k]) top_error_lowest[k] = top_error;
+                    if (top_error > top_error_highest[k]) top_error_highest[k] = top_error;
+                end
             expect_codes($sformatf("%s conversion %0d", name, conversion), 2);
             expect_that(column_code[2] == 1022 || column_code[2] == 1023,
                         $sformatf("%s conversion %0d: a column at VREFL + 1022.5 LSB reads %0d, not 1022 or 1023",
@@ -123,9 +159,9 @@ module ashslope_ctrl_tb;
         return code < 0 ? 0 : code > 1023 ? 1023 : code;
     endfunction
 
-    // A perfect ramp reads k or k + 1 for an input at VREFL + (k + 0.5) LSB. The loop's window of 1023.5 to 1025.5
-    // counts adds up to 1.35 counts at the 90% input, so the phase cases allow the specification's 2 LSB, while
-    // the corner cases keep their earlier bar of 1.
+    // A perfect ramp reads k or k + 1 for an input at VREFL + (k + 0.5) LSB. In the phase cases the drifting
+    // passives carry the count out of the window for one conversion at a time, which adds up to 1.35 counts at the
+    // 90% input, so they allow the specification's 2 LSB, while the corner cases keep a bar of 1.
     task automatic expect_codes(input string name, input int allowed);
         for (int i = 0; i < 3; i++) begin
             int error;
@@ -145,6 +181,10 @@ module ashslope_ctrl_tb;
         else if (name == "slow") corner = 1.198;
         else if (name == "fast") corner = 0.819;
         else if (name == "never_trips") cal_level = 3.5;
+        else if (name == "false_record") begin
+            corner = 1.198;
+            false_trip_in = 1;
+        end
         else if (name == "saturate_high") corner = 1.4;
         else if (name == "saturate_low") corner = 0.7;
         else if (name == "phases_typical" || name == "phases_slow" || name == "phases_fast") begin
@@ -175,6 +215,17 @@ module ashslope_ctrl_tb;
             run_conversions(12);
             expect_that(tracking, "the search is tracking after 12 conversions");
             run_conversions(36);
+            $display("%s spread over the clock phase, counts in the window: 90%% input %0d to %0d LSB, full-scale error %.2f to %.2f LSB",
+                     name, top_error_lowest[1], top_error_highest[1], fullscale_lowest[1], fullscale_highest[1]);
+            $display("%s spread over the clock phase, all %0d conversions (%0d with the count drifted out of the window): 90%% input %0d to %0d LSB, full-scale error %.2f to %.2f LSB",
+                     name, conversion - 12, outside_window, top_error_lowest[0], top_error_highest[0],
+                     fullscale_lowest[0], fullscale_highest[0]);
+        end else if (name == "false_record") begin
+            run_conversions(12);
+            expect_that(rejected == 1, $sformatf("one false record rejected, not %0d", rejected));
+            expect_that(tracking, "the search is tracking after 12 conversions");
+            expect_that(cal_tripped && cal_half >= 2044 && cal_half <= 2052,
+                        $sformatf("full scale within 2 LSB by conversion 12 (%0d half counts)", cal_half));
         end else if (name == "never_trips") begin
             run_conversions(12);
             expect_that(dac_code == 511, $sformatf("an untripped calibration comparator drives the code to 511, not %0d", dac_code));

@@ -8,13 +8,11 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-# Listed misses: cases that fail and stay in, printed by pytest as xfail. With the loop's window at 1023.5 to 1025.5
-# counts the typical case reads 923 for the 90% input (ideal 921), +2 against the corner cases' bar of 1 LSB and
-# within the specification's 2 LSB.
-MISSES = {"typical": "the 90% input reads 923 for 921, +2 against the bar of 1, since the half-count window"}
+# Listed misses: cases that fail and stay in, printed by pytest as xfail. None at present.
+MISSES = {}
 CASES = [pytest.param(case, marks=pytest.mark.xfail(reason=MISSES[case], strict=True)) if case in MISSES else case
          for case in ("typical", "slow", "fast", "phases_typical", "phases_slow", "phases_fast", "never_trips",
-                      "saturate_high", "saturate_low", "out_of_range")]
+                      "saturate_high", "saturate_low", "out_of_range", "false_record")]
 
 
 @pytest.fixture(scope="module")
