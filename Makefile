@@ -17,7 +17,7 @@ PLOT_RUN ?= build/signoff/ashslope
 
 FLOW_GDS = build/flow/results/ihp-sg13g2/ashslope_ctrl/base/6_final.gds
 
-.PHONY: all top cosim model logic flow layout snapshot linecap test signoff crossings plots clean
+.PHONY: all top cosim model logic flow layout snapshot linecap test signoff crossings top-mismatch plots clean
 
 all: top
 
@@ -46,7 +46,7 @@ logic:
 # Control logic through the stock OpenROAD flow, and its picture for the documents
 flow:
 	bash flow/run.sh
-	klayout -zz -r layout/snapshot.py -rd source=$(FLOW_GDS) -rd target=doc/ctrl_layout.png -rd height=560
+	klayout -zz -r layout/snapshot.py -rd source=$(FLOW_GDS) -rd target=doc/ctrl_layout.png -rd height=420
 
 # Drawn ramp core
 # Magic reads the script on standard input and writes the GDS that extblock.py completes.
@@ -93,6 +93,10 @@ test: cosim model
 # Crossings and mismatch margins outside sign-off, several hours of one core
 crossings: cosim model layout
 	$(PYTHON) bench/crossings.py
+
+# Whole circuit at tt in 10 fixed-seed mismatch samples, a part of make crossings, several hours of one core
+top-mismatch: cosim layout
+	signoff sim bench/crossings.toml top --corner tt -j 3 --out build/crossings/top-mismatch
 
 signoff: cosim model layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -401,7 +401,9 @@ def main():
     parser.add_argument("--only", nargs="*", default=[], help="runs whose name holds one of these words")
     options = parser.parse_args()
     runs = plan()
-    todo = [run for run in runs if chosen(run, options.only)]
+    # The longest runs, the mismatch samples and the whole circuit, start first.
+    todo = sorted((run for run in runs if chosen(run, options.only)),
+                  key=lambda run: (not run.samples, run.bench != "top"))
     OUT.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=max(1, options.j)) as pool:
         for count, future in enumerate(as_completed(pool.submit(run.run) for run in todo), 1):

@@ -40,6 +40,8 @@ CONVERSIONS = 32
 JUDGED_FROM = 12
 PHASES = 10
 SWEEP_STEP = LSB / 32
+# The sweep reaches 1100 LSB above VREFL, so that a ramp up to 7% steeper than calibrated still shows its top codes.
+SWEEP_TOP = 1100
 SWEEP_SETTLE = 16
 # The full-scale columns lie 1015 to 1031 LSB above VREFL, 1/32 LSB apart, in the 506 columns left beside the
 # testbench and range inputs; a transition outside them gives a bound.
@@ -312,14 +314,21 @@ def fullscale_error_lsb(inputs, codes):
     return (transition(inputs, codes, 1023) - (VREFL + 1023 * LSB)) / LSB
 
 
-def linearity(inputs, codes):
-    """Signed worst DNL and INL over codes 1 to 1022 from the transitions of a fine input sweep, against the line
-    through the first and last transitions. INL is on the input side, so a transition that comes early is
-    negative."""
+def linearity_curves(inputs, codes):
+    """DNL and INL of codes 1 to 1022 from the transitions of a fine input sweep, against the line through the
+    first and last transitions. INL is on the input side, so a transition that comes early is negative."""
     levels = numpy.array([transition(inputs, codes, code) for code in range(1, 1024)])
     step = (levels[-1] - levels[0]) / (levels.size - 1)
+    if step <= 0:
+        raise MeasureError("the transitions do not rise")
     dnl = numpy.diff(levels) / step - 1
     inl = (levels - levels[0]) / step - numpy.arange(levels.size)
+    return dnl, inl[:-1]
+
+
+def linearity(inputs, codes):
+    """Signed worst DNL and INL over codes 1 to 1022."""
+    dnl, inl = linearity_curves(inputs, codes)
     return float(dnl[numpy.argmax(numpy.abs(dnl))]), float(inl[numpy.argmax(numpy.abs(inl))])
 
 
@@ -407,7 +416,7 @@ def main():
             found[f"fullscale_error_from_{start_code}_lsb"] = worst(errors[-20:])
 
         # Linearity over the whole input range
-        inputs = list(VREFL + numpy.arange(-2 * 32, 1026 * 32) * SWEEP_STEP)
+        inputs = list(VREFL + numpy.arange(-2 * 32, SWEEP_TOP * 32) * SWEEP_STEP)
         found["dnl_lsb"], found["inl_lsb"] = linearity(inputs, model_sweep(binary, folder, params, "sweep", inputs, 0.0))
 
         # Parameters

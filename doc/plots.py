@@ -37,8 +37,6 @@ LOOPS        = (("ota", "OTA in reset"), ("vtoi", "V-to-I"), ("refbuf", "referen
 LOOP_CODES   = (0, 127, 240, 255, 256, 511)
 DAC_CODES    = 512
 DNL_LIMIT    = 0.5
-SETTLING     = 16
-COLUMNS      = 256
 FIRST_CODE   = 1
 LAST_CODE    = 1022
 SIZE_INCHES  = (7.0, 4.5)
@@ -316,68 +314,37 @@ def draw_calibration(data, title):
     return figure
 
 
-def read_inputs(path):
-    inputs = []
+def read_sweep(path):
+    """Inputs and codes of a model sweep, one column a line: its input in volts and its code."""
+    inputs, codes = [], []
     for number, line in enumerate(text_lines(path), 1):
         words = line.split()
         if not words:
             continue
         try:
-            (volts,) = words
+            volts, code = words
             inputs.append(float(volts))
+            codes.append(int(code))
         except ValueError:
-            raise PlotError(f"{shown(path)} line {number} is not one voltage") from None
+            raise PlotError(f"{shown(path)} line {number} is not an input and a code") from None
     if len(inputs) < 2 or not numpy.all(numpy.isfinite(inputs)):
         raise PlotError(f"{shown(path)} holds no sweep")
-    return numpy.array(inputs)
-
-
-def read_sweep_codes(path, count):
-    """The codes of the inputs in order: the lines after the settling conversions, COLUMNS codes a line, the last
-    line possibly short."""
-    rows = []
-    for number, line in enumerate(text_lines(path), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [int(word) for word in words]
-        except ValueError:
-            raise PlotError(f"{shown(path)} line {number} is not numbers") from None
-        if values[0] != len(rows) + 1:
-            raise PlotError(f"{shown(path)} line {number} is conversion {values[0]}, not {len(rows) + 1}")
-        rows.append(values[1:])
-    expected = SETTLING + -(-count // COLUMNS)
-    if len(rows) != expected:
-        raise PlotError(f"{shown(path)} holds {len(rows)} conversions; {count} inputs need {expected}")
-    swept = rows[SETTLING:]
-    if any(len(row) != COLUMNS for row in swept[:-1]) or not 0 < len(swept[-1]) <= COLUMNS:
-        raise PlotError(f"{shown(path)} has a conversion without {COLUMNS} codes")
-    codes = numpy.array([code for row in swept for code in row][:count])
-    if codes.size < count:
-        raise PlotError(f"{shown(path)} holds {codes.size} codes for {count} inputs")
-    if codes.min() < 0 or codes.max() > 1023:
+    if min(codes) < 0 or max(codes) > 1023:
         raise PlotError(f"{shown(path)} holds a code outside 0 to 1023")
-    return codes
+    return numpy.array(inputs), numpy.array(codes)
 
 
 def load_linearity(run, corners):
     found, paths = {}, []
     for corner in corners:
-        inputs_path = data_file(run, "model", corner, "sweep.inputs")
-        codes_path = data_file(run, "model", corner, "sweep.codes")
-        inputs = read_inputs(inputs_path)
-        codes = read_sweep_codes(codes_path, inputs.size)
+        path = data_file(run, "model", corner, "sweep.sweep")
+        inputs, codes = read_sweep(path)
         try:
-            levels = numpy.array([model.transition(inputs, codes, code) for code in range(FIRST_CODE, 1024)])
+            dnl, inl = model.linearity_curves(inputs, codes)
         except MeasureError as error:
-            raise named(codes_path, error) from None
-        step = (levels[-1] - levels[0]) / (levels.size - 1)
-        if step <= 0:
-            raise PlotError(f"{shown(codes_path)}: the transitions do not rise")
-        found[corner] = {"dnl": (numpy.diff(levels) / step - 1),
-                         "inl": ((levels - levels[0]) / step - numpy.arange(levels.size))[:-1]}
-        paths += [inputs_path, codes_path]
+            raise named(path, error) from None
+        found[corner] = {"dnl": dnl, "inl": inl}
+        paths.append(path)
     return found, paths, f"Model linearity over codes {FIRST_CODE} to {LAST_CODE}, {', '.join(corners)}"
 
 

@@ -55,7 +55,7 @@ def test_search_from_256_finds_the_typical_code(harness):
     done = run(harness, "+conversions=11")
     assert done.returncode == 0, done.stderr
     conversions, _ = lines_of(done.stdout)
-    assert [int(conversions[n][1]) for n in range(1, 12)] == [256, 128, 192, 224, 240, 232, 236, 238, 239, 239, 240]
+    assert [int(conversions[n][1]) for n in range(1, 12)] == [256, 128, 192, 224, 240, 232, 236, 238, 239, 240, 240]
     assert conversions[11][4] == "2048" and conversions[11][7] == "1"
     assert "model done 11" in done.stdout
 

@@ -63,11 +63,7 @@ def model_run(folder, wide_code=None):
     if wide_code is not None:
         levels[wide_code:] += 0.5 * LSB
     swept = numpy.searchsorted(levels, inputs, side="right")
-    folder.joinpath("sweep.inputs").write_text("".join(f"{volts:.9f}\n" for volts in inputs))
-    lines = [f"{number}" for number in range(1, 17)]
-    for first in range(0, swept.size, 256):
-        lines.append(f"{len(lines) + 1} " + " ".join(str(code) for code in swept[first:first + 256]))
-    folder.joinpath("sweep.codes").write_text("\n".join(lines) + "\n")
+    folder.joinpath("sweep.sweep").write_text("".join(f"{volts:.9f} {code}\n" for volts, code in zip(inputs, swept)))
 
 
 @pytest.fixture(scope="module")
