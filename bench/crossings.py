@@ -58,7 +58,8 @@ SHOWN = {
                   "conversions_to_lock_from_0", "conversions_to_lock_from_511", "code_changes_after_lock"),
 }
 MODEL_CORNERS = ("tt", "fast")
-TOP_FIGURES = ("code_error_lsb", "fullscale_error_lsb", "calibration_code", "c_start", "code_3", "code_4", "code_5")
+TOP_FIGURES = ("code_error_lsb", "fullscale_error_lsb", "calibration_code", "c_start", "code_3", "code_4", "code_5",
+               "attempts", "spurious_counts")
 FIGURE_LINE = re.compile(r"^(\w+) (\w+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (met|missed|measured|not measured)[^:]*: (.*)$")
 
@@ -343,20 +344,27 @@ def report(runs, missing=()):
     lines += ["4 Whole circuit under mismatch", "------------------------------", "",
               "The whole circuit ran at tt in 10 fixed-seed mismatch samples, each at the lock code of its own "
               "circuit, found as in sign-off. Column offsets are uncorrected, as the specification allows, and its "
-              "code error row holds for nominal devices only. The full-scale error is that of a column with the "
-              "calibration comparator's delay, read from the last ramp.", ""]
+              "code error row holds for nominal devices only. The full-scale error is that of the calibration: "
+              "the input at which a column with the calibration comparator's own trip and delay would turn from "
+              "1022 to 1023, read from the last ramp, so a column's own offset adds to it.", ""]
     rows, run = [], by_name.get("top-mismatch")
     if run:
         for folder in sample_folders(run):
-            figures = printed((folder / "command.log").read_text(errors="replace")) if (folder / "command.log").exists() else {}
+            log = folder / "command.log"
+            figures = printed(log.read_text(errors="replace")) if log.exists() else {}
             if not all(name in figures for name in TOP_FIGURES):
-                rows.append([folder.name, "no figures", "", "", "", ""])
+                rows.append([folder.name, "no figures", "", "", "", "", "", ""])
                 continue
             rows.append([folder.name, f"{figures['code_error_lsb']:+.0f}", f"{figures['fullscale_error_lsb']:+.2f}",
                          f"{figures['calibration_code']:.0f}", f"{figures['c_start']:.0f}",
-                         " ".join(f"{figures[f'code_{k}']:.0f}" for k in (3, 4, 5))])
+                         " ".join(f"{figures[f'code_{k}']:.0f}" for k in (3, 4, 5)),
+                         f"{figures['attempts']:.0f}", f"{figures['spurious_counts']:.0f}"])
         table(lines, ["Sample", "Code error, LSB", "Full-scale error, LSB", "Lock code", "c_start",
-                      "Range columns (below VREFL, VREFL + 1022.5 LSB, above VREFH)"], rows, [14, 12, 14, 10, 10, 40])
+                      "Range columns (below VREFL, VREFL + 1022.5 LSB, above VREFH)", "Attempts", "Spurious records"],
+              rows, [12, 10, 12, 9, 8, 29, 10, 10])
+        lines += ["Attempts is the largest number of ngspice attempts of any of the sample's runs. A second attempt "
+                  "repeats a run that stopped with a timestep too small with a shorter step limit. The sign-off "
+                  "rows hold the whole circuit to one attempt at tt, slow and fast with nominal devices only.", ""]
         lines += [f"Command: ``{run.command}``.", ""]
 
     lines += ["5 Model under mismatch", "----------------------", "",

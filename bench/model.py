@@ -196,7 +196,8 @@ def ramp_figures(time, ramp, reset, start, cal):
     if end > time[-1]:
         raise MeasureError("the run ends before count 1023 after the start trip")
     rise = float(numpy.interp(end, time, ramp) - numpy.interp(start_trip, time, ramp))
-    fitted = c0 + c1 * (time[inside] - release) + c2 * (time[inside] - release) ** 2 + c3 * (time[inside] - release) ** 3
+    tau = time[inside] - release
+    fitted = c0 + c1 * tau + c2 * tau ** 2 + c3 * tau ** 3
     return {"release": release, "reset_level": reset_level, "slope": c1, "release_step": c0 - reset_level,
             "bend2": c2 / c1 ** 2, "bend3": c3 / c1 ** 3, "start_trip_ns": 1e9 * (start_trip - release),
             "cal_half": 2 * (cal_trip - start_trip) / PERIOD, "rise_1023": rise,
@@ -417,7 +418,8 @@ def main():
 
         # Linearity over the whole input range
         inputs = list(VREFL + numpy.arange(-2 * 32, SWEEP_TOP * 32) * SWEEP_STEP)
-        found["dnl_lsb"], found["inl_lsb"] = linearity(inputs, model_sweep(binary, folder, params, "sweep", inputs, 0.0))
+        swept = model_sweep(binary, folder, params, "sweep", inputs, 0.0)
+        found["dnl_lsb"], found["inl_lsb"] = linearity(inputs, swept)
 
         # Parameters
         found.update({"c_int_pf": 1e12 * c_int, "r_v_kohm": 1e-3 * current["r_v"], "k_mirror": current["k_mirror"],
