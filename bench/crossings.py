@@ -372,8 +372,10 @@ def report(runs, missing=()):
               "corner, once for each mismatch sample of the DAC bench, with that sample's 512-code table in place of "
               "the nominal one, and once for each mismatch sample of the offset bench at tt, with the start "
               "comparator at that sample's 0.6 V trip, the calibration comparator at its 2.2 V trip and the three "
-              "measured columns at its 1.4 V trip. Each figure is the worst over conversions 12 to 32 and the "
-              "phases, and a code change after conversion 12 means that no code held the count in the window.", ""]
+              "measured columns at its 1.4 V trip. The full-scale columns stay nominal, so the calibration "
+              "comparator's own offset counts in the model's full-scale error, where section 4 takes a column "
+              "matched to it. Each figure is the worst over conversions 12 to 32 and the phases, and a code change "
+              "after conversion 12 means that no code held the count in the window.", ""]
     rows = []
     cases = [(f"DAC samples, {corner}", f"model-{corner}", f"dac-{corner}", "dac") for corner in MODEL_CORNERS]
     cases.append(("offset samples, tt", "model-tt", "trip-tt", "offset"))

@@ -67,7 +67,7 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner slow_cold -j 1 --out build/crossings/ramp-slow_cold --samples 0``
    * - slow_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 227, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 228, c_cal_half = 2048, c_cal_half_below = 2050, fullscale_error_lsb = -0.0079667, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at slow_cold; function_typical met: 3 (at least 3) at slow_cold; function_corners met: 3 (at least 3) at slow_cold; top_attempts met: 1 (at most 1) at slow_cold; top_spurious met: 0 (at most 0) at slow_cold; range_function met: 3 (at least 3) at slow_cold
      - ``signoff sim bench/crossings.toml top --corner slow_cold -j 1 --out build/crossings/top-slow_cold --samples 0``
    * - fast_hot_low
@@ -92,7 +92,7 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner fast_hot_low -j 1 --out build/crossings/ramp-fast_hot_low --samples 0``
    * - fast_hot_low
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 248, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 248, c_cal_half = 2049, c_cal_half_below = 2051, fullscale_error_lsb = -1.2306, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at fast_hot_low; function_typical met: 3 (at least 3) at fast_hot_low; function_corners met: 3 (at least 3) at fast_hot_low; top_attempts met: 1 (at most 1) at fast_hot_low; top_spurious met: 0 (at most 0) at fast_hot_low; range_function met: 3 (at least 3) at fast_hot_low
      - ``signoff sim bench/crossings.toml top --corner fast_hot_low -j 1 --out build/crossings/top-fast_hot_low --samples 0``
    * - ss_bcs_cold
@@ -117,8 +117,8 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_cold -j 1 --out build/crossings/ramp-ss_bcs_cold --samples 0``
    * - ss_bcs_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 38, attempts = 1, spurious_counts = 0
-     - code_error met: 1 LSB (at least -2, at most 2) at ss_bcs_cold; function_typical met: 3 (at least 3) at ss_bcs_cold; function_corners met: 3 (at least 3) at ss_bcs_cold; top_attempts met: 1 (at most 1) at ss_bcs_cold; top_spurious met: 0 (at most 0) at ss_bcs_cold; range_function met: 3 (at least 3) at ss_bcs_cold
+     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 39, c_cal_half = 2048, c_cal_half_below = 2050, fullscale_error_lsb = -0.6246, attempts = 1, spurious_counts = 0
+     - code_error met: 0 LSB (at least -2, at most 2) at ss_bcs_cold; function_typical met: 3 (at least 3) at ss_bcs_cold; function_corners met: 3 (at least 3) at ss_bcs_cold; top_attempts met: 1 (at most 1) at ss_bcs_cold; top_spurious met: 0 (at most 0) at ss_bcs_cold; range_function met: 3 (at least 3) at ss_bcs_cold
      - ``signoff sim bench/crossings.toml top --corner ss_bcs_cold -j 1 --out build/crossings/top-ss_bcs_cold --samples 0``
    * - ss_bcs_hot
      - stability
@@ -142,7 +142,7 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ss_bcs_hot -j 1 --out build/crossings/ramp-ss_bcs_hot --samples 0``
    * - ss_bcs_hot
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 56, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 56, c_cal_half = 2048, c_cal_half_below = 2050, fullscale_error_lsb = -0.074027, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at ss_bcs_hot; function_typical met: 3 (at least 3) at ss_bcs_hot; function_corners met: 3 (at least 3) at ss_bcs_hot; top_attempts met: 1 (at most 1) at ss_bcs_hot; top_spurious met: 0 (at most 0) at ss_bcs_hot; range_function met: 3 (at least 3) at ss_bcs_hot
      - ``signoff sim bench/crossings.toml top --corner ss_bcs_hot -j 1 --out build/crossings/top-ss_bcs_hot --samples 0``
    * - ff_wcs_cold
@@ -167,7 +167,7 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_cold -j 1 --out build/crossings/ramp-ff_wcs_cold --samples 0``
    * - ff_wcs_cold
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 435, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 435, c_cal_half = 2049, c_cal_half_below = 2050, fullscale_error_lsb = -0.60601, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at ff_wcs_cold; function_typical met: 3 (at least 3) at ff_wcs_cold; function_corners met: 3 (at least 3) at ff_wcs_cold; top_attempts met: 1 (at most 1) at ff_wcs_cold; top_spurious met: 0 (at most 0) at ff_wcs_cold; range_function met: 3 (at least 3) at ff_wcs_cold
      - ``signoff sim bench/crossings.toml top --corner ff_wcs_cold -j 1 --out build/crossings/top-ff_wcs_cold --samples 0``
    * - ff_wcs_hot
@@ -192,19 +192,39 @@ Each figure below was printed by the command in the last column, with bench/cros
      - ``signoff sim bench/crossings.toml ramp --corner ff_wcs_hot -j 1 --out build/crossings/ramp-ff_wcs_hot --samples 0``
    * - ff_wcs_hot
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 460, attempts = 1, spurious_counts = 0
-     - code_error met: 1 LSB (at least -2, at most 2) at ff_wcs_hot; function_typical met: 3 (at least 3) at ff_wcs_hot; function_corners met: 3 (at least 3) at ff_wcs_hot; top_attempts met: 1 (at most 1) at ff_wcs_hot; top_spurious met: 0 (at most 0) at ff_wcs_hot; range_function met: 3 (at least 3) at ff_wcs_hot
+     - code_error_lsb = 0, columns_converted = 3, range_columns_read = 3, calibration_code = 461, c_cal_half = 2048, c_cal_half_below = 2050, fullscale_error_lsb = -0.74207, attempts = 1, spurious_counts = 0
+     - code_error met: 0 LSB (at least -2, at most 2) at ff_wcs_hot; function_typical met: 3 (at least 3) at ff_wcs_hot; function_corners met: 3 (at least 3) at ff_wcs_hot; top_attempts met: 1 (at most 1) at ff_wcs_hot; top_spurious met: 0 (at most 0) at ff_wcs_hot; range_function met: 3 (at least 3) at ff_wcs_hot
      - ``signoff sim bench/crossings.toml top --corner ff_wcs_hot -j 1 --out build/crossings/top-ff_wcs_hot --samples 0``
    * - code_high
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 462, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 462, c_cal_half = 2048, c_cal_half_below = 2050, fullscale_error_lsb = -0.146, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at code_high; function_typical met: 3 (at least 3) at code_high; function_corners met: 3 (at least 3) at code_high; top_attempts met: 1 (at most 1) at code_high; top_spurious met: 0 (at most 0) at code_high; range_function met: 3 (at least 3) at code_high
      - ``signoff sim bench/crossings.toml top --corner code_high -j 1 --out build/crossings/top-code_high --samples 0``
+   * - code_high
+     - model
+     - fullscale_error_lsb = -1.4062, ramp_end_error_pct = 0.012851, lock_code = 461, conversions_to_lock = 10, conversions_to_lock_from_0 = 8, conversions_to_lock_from_511 = 9, code_changes_after_lock = 0
+     - fullscale_model met: -1.40625 LSB (at least -2, at most 2) at code_high; model_agreement met: 0.0128512 % (at least -0.2, at most 0.2) at code_high; model_dnl measured: -0.0312796 LSB (no limit) at code_high; model_inl measured: -0.121235 LSB (no limit) at code_high; model_lock_from_0 measured: 8 (no limit) at code_high; model_lock_from_511 measured: 9 (no limit) at code_high; model_code_error measured: 1 LSB (no limit) at code_high
+     - ``signoff sim bench/crossings.toml model --corner code_high -j 1 --out build/crossings/model-code_high --samples 0``
    * - code_low
      - top
-     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 38, attempts = 1, spurious_counts = 0
+     - code_error_lsb = 1, columns_converted = 3, range_columns_read = 3, calibration_code = 39, c_cal_half = 2047, c_cal_half_below = 2050, fullscale_error_lsb = 0.24769, attempts = 1, spurious_counts = 0
      - code_error met: 1 LSB (at least -2, at most 2) at code_low; function_typical met: 3 (at least 3) at code_low; function_corners met: 3 (at least 3) at code_low; top_attempts met: 1 (at most 1) at code_low; top_spurious met: 0 (at most 0) at code_low; range_function met: 3 (at least 3) at code_low
      - ``signoff sim bench/crossings.toml top --corner code_low -j 1 --out build/crossings/top-code_low --samples 0``
+   * - code_low
+     - model
+     - fullscale_error_lsb = -1.4375, ramp_end_error_pct = 0.017542, lock_code = 39, conversions_to_lock = 10, conversions_to_lock_from_0 = 9, conversions_to_lock_from_511 = 10, code_changes_after_lock = 0
+     - fullscale_model met: -1.4375 LSB (at least -2, at most 2) at code_low; model_agreement met: 0.0175418 % (at least -0.2, at most 0.2) at code_low; model_dnl measured: -0.0316053 LSB (no limit) at code_low; model_inl measured: 0.230957 LSB (no limit) at code_low; model_lock_from_0 measured: 9 (no limit) at code_low; model_lock_from_511 measured: 10 (no limit) at code_low; model_code_error measured: 1 LSB (no limit) at code_low
+     - ``signoff sim bench/crossings.toml model --corner code_low -j 1 --out build/crossings/model-code_low --samples 0``
+   * - tt
+     - model
+     - fullscale_error_lsb = -1.4375, ramp_end_error_pct = 0.015185, lock_code = 236, conversions_to_lock = 10, conversions_to_lock_from_0 = 11, conversions_to_lock_from_511 = 9, code_changes_after_lock = 0
+     - fullscale_model met: -1.4375 LSB (at least -2, at most 2) at tt; model_agreement met: 0.0151852 % (at least -0.2, at most 0.2) at tt; model_dnl measured: 0.0321337 LSB (no limit) at tt; model_inl measured: 0.16838 LSB (no limit) at tt; model_lock_from_0 measured: 11 (no limit) at tt; model_lock_from_511 measured: 9 (no limit) at tt; model_code_error measured: 1 LSB (no limit) at tt
+     - ``signoff sim bench/crossings.toml model --corner tt -j 1 --out build/crossings/model-tt --samples 0``
+   * - fast
+     - model
+     - fullscale_error_lsb = -1.4375, ramp_end_error_pct = 0.0064343, lock_code = 56, conversions_to_lock = 9, conversions_to_lock_from_0 = 10, conversions_to_lock_from_511 = 9, code_changes_after_lock = 0
+     - fullscale_model met: -1.4375 LSB (at least -2, at most 2) at fast; model_agreement met: 0.00643429 % (at least -0.2, at most 0.2) at fast; model_dnl measured: -0.0316645 LSB (no limit) at fast; model_inl measured: 0.343175 LSB (no limit) at fast; model_lock_from_0 measured: 10 (no limit) at fast; model_lock_from_511 measured: 9 (no limit) at fast; model_code_error measured: 1 LSB (no limit) at fast
+     - ``signoff sim bench/crossings.toml model --corner fast -j 1 --out build/crossings/model-fast --samples 0``
 
 2 Reset margin under mismatch
 -----------------------------
@@ -261,3 +281,139 @@ The ramp bench's trim search finds the code that the calibration loop would hold
      - 44 37 33 33 33 39 46 39 41 39
      - 33
      - ``signoff sim bench/crossings.toml ramp --corner code_low -j 3 --out build/crossings/code-code_low``
+
+4 Whole circuit under mismatch
+------------------------------
+
+The whole circuit ran at tt in 10 fixed-seed mismatch samples, each at the lock code of its own circuit, found as in sign-off. Column offsets are uncorrected, as the specification allows, and its code error row holds for nominal devices only. The full-scale error is that of the calibration: the input at which a column with the calibration comparator's own trip and delay would turn from 1022 to 1023, read from the last ramp, so a column's own offset adds to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 12 9 8 29 10 10
+
+   * - Sample
+     - Code error, LSB
+     - Full-scale error, LSB
+     - Lock code
+     - c_start
+     - Range columns (below VREFL, VREFL + 1022.5 LSB, above VREFH)
+     - Attempts
+     - Spurious records
+   * - tt_sample_1
+     - +1
+     - -0.91
+     - 237
+     - 34
+     - 0 1021 1023
+     - 1
+     - 0
+   * - tt_sample_2
+     - +5
+     - +0.02
+     - 242
+     - 31
+     - 0 1019 1023
+     - 1
+     - 0
+   * - tt_sample_3
+     - -3
+     - -0.39
+     - 235
+     - 34
+     - 0 1021 1023
+     - 1
+     - 0
+   * - tt_sample_4
+     - +4
+     - -0.62
+     - 239
+     - 33
+     - 0 1023 1023
+     - 1
+     - 0
+   * - tt_sample_5
+     - -3
+     - -0.68
+     - 236
+     - 33
+     - 0 1023 1023
+     - 2
+     - 0
+   * - tt_sample_6
+     - +1
+     - -0.49
+     - 247
+     - 32
+     - 0 1022 1023
+     - 1
+     - 0
+   * - tt_sample_7
+     - -2
+     - -0.11
+     - 240
+     - 33
+     - 0 1019 1023
+     - 2
+     - 0
+   * - tt_sample_8
+     - -3
+     - -0.68
+     - 240
+     - 33
+     - 0 1021 1023
+     - 2
+     - 0
+   * - tt_sample_9
+     - -3
+     - -1.28
+     - 234
+     - 31
+     - 0 1021 1022
+     - 1
+     - 0
+   * - tt_sample_10
+     - +2
+     - -1.30
+     - 246
+     - 32
+     - 0 1022 1023
+     - 1
+     - 0
+
+Attempts is the largest number of ngspice attempts of any of the sample's runs. A second attempt repeats a run that stopped with a timestep too small with a shorter step limit. The sign-off rows hold the whole circuit to one attempt at tt, slow and fast with nominal devices only.
+
+Command: ``signoff sim bench/crossings.toml top --corner tt -j 3 --out build/crossings/top-mismatch``.
+
+5 Model under mismatch
+----------------------
+
+The model ran the loop from power-up at ten clock phases with the parameters of its own bench at the corner, once for each mismatch sample of the DAC bench, with that sample's 512-code table in place of the nominal one, and once for each mismatch sample of the offset bench at tt, with the start comparator at that sample's 0.6 V trip, the calibration comparator at its 2.2 V trip and the three measured columns at its 1.4 V trip. The full-scale columns stay nominal, so the calibration comparator's own offset counts in the model's full-scale error, where section 4 takes a column matched to it. Each figure is the worst over conversions 12 to 32 and the phases, and a code change after conversion 12 means that no code held the count in the window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 12 14 12 14
+
+   * - Samples
+     - Full-scale error, LSB
+     - Samples beyond 2 LSB
+     - Code error, LSB
+     - Latest lock, conversion
+     - Samples whose code changes after lock
+   * - DAC samples, tt (30)
+     - -1.47 to -0.78
+     - 0
+     - +1 to +2
+     - 10
+     - 0
+   * - DAC samples, fast (30)
+     - -1.47 to -0.59
+     - 0
+     - +1 to +1
+     - 10
+     - 0
+   * - offset samples, tt (30)
+     - -5.03 to +4.62
+     - 17
+     - -4 to +4
+     - never
+     - 0

@@ -1,0 +1,579 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst  ashslope ramp generator and column comparator
+.. ------------------------------------------------------------------
+
+ashslope datasheet
+==================
+
+1 Description
+-------------
+
+ashslope is the shared ramp generator and column comparator of a 10-bit single-slope column ADC on IHP SG13G2. An
+integrator turns a trimmed current into a ramp that rises from just below VREFL = 0.6 V through VREFH = 2.2 V in
+1024 counts of a 50 MHz clock, so 1 LSB is 1.5625 mV and the slope is 78.125 mV/us. The slope is set by a DAC
+voltage forced onto an rppd resistor, mirrored 10:1 into a MIM integrating capacitor, and none of these tracks the
+clock. The ramp therefore calibrates its own slope. Two spare instances of the column comparator watch every ramp:
+the start comparator against VREFL marks the code origin, and the calibration comparator against VREFH marks full
+scale. The control logic, ashslope_ctrl, trims a 9-bit R-2R DAC until the two trips lie 1024 counts apart.
+
+.. code-block:: text
+
+   VREFL -> refbuf -VR-> caldac (R-2R) -VDAC-> vtoi -IV-> mirror -IR-> VSUM
+                            ^ DAC[8:0]                                  |
+   CLK -> ashslope_ctrl ----+-- RST -> rstswitch                  ota + C_INT -> RAMP -> columns (VBIAS from bias)
+          counter, sequencer,                                                      -> colload (61 columns, line)
+          capture, search <-- STARTTRIP <-- start comparator (INN = VREFL) <-------+
+                           <-- CALTRIP   <-- calibration comparator (INN = VREFH) <-+
+
+A conversion takes 1152 counts (23.04 us). The ramp is released at count 0, the captures stay open to count 1103,
+the integrator is reset at count 1104, the search decides at count 1106 and the comparators are armed at count
+1136. The integrator resets about 40 mV below VREFL, set by a deliberate input shift in the OTA, so that amplifier
+and comparator offsets never leave the ramp above VREFL while the start comparator is armed. Every code counts from
+the start comparator's trip, so the offset and delay that the ramp and the comparators share cancel. A column's
+code is its trip count less the start count, limited to 0 and 1023.
+
+The start and calibration trips are timed to half a count, with a flop on the falling clock edge. After a
+reset the search halves a bracket of DAC codes, from code 256, and ends in at most ten conversions on the
+smallest code whose calibration count is at most 2049 half counts, whatever code it started from. Tracking then
+steps the code up by one above 2049 half counts and down by one below 2047, and holds it inside. An untripped
+calibration comparator counts as a ramp that is too shallow. A calibration trip less than 600 counts after the
+start trip, which no code produces at any corner, is rejected: the code and the search step are held, and the
+event is counted.
+
+2 Ports
+-------
+
+The top cell ashslope has the ports below. Every logic port is at VDDL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VDDL, VSS
+     - supply
+     - 3.3 V analog, 1.2 V logic, ground
+   * - VREFL, VREFH
+     - input
+     - reference pair, 0.6 and 2.2 V, gate loads only
+   * - IREF
+     - input
+     - 10 uA bias current into the IP
+   * - RAMP
+     - output
+     - ramp to the columns
+   * - VBIAS
+     - output
+     - bias line of the column comparators
+   * - RST
+     - input
+     - integrator reset, high during reset
+   * - D[8:0]
+     - input
+     - calibration DAC code
+   * - CALEN
+     - input
+     - arms and powers the start and calibration comparators
+   * - STARTTRIP, CALTRIP
+     - output
+     - start and calibration comparators have tripped
+
+A column is one comparator instance with ports INP (ramp), INN (column input), EN, TRIP, VBIAS and the supplies.
+The control logic ashslope_ctrl has the ports below, with COLUMNS columns (3 in the flow).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - input
+     - 50 MHz clock, asynchronous reset, low active
+   * - start_trip, cal_trip, column_trip
+     - input
+     - comparator outputs, asynchronous, each through two flip-flops
+   * - ramp_reset, cal_enable, column_enable
+     - output
+     - RST, CALEN and the columns' EN
+   * - dac_code[8:0]
+     - output
+     - calibration DAC code
+   * - column_code, start_count
+     - output
+     - codes of the last conversion and the start comparator's raw count
+   * - cal_count, cal_half, cal_tripped
+     - output
+     - calibration count in counts and half counts, and whether the calibration comparator tripped
+   * - result_valid, tracking, in_window
+     - output
+     - a conversion's results are new, the search has ended, the last count lay in the window
+   * - rejected[7:0]
+     - output
+     - calibration records rejected as impossible, saturating
+
+3 Operating conditions
+----------------------
+
+The conditions below are those of the specification, and the three sign-off corners lie at their ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - VDD
+     - 2.97 V
+     - 3.3 V
+     - 3.63 V
+   * - VDDL
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - IREF
+     -
+     - 10 uA
+     -
+   * - Clock
+     -
+     - 50 MHz
+     -
+
+The corners are tt (tt, 3.3 V, 27 C), slow (ss, 2.97 V, -40 C, rppd, MIM and bipolar wcs) and fast (ff, 3.63 V,
+85 C, all passives bcs). The kit's process specification rates the VGS of its HV devices at 3.3 V for L of at least
+0.6 um (NMOS) and 0.5 um (PMOS). Every device whose gate swings to VDD has at least that length, and at VDD = 3.63 V
+its VGS exceeds the rating by 10%. The datasheet gives no figure for life at that supply.
+
+4 Electrical characteristics
+----------------------------
+
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Crossings report:
+attempts and spurious records of the mismatch samples, the calibration's full-scale error defined", which ended in
+SIGNOFF PASS for both configurations. In every bench that holds the ramp core, the core is simulated from its
+extracted netlist, and the other blocks (bias, reference buffer, DAC, comparators, level shifters, column load) from
+their schematics with estimated wire loads; signoff's own table calls such a row "met on the schematic". The whole
+circuit holds the DAC code on which the loop locks, the smallest whose count is at most the window's top, and its
+last run shows the code below it above the top. Model figures come from the model bench at the same corner, whose
+parameters come from that corner's block runs. The margin is the distance of the worst corner to the limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 14 10 16
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Margin
+     - Source
+   * - Code error, 10, 50 and 90% columns
+     - +1 LSB
+     - +1 LSB
+     - +1 LSB
+     - within 2 LSB
+     - 1 LSB
+     - whole circuit
+   * - Live columns converted
+     - 3
+     - 3
+     - 3
+     - 3
+     -
+     - whole circuit
+   * - Range columns reading 0, 1022 or 1023, and 1023
+     - 3
+     - 3
+     - 3
+     - 3, the project's
+     -
+     - whole circuit
+   * - Lock code
+     - 237
+     - 435
+     - 55
+     - 240 +/- 10 at tt, the plan's
+     - 7 codes
+     - whole circuit
+   * - Calibration count at the lock code and the code below, half counts
+     - 2048, 2050
+     - 2049, 2051
+     - 2049, 2051
+     - window 2047 to 2049
+     -
+     - whole circuit
+   * - Full-scale error, last ramp of the whole circuit
+     - -0.27 LSB
+     - -0.98 LSB
+     - -1.45 LSB
+     - reported
+     -
+     - whole circuit
+   * - Reset level below VREFL
+     - 41.8 mV
+     - 45.4 mV
+     - 38.1 mV
+     - reported
+     -
+     - whole circuit
+   * - Attempts of any whole-circuit run, spurious records
+     - 1, 0
+     - 1, 0
+     - 1, 0
+     - 1 and 0, the project's
+     -
+     - whole circuit
+   * - Ramp deviation over 10 to 90% of full scale
+     - 0.260 mV
+     - 0.267 mV
+     - 0.191 mV
+     - at most 1.56 mV
+     - 1.29 mV
+     - ramp bench
+   * - Ramp deviation, drawn core alone
+     - 0.260 mV
+     - 0.256 mV
+     - 0.174 mV
+     - at most 1.56 mV
+     - 1.30 mV
+     - core bench, extracted
+   * - Supply error, 30 mV p-p at 1 MHz
+     - 0.217 mV p-p
+     - 0.199 mV p-p
+     - 0.258 mV p-p
+     - at most 0.8 mV p-p
+     - 0.54 mV p-p
+     - supply bench
+   * - Supply error, 30 mV p-p at 10 MHz (stretch)
+     - 4.06 mV p-p
+     - 3.89 mV p-p
+     - 4.40 mV p-p
+     - at most 0.8 mV p-p
+     - missed
+     - supply bench
+   * - Input-referred noise, .noise estimate (stretch)
+     - 0.225 mV rms
+     - 0.203 mV rms
+     - 0.251 mV rms
+     - at most 0.8 mV rms
+     - 0.55 mV rms
+     - noise bench
+   * - OTA phase margin in reset
+     - 67.3 deg
+     - 66.0 deg
+     - 66.3 deg
+     - at least 55 deg
+     - 11.0 deg
+     - stability bench
+   * - V-to-I phase margin
+     - 100.7 deg
+     - 110.1 deg
+     - 92.6 deg
+     - at least 55 deg
+     - 37.6 deg
+     - stability bench
+   * - Reference buffer phase margin
+     - 73.7 deg
+     - 82.5 deg
+     - 64.2 deg
+     - at least 55 deg
+     - 9.2 deg
+     - stability bench
+   * - Power, generator and one column
+     - 0.819 mW
+     -
+     -
+     - at most 1.0 mW at tt
+     - 0.181 mW
+     - power bench
+   * - DAC DNL, 30 mismatch samples
+     - -0.153 to +0.338 step
+     -
+     -
+     - within 0.5 step
+     - 0.162 step
+     - dac bench, schematic
+   * - Comparator offset at 1.4 V, sigma of 30 samples
+     - 1.37 mV
+     -
+     -
+     - reported
+     -
+     - offset bench, schematic
+   * - Calibration less start comparator trip, sigma of 30 samples
+     - 3.87 mV
+     -
+     -
+     - reported
+     -
+     - offset bench, schematic
+   * - Full-scale error, conversions 12 to 32, ten clock phases
+     - -1.44 LSB
+     - -1.41 LSB
+     - -1.44 LSB
+     - within 2 LSB
+     - 0.56 LSB
+     - model
+   * - Model's rise to count 1023 against the transistors at the lock code
+     - +0.015%
+     - +0.013%
+     - +0.006%
+     - within 0.2%
+     - 0.185%
+     - model, ramp at the lock code
+   * - Conversions until full scale stays within 2 LSB, from power-up
+     - 10
+     - 9
+     - 9
+     - at most 12
+     - 2
+     - model
+   * - The same, loop started at code 0 and at code 511
+     - 11, 9
+     - 10, 11
+     - 10, 9
+     - reported
+     -
+     - model
+   * - DNL over 1024 codes
+     - +0.032 LSB
+     - +0.032 LSB
+     - -0.032 LSB
+     - reported
+     -
+     - model
+   * - INL over 1024 codes
+     - +0.168 LSB
+     - -0.237 LSB
+     - +0.343 LSB
+     - reported
+     -
+     - model
+   * - Code error, 10, 50 and 90% columns, ten clock phases
+     - +1 LSB
+     - +1 LSB
+     - +1 LSB
+     - reported
+     -
+     - model
+   * - Logic bench failures, outputs unknown after reset
+     - 0, 0
+     -
+     -
+     - 0 and 0
+     -
+     - Verilator and Icarus
+   * - Worst setup and hold slack, slow and fast, 5% derate
+     - 4.78 ns, 0.124 ns
+     -
+     -
+     - at least 0
+     - 0.124 ns
+     - OpenROAD flow
+   * - Routing violations
+     - 0
+     -
+     -
+     - 0
+     -
+     - OpenROAD flow
+   * - Area of the drawn ramp core
+     - 90401 um\ :sup:`2`
+     -
+     -
+     - reported
+     -
+     - layout
+
+The model's parameters at the three corners are listed below, from the same run. C_INT is the integrating
+capacitance that the transistor ramp at code 240 shows, with the extracted core's wiring; the bend gives the ramp as
+V = origin + u + bend2 u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+   * - R_V
+     - 46.99 kOhm
+     - 51.19 kOhm
+     - 42.77 kOhm
+   * - Mirror ratio k_mirror
+     - 0.09996
+     - 0.09997
+     - 0.09994
+   * - V-to-I offset
+     - -0.18 mV
+     - -0.12 mV
+     - -0.30 mV
+   * - C_INT
+     - 12.816 pF
+     - 14.101 pF
+     - 11.553 pF
+   * - Reset level
+     - 557.9 mV
+     - 554.6 mV
+     - 561.1 mV
+   * - Release step
+     - -0.31 mV
+     - -0.13 mV
+     - -0.25 mV
+   * - bend2
+     - -0.00275 /V
+     - -0.00119 /V
+     - -0.00215 /V
+   * - Lock code in the model
+     - 236
+     - 435
+     - 56
+
+5 Calibration
+-------------
+
+The model (``bench/model.py``) takes its parameters from block runs at the same corner on the extracted ramp core,
+and runs ashslope_ctrl unchanged in Verilator for 32 conversions from power-up at ten clock phases, the start trip
+placed every 2 ns across the 20 ns clock period. The plot below shows the code against conversion at phase 0 for the
+three corners. The search reaches the lock code in the tenth conversion at the latest and full scale stays within
+2 LSB from then on at every phase.
+
+.. image:: calibration.png
+
+Started from code 0 or code 511 in place of 256, which the model does through a test-only write into the logic's
+code register, the loop also locks within 8 to 11 conversions at tt, slow, fast and at the two crossings that put the
+code nearest the ends of its range (``doc/crossings.rst``, model runs at code_high, ss, 2.97 V, 85 C with wcs
+passives, lock code 461, and at code_low, ff, 3.63 V, -40 C with bcs passives, lock code 39).
+
+The logic's phase cases in Icarus (``tb/ashslope_ctrl_tb.sv``) move the comparator delay across the clock period
+and let the passives drift across the window. Over the conversions whose count lies in the window, the 90% input
+reads its code plus 0 or 1 and the full-scale error lies between -1.47 and +0.09 LSB at the three corners'
+passives. In a conversion whose count the drift has carried out of the window, before the loop steps, the 90% input
+can read +2 and the full-scale error reach -1.64 LSB, and after a step of the clock phase the column at
+VREFL + 1022.5 LSB can read 1021 for that one conversion.
+
+6 Linearity
+-----------
+
+The model's 1024-code DNL and INL come from a sweep of the column input from 2 LSB below VREFL to 1100 LSB above
+it in steps of 1/32 LSB, once the loop has settled, 512 columns a conversion. INL is taken on the input side
+against the line through the first and last transitions, so a transition that comes early is negative. The DNL's
+steps of about 0.03 LSB are the sweep's own step of 1/32 LSB, and the INL follows the ramp's measured bend.
+
+.. image:: model_linearity.png
+
+7 Ramp, DAC and loops
+---------------------
+
+The ramp of the generator with its full column load at each corner's code, and its deviation from a least-squares
+line over counts 102 to 921 after its own crossing of VREFL (ramp bench):
+
+.. image:: ramp.png
+
+The DAC through the reference buffer over its 512 codes in the 30 mismatch samples at tt (dac bench):
+
+.. image:: dac.png
+
+The loop gain of each loop at the DAC code where its phase margin is lowest (stability bench, codes 0, 127, 240,
+255, 256 and 511):
+
+.. image:: loops.png
+
+The noise figure is an estimate from small-signal .noise at frozen operating points, because ngspice has no
+periodic noise analysis. The supply error at 10 MHz, a stretch row, misses its 0.8 mV p-p by a factor of about five
+at every corner, and its cause was not analysed.
+
+8 Mismatch
+----------
+
+The specification limits the code error with nominal devices and leaves column offsets uncorrected. Under
+mismatch, the start comparator's offset moves every code, the calibration comparator's offset moves full scale,
+and each column's own offset moves its codes. The figures below come from ``make crossings``
+(``doc/crossings.rst``, sections 4 and 5), on the extracted ramp core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure
+     - Result
+     - Source
+   * - Code error of the 10, 50 and 90% columns, whole circuit at tt, 10 samples
+     - -3 to +5 LSB
+     - transistors, extracted core
+   * - Column at VREFL + 1022.5 LSB, whole circuit at tt, 10 samples
+     - 1019 to 1023
+     - transistors, extracted core
+   * - Full-scale error of a column matched to the calibration comparator, whole circuit at tt, 10 samples
+     - -1.30 to +0.02 LSB
+     - transistors, extracted core
+   * - Whole-circuit runs needing a second attempt, 10 samples
+     - 3
+     - transistors, extracted core
+   * - Full-scale error with nominal full-scale columns, model with the offset bench's 30 samples at tt
+     - -5.03 to +4.62 LSB, 17 samples beyond 2 LSB
+     - model
+   * - Code error, model with the offset bench's 30 samples at tt
+     - -4 to +4 LSB
+     - model
+   * - Full-scale error, model with the DAC bench's 30 samples at tt and at fast
+     - -1.47 to -0.59 LSB, no sample toggling after lock
+     - model
+   * - Calibration code, ramp trim search over 10 samples at code_high and code_low
+     - 455 to 472 and 33 to 46, at least 33 codes from the ends
+     - transistors, extracted core
+
+The calibrated full scale spans from the start comparator's trip at VREFL to the calibration comparator's at VREFH,
+so their difference under mismatch moves it directly. That difference spreads 3.87 mV sigma (2.48 LSB) in the
+offset bench's 30 samples at tt, more than the 2 LSB of the full-scale row, which the model shows in 17 of 30
+samples. The whole circuit's full-scale error in section 4 of the crossings takes a column matched to the
+calibration comparator, so it shows the start comparator's part alone. A per-column offset store, which the
+specification leaves to a later version, would remove both. Three of the ten whole-circuit samples needed a second
+ngspice attempt with a shorter step limit, while every sign-off and crossing run with nominal devices completed at
+its first.
+
+9 Crossings
+-----------
+
+Every block's shortest bench and the whole circuit ran at the crossings of the specification's ranges (slow and
+cold, fast and hot at low supply, passives against transistors) and at the two crossings that put the calibration
+code nearest the ends of its range (``make crossings``, ``doc/crossings.rst`` section 1). Every row held. The lowest
+phase margin was 62.1 deg (the OTA at ss, 3.3 V, -40 C with bcs passives), the largest ramp deviation 0.315 mV, and
+every whole-circuit run read a code error of 0 or +1 LSB and its range columns correctly at its first attempt with
+no spurious record. The lock codes ran from 39 (code_low) to 462 (code_high), and over 10 mismatch samples at those
+two crossings the ramp bench's trim search kept every code at least 33 codes from the ends of the DAC range.
+
+10 Layout and logic
+-------------------
+
+The ramp core (V-to-I amplifier, mirror, OTA and C_INT) is drawn in Magic from the kit's device generators by
+``layout/ramp_core.tcl`` and covers 90401 um\ :sup:`2`, about 225 by 405 um, with no DRC error in the kit's KLayout
+deck and an LVS match (``signoff run signoff/ramp_core.toml``, SIGNOFF PASS in the run of section 4). The 10:1 and 1:1
+mirrors and the amplifiers' input pairs are common-centroid arrays with dummies (README, section 4).
+
+.. image:: ramp_core_layout.png
+
+ashslope_ctrl with three columns goes through the kit's stock OpenROAD flow (``flow/run.sh``) with 1543 standard
+cells (200 flip-flops, 21822 um\ :sup:`2`) in a die of 260 um a side, placed and routed with no violation, and
+with 4.78 ns of setup and 0.124 ns of hold slack over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell
+corners with a 5% derate. The trip inputs are asynchronous and each passes two flip-flops, so the constraints cut
+the path into their first stage.
+
+.. image:: ctrl_layout.png
+
+The planted faults of the project, each a patch applied to a copy, were all caught in the run of section 4: a
+Miller capacitor drawn at a tenth of its side (reference buffer phase margin), a fourth pair of units in the DAC's
+output resistor, which leaves the fast corner without a code and moves the model's full-scale error to at least
++7.8 LSB there, an untripped calibration comparator taken for a steep ramp in the logic (logic bench), and one input
+unit of the 10:1 mirror drawn on its output side (LVS).

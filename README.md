@@ -4,9 +4,10 @@ ashslope is the shared ramp generator and column comparator of a 10-bit single-s
 integrator turns a trimmed current into a ramp from 0.6 to 2.2 V in 1024 counts of a 50 MHz clock (1 LSB = 1.5625 mV).
 The ramp's full scale calibrates itself: a spare column comparator against VREFL marks the code origin, a second one
 against VREFH marks full scale, and the control logic trims a 9-bit R-2R DAC until the two trips lie 1024 counts
-apart. A successive-approximation start from code 256 is followed by up/down tracking. The start and calibration
-trips are timed to half a count, and the loop holds their distance at 2048 to 2050 half counts, so that a column
-at VREFL + 1022.5 LSB reads 1022 or 1023 at every clock phase.
+apart. The start and calibration trips are timed to half a count. After a reset the search halves a bracket of DAC
+codes from code 256 and ends, in at most ten conversions and from any start code, on the smallest code whose
+calibration count is at most 2049 half counts. Up/down tracking then holds the count at 2047 to 2049 half counts,
+centred on 1024 counts.
 
 ```
 VREFL -> refbuf -VR-> caldac (R-2R) -VDAC-> vtoi -IV-> mirror -IR-> VSUM
@@ -20,105 +21,98 @@ CLK -> ashslope_ctrl ----+-- RST -> rstswitch                  ota + C_INT -> RA
 The integrator resets about 40 mV below VREFL, set by a deliberate input shift in the OTA, so that amplifier and
 comparator offsets never leave the ramp above VREFL in reset. A conversion takes 1152 counts (23.04 us): RST falls at
 count 0, captures stay open to count 1103, RST rises at 1104, the search decides at 1106 and the comparators arm at
-1136.
+1136. A calibration trip less than 600 counts after the start trip, which no code produces at any corner, is
+rejected and counted, and the code and the search step are held. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Results
 
-The figures below come from runs of this version, each named in the last column. Sign-off runs every bench at every
-corner and the mismatch samples, and its verdict is the last line of `.ci/run`. Rows not yet met or not yet run are
-listed in `signoff/pending`. Every bench that holds the ramp core simulates its extracted netlist.
+The table below is the summary of the datasheet (`doc/datasheet.rst`, section 4). Every figure comes from the
+`signoff run` of `.ci/run` on a clean clone of the commit "Crossings report: attempts and spurious records of the
+mismatch samples, the calibration's full-scale error defined", which ended in SIGNOFF PASS for `signoff/ashslope.toml`
+and `signoff/ramp_core.toml`, with every planted fault caught. Every bench that holds the ramp core simulates its
+extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose calibration count is
+at most the window's top, and its last run shows the code below it above the top. Rows not met are listed in
+`signoff/pending`.
 
-The whole-circuit run (top) has six live columns: the 10, 50 and 90% inputs, one below VREFL, one within 2 LSB of
-full scale and one above VREFH. In sign-off it holds the DAC code, as the locked loop does, at the code whose
-calibration count lies in the loop's window. A first run at code 240 and two-conversion runs at the corrected code
-find it, and the last conversion of the last run is the measured one. The calibration from power-up, which takes
-13 conversions on transistors, is `make top` (`bench/top.py --calibrate`). The table below was read from
-`signoff sim signoff/ashslope.toml top --corner CORNER -j 1`, which simulates the schematic core, on the commit
-"Calibration loop timed to half a count".
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB | whole circuit |
+| columns converted, range columns read | 3, 3 | 3, 3 | 3, 3 | 3, 3 | whole circuit |
+| lock code; count there and one code below, half counts | 237; 2048, 2050 | 435; 2049, 2051 | 55; 2049, 2051 | window 2047 to 2049 | whole circuit |
+| attempts of any run, spurious records | 1, 0 | 1, 0 | 1, 0 | 1, 0 | whole circuit |
+| ramp deviation | 0.260 mV | 0.267 mV | 0.191 mV | at most 1.56 mV | ramp |
+| supply error, 1 MHz | 0.217 mV p-p | 0.199 mV p-p | 0.258 mV p-p | at most 0.8 mV p-p | supply |
+| supply error, 10 MHz (stretch) | 4.06 mV p-p | 3.89 mV p-p | 4.40 mV p-p | at most 0.8 mV p-p | supply |
+| input-referred noise, .noise estimate (stretch) | 0.225 mV rms | 0.203 mV rms | 0.251 mV rms | at most 0.8 mV rms | noise |
+| phase margin: OTA, V-to-I, reference buffer | 67.3, 100.7, 73.7 deg | 66.0, 110.1, 82.5 deg | 66.3, 92.6, 64.2 deg | at least 55 deg | stability |
+| power, generator and one column | 0.819 mW | | | at most 1.0 mW | power |
+| DAC DNL, 30 mismatch samples | -0.153 to +0.338 step | | | within 0.5 step | dac |
+| comparator offset; calibration less start trip, sigma of 30 samples | 1.37 mV; 3.87 mV | | | reported | offset |
+| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.41 LSB | -1.44 LSB | within 2 LSB | model |
+| model against transistors, rise to count 1023 at the lock code | +0.015% | +0.013% | +0.006% | within 0.2% | model |
+| conversions to lock from power-up; from code 0, 511 | 10; 11, 9 | 9; 10, 11 | 9; 10, 9 | at most 12 | model |
+| DNL, INL over 1024 codes | +0.032, +0.168 LSB | +0.032, -0.237 LSB | -0.032, +0.343 LSB | reported | model |
+| logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic |
+| setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
+| drawn ramp core | 90401 um2 | | | reported | layout |
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB |
-| columns converted | 3 | 3 | 3 | 3 |
-| range columns reading 0, 1022 or 1023, 1023 | 3 | 3 | 3 | 3, a row of the project |
-| calibration code | 237 | 436 | 55 | 240 +/- 10 at tt |
-| calibration count, half counts | 2048 | 2048 | 2049 | 2048 to 2050 |
-| reset level below VREFL | 41.8 mV | 45.4 mV | 38.0 mV | |
-| attempts of any run | 1 | 1 | 1 | 1, a row of the project |
-| conversion records no working circuit produces | 0 | 0 | 0 | 0, a row of the project |
+The logic's phase cases in Icarus (`tb/ashslope_ctrl_tb.sv`, `phases_typical`, `phases_slow`, `phases_fast`) move the
+comparator delay across the clock period and let the passives drift across the window. Over the conversions whose
+count lies in the window, the 90% input reads its code plus 0 or 1 and the full-scale error spreads from -1.45 to
+-0.24 LSB at tt's passives, -1.45 to -0.24 at slow's and -1.47 to +0.09 at fast's. In the conversions where the drift
+has carried the count out of the window, before the loop steps, the 90% input can read +2 and the full-scale error
+reach -1.64 LSB. The column at VREFL + 1022.5 LSB reads 1022 or 1023 in every conversion of those cases; the logic
+bench around the model found that right after a step of the clock phase that leaves the count at 2046 half counts
+it reads 1021 for that one conversion.
 
-The loop holds the full scale at 1023.5 to 1025.5 counts, so the 90% input reads its code plus 0 to 2 and the column
-at VREFL + 1022.5 LSB reads 1022 or 1023 at every clock phase; the logic cases `phases_typical`, `phases_slow` and
-`phases_fast` of `tb/ashslope_ctrl_tb.sv` check both over the whole clock period. `make top` at tt on the same
-commit completed its 13 conversions at the first attempt and held code 234 from conversion 8, with 2049 half counts,
-codes 103, 513 and 922, and 0, 1023 and 1023 in its last conversion. The held runs' code at tt is 237: in the held
-run the calibration count is measured in the second conversion after power-up, and code 237 there gives about what
-code 234 gives in the 13th conversion, which suggests that something in the circuit still settles over the first
-conversions; the loop follows it, and the cause was not looked for yet. Earlier versions' `make top` at tt stopped
-with a timestep too small, whose cause was not found (`doc/design_notes.rst`).
+`make top` (the schematic core, the logic driving the DAC from power-up) on the commit "Centred calibration window,
+bracket search, held lock code with its neighbour, real-number model, logic bench, reset test and OpenROAD flow"
+completed its 13 conversions at the first attempt, held code 234 from conversion 10 with 2049 half counts, and read
+codes 103, 513 and 922 and 0, 1023 and 1023 in its last conversion. The extracted core needs about two codes more
+than the schematic, because its wiring adds 31 fF from RAMP to VSUM to C_INT (`doc/design_notes.rst`).
 
-The block figures below come from the `signoff run` of `.ci/run` on a clean clone of the commit "Calibration loop
-timed to half a count", with the extracted core; the earlier commit "DAC bench without rshunt" gave the same. The
-loop gains are the worst over DAC codes 0, 127, 240, 255, 256 and 511.
+The crossings of the specification's ranges, the model at the two ends of the DAC range, the reset margin (14.8 to
+19.3 sigma), the calibration code under mismatch and the whole circuit and the model under mismatch are in
+`doc/crossings.rst`, made by `make crossings`. At every crossing every row held and every whole-circuit run
+completed at its first attempt with no spurious record. Under mismatch at tt the whole circuit's code error spread
+from -3 to +5 LSB with column offsets uncorrected, three of ten samples needed a second ngspice attempt, and the
+model's full-scale error spread from -5.0 to +4.6 LSB over the offset bench's 30 samples, which is listed in
+`signoff/pending`.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| ramp deviation (ramp) | 0.260 mV | 0.267 mV | 0.191 mV | at most 1.56 mV |
-| supply error, 1 MHz (supply) | 0.217 mV p-p | 0.199 mV p-p | 0.258 mV p-p | at most 0.8 mV p-p |
-| supply error, 10 MHz, stretch (supply) | 4.06 mV p-p | 3.89 mV p-p | 4.40 mV p-p | at most 0.8 mV p-p |
-| input-referred noise, .noise estimate, stretch (noise) | 0.225 mV rms | 0.203 mV rms | 0.251 mV rms | at most 0.8 mV rms |
-| OTA phase margin in reset (stability) | 67.3 deg | 66.0 deg | 66.3 deg | at least 55 deg |
-| V-to-I phase margin (stability) | 100.7 deg | 110.1 deg | 92.6 deg | at least 55 deg |
-| reference buffer phase margin (stability) | 73.7 deg | 82.5 deg | 64.2 deg | at least 55 deg |
-| power, generator and one column (power) | 0.819 mW | | | at most 1.0 mW at tt |
-| DAC DNL over 30 mismatch samples (dac) | -0.153 to +0.338 step | | | within 0.5 step |
-| comparator offset, sigma of 30 samples (offset) | 1.37 mV | | | reported |
-| full-scale trip difference, sigma of 30 samples (offset) | 3.87 mV | | | reported, 2 LSB is 3.1 mV |
-
-`signoff run signoff/ramp_core.toml` ended in SIGNOFF PASS, with no DRC error in the kit's KLayout deck, an LVS
-match, the extracted core's own ramp deviation within 1.56 mV at the three corners and the planted layout fault
-caught. The drawn core covers 90401 um2 (about 225 by 405 um). The offset bench's figures and the cost of the
-larger comparator input pair are in section 3 of `doc/design_notes.rst`. The crossings of the specification's
-ranges, the reset margin (14.8 to 19.3 sigma at the three corners) and the calibration code under mismatch are in
-`doc/crossings.rst`, made by `make crossings`. At every crossing and at both ends of the DAC range every
-whole-circuit run completed at its first attempt with no spurious record, and every phase margin is at least
-62.1 deg. Over 10 mismatch samples the calibration code stays 39 codes from 511 at ss, 2.97 V, 85 C with wcs
-passives and 33 codes from 0 at ff, 3.63 V, -40 C with bcs passives. The noise figure is an estimate from small-signal .noise at frozen
-operating points, because ngspice has no periodic noise analysis.
 
 ## 2 Use
 
-Set-up and the main job (build the control logic for ngspice and run the whole circuit at the typical corner,
-calibrating from power-up, a line as each conversion completes):
+Set-up and the main job (build the control logic for ngspice and run the whole circuit at the typical corner on the
+schematic core, calibrating from power-up, a line as each conversion completes):
 
     make
 
-The drawn ramp core as GDS in `build/gds/ramp_core.gds`, and its picture in `doc/ramp_core_layout.png`:
-
-    make layout
-    make snapshot
-
-Capacitance of the ramp line at the typical corner, total and to VDD, over the ramp levels:
-
-    make linecap
-
-The shortest bench of each block and the whole circuit at the crossings of the specification's ranges and at the two
-ends of the DAC range, and the mismatch runs of the reset margin and the calibration code, written to
-`doc/crossings.rst` (several hours of one core, outside CI):
-
-    make crossings
-
-Tests of the project's own code (measurement functions and the self-checking bench of ashslope_ctrl in Icarus):
+Tests of the project's own code (measurement functions, the model's harness, the plot script, and the self-checking
+bench of ashslope_ctrl in Icarus):
 
     make test
+
+The other targets are listed below.
+
+| Target | What it does |
+|---|---|
+| `make model` | builds the real-number model with ashslope_ctrl in Verilator (`build/model/Vmodel`) |
+| `make logic` | the logic bench around the model and the Icarus reset test (`bench/logic.py`) |
+| `make flow` | ashslope_ctrl through the kit's stock OpenROAD flow, and `doc/ctrl_layout.png` |
+| `make layout`, `make snapshot` | the drawn ramp core as GDS in `build/gds/ramp_core.gds`, and `doc/ramp_core_layout.png` |
+| `make linecap` | capacitance of the ramp line at the typical corner, total and to VDD |
+| `make plots` | the datasheet's plots from the last sign-off run (`PLOT_RUN`, default `build/signoff/ashslope`) |
+| `make top-mismatch` | the whole circuit at tt in 10 fixed-seed mismatch samples |
+| `make crossings` | every block's shortest bench and the whole circuit at the crossings of the specification's ranges, the model at the two ends of the DAC range, and the mismatch runs, written to `doc/crossings.rst` (several hours of one core, outside CI) |
 
 `.ci/run` installs what is missing, builds everything from source, runs `make test` and then `signoff run` on each
 configuration in `signoff/`.
 
 ## 3 Tools
 
-The project needs ngspice 45 with Verilator d_cosim (vlnggen), Icarus Verilog, Python 3 with numpy and pytest, the
-IHP SG13G2 kit under PDK_ROOT, Magic 8.3 and KLayout 0.30 for the layout, and `signoff`, the project's sign-off
+The project needs ngspice 45 with Verilator d_cosim (vlnggen), Verilator 5, Icarus Verilog, Python 3 with numpy,
+pytest and matplotlib, the IHP SG13G2 kit under PDK_ROOT, Magic 8.3 and KLayout 0.30 for the layout, OpenROAD with
+Yosys and the OpenROAD flow scripts under FLOW_HOME for the control logic, and `signoff`, the project's sign-off
 tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 the pending list.
 
@@ -151,15 +145,21 @@ The MIM cells are made with `gencell_makecell`, because the parameter check that
 30 um. A planted fault (`tests/faults/mirror_unit_on_output_side.patch`) draws one input unit of the 10:1 mirror on
 its output side, and LVS must find it.
 
+The control logic is placed and routed by the kit's stock OpenROAD flow (`flow/run.sh`) at the slow and fast
+corners of the standard cells with a 5% derate, in a die of 260 um a side (`doc/ctrl_layout.png`). The flow's own
+failures and fixes are in section 4 of `doc/design_notes.rst`.
+
 ## 5 Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block |
 | rtl/ | ashslope_ctrl, synthesisable SystemVerilog |
-| bench/ | ngspice decks, the whole-circuit runner, the d_cosim shell and the measurement script |
-| tb/ | self-checking bench of the control logic |
-| tests/ | pytest cases of the measurements and the logic |
+| model/ | real-number model of DAC, ramp and comparators, its harness and the logic bench around it |
+| bench/ | ngspice decks, the whole-circuit runner, the model and logic benches, the d_cosim shell and the measurements |
+| tb/ | Icarus benches of the control logic: self-checking cases and the reset test |
+| flow/ | OpenROAD flow configuration, constraints and script of ashslope_ctrl |
+| tests/ | pytest cases, the logic bench's parameter files (cases/) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | layout/ | Magic script of the drawn ramp core, its EXTBlock step and the picture script |
-| doc/ | design review, design notes, crossings and the picture of the drawn core |
+| doc/ | datasheet, design review, design notes, crossings, the plot script and the pictures |
