@@ -200,7 +200,7 @@ def comparator_line(lines, name):
 
 def shifted(nominal, level, trip_mv, delay_ns):
     """A comparator's trips and dynamic delays with the sample's deviation at one level added at all three."""
-    dynamic = delay_ns - 1e-3 * trip_mv / model.BENCH_SLOPE * 1e9
+    dynamic = model.dynamic_delay(trip_mv, delay_ns)
     trips = [value + trip_mv - nominal[level] for value in nominal[:3]]
     delays = [value + dynamic - nominal[3 + level] for value in nominal[3:]]
     return " ".join(f"{value:.6g}" for value in trips + delays)

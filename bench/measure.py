@@ -63,6 +63,19 @@ def column(table, *choices):
     raise MeasureError(f"no column {' or '.join(choices)} (only {', '.join(table)})")
 
 
+# Codes
+
+def ideal_code(volts):
+    """floor((VIN - VREFL) / LSB), limited to 0 and 1023."""
+    return min(1023, max(0, math.floor((volts - VREFL) / LSB + 1e-9)))
+
+
+def code_error(codes, inputs):
+    """Signed error of largest magnitude of the codes against their inputs' ideal codes."""
+    errors = [code - ideal_code(volts) for code, volts in zip(codes, inputs)]
+    return max(errors, key=abs)
+
+
 # DAC linearity
 
 def dnl_worst_step(codes_volts):

@@ -10,7 +10,6 @@ as 'name = value'. Exits non-zero when a run, a file or a figure cannot be had.
 """
 
 import argparse
-import math
 import os
 import re
 import subprocess
@@ -144,8 +143,12 @@ def comparator(folder):
     log = ngspice(folder, "comparator", deck("comparator trip level and delay", "offset_levels.sp"))
     trips = [printed(log, f"trip_mv_{level}") for level in LEVELS]
     delays = [printed(log, f"delay_ns_{level}") for level in LEVELS]
-    dynamic = [delay - 1e-3 * trip / BENCH_SLOPE * 1e9 for trip, delay in zip(trips, delays)]
-    return trips, dynamic
+    return trips, [dynamic_delay(trip, delay) for trip, delay in zip(trips, delays)]
+
+
+def dynamic_delay(trip_mv, delay_ns):
+    """Delay at the offset bench's real slope, in ns, less the time that slope takes to cover the trip level."""
+    return delay_ns - 1e-3 * trip_mv / BENCH_SLOPE * 1e9
 
 
 RAMP_CONTROL = """
@@ -289,10 +292,6 @@ def model_codes(text):
 
 # Figures
 
-def ideal_code(volts):
-    return min(1023, max(0, math.floor((volts - VREFL) / LSB + 1e-9)))
-
-
 def transition(inputs, codes, code):
     """Lowest input that reads at least the given code; inputs must rise."""
     inputs, codes = numpy.asarray(inputs), numpy.asarray(codes)
@@ -338,7 +337,7 @@ def worst(values):
 
 
 def code_error(codes):
-    return worst([code - ideal_code(volts) for code, volts in zip(codes, TESTBENCH_INPUTS)])
+    return measure.code_error(codes, TESTBENCH_INPUTS)
 
 
 def conversions_to_lock(errors):

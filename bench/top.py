@@ -20,6 +20,8 @@ from pathlib import Path
 
 import numpy
 
+import measure
+
 ROOT = Path(__file__).resolve().parents[1]
 VREFL, LSB = 0.6, 1.6 / 1024
 INPUTS = (0.76016, 1.40078, 2.03984, 0.59141, 2.19766, 2.20391)
@@ -78,14 +80,11 @@ def conversions(text):
     return found
 
 
-def ideal_code(volts):
-    return min(1023, max(0, math.floor((volts - VREFL) / LSB + 1e-9)))
+ideal_code = measure.ideal_code
 
 
 def code_error(codes, inputs=INPUTS[:3]):
-    """Signed error of largest magnitude against floor((VIN - VREFL) / LSB)."""
-    errors = [code - ideal_code(volts) for code, volts in zip(codes, inputs)]
-    return max(errors, key=abs)
+    return measure.code_error(codes, inputs)
 
 
 def columns_converted(codes, trips):
@@ -155,12 +154,10 @@ def straddles(below, at):
 
 
 def crossing(time, values, level, after):
-    """Time of the first rising crossing of a level at or after a time."""
-    rising = numpy.nonzero((time[:-1] >= after) & (values[:-1] < level) & (values[1:] >= level))[0]
-    if rising.size == 0:
-        raise TopError(f"no rising crossing of {level:.4g} after {after:.4g} s")
-    k = rising[0]
-    return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
+    try:
+        return measure.crossing_time(time, values, level, after)
+    except measure.MeasureError as error:
+        raise TopError(f"{error} after {after:.4g} s") from None
 
 
 def fullscale_error(time, ramp, vrefh, start, cal, vddl):
