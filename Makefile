@@ -88,7 +88,7 @@ plots:
 
 # Tests and sign-off
 test: cosim model
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 # Crossings and mismatch margins outside sign-off, several hours of one core
 crossings: cosim model layout

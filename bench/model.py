@@ -151,10 +151,12 @@ def dynamic_delay(trip_mv, delay_ns):
     return delay_ns - 1e-3 * trip_mv / BENCH_SLOPE * 1e9
 
 
+# The ramp is smooth between the reset edges, so the run takes steps of up to 40 ns, as the ramp bench does and
+# for the reason given there.
 RAMP_CONTROL = """
 .control
 save v(ramp) v(rst) v(starttrip) v(caltrip)
-tran 10n {stop}
+tran 10n {stop} 0 40n
 set wr_singlescale
 set wr_vecnames
 let ramp = v(ramp)
@@ -189,22 +191,25 @@ def ramp_figures(time, ramp, reset, start, cal):
     reset_level = float(numpy.interp(release - 40e-9, time, ramp))
     low = measure.crossing_time(time, ramp, VREFL, after=release)
     high = measure.crossing_time(time, ramp, VREFH, after=low)
-    inside = (time >= low) & (time <= high)
-    if numpy.count_nonzero(inside) < 50:
+    # The fit takes the ramp every half count, so that it weighs each part of the ramp alike however densely
+    # the simulator stepped there (closely at the comparators' edges, sparsely in between).
+    if numpy.count_nonzero((time >= low) & (time <= high)) < 50:
         raise MeasureError("too few points of the ramp between VREFL and VREFH")
-    c3, c2, c1, c0 = numpy.polyfit(time[inside] - release, ramp[inside], 3)
+    grid = numpy.arange(low, high, PERIOD / 2)
+    samples = numpy.interp(grid, time, ramp)
+    tau = grid - release
+    c3, c2, c1, c0 = numpy.polyfit(tau, samples, 3)
     start_trip = measure.crossing_time(time, start, half, after=release)
     cal_trip = measure.crossing_time(time, cal, half, after=start_trip)
     end = start_trip + 1023 * PERIOD
     if end > time[-1]:
         raise MeasureError("the run ends before count 1023 after the start trip")
     rise = float(numpy.interp(end, time, ramp) - numpy.interp(start_trip, time, ramp))
-    tau = time[inside] - release
     fitted = c0 + c1 * tau + c2 * tau ** 2 + c3 * tau ** 3
     return {"release": release, "reset_level": reset_level, "slope": c1, "release_step": c0 - reset_level,
             "bend2": c2 / c1 ** 2, "bend3": c3 / c1 ** 3, "start_trip_ns": 1e9 * (start_trip - release),
             "cal_half": 2 * (cal_trip - start_trip) / PERIOD, "rise_1023": rise,
-            "fit_error_mv": 1e3 * float(numpy.max(numpy.abs(ramp[inside] - fitted)))}
+            "fit_error_mv": 1e3 * float(numpy.max(numpy.abs(samples - fitted)))}
 
 
 # Model

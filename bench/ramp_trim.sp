@@ -3,24 +3,53 @@
 * ------------------------------------------------------------------
 * The code is found as the calibration loop would find it: the calibration comparator must trip 1023.5
 * counts after the start comparator. The first pass estimates the slope from the ramp itself, so that a
-* first code far off still gives a usable step, and needs only the ramp's first 14 us. VFLAG carries the deck's
-* supply_run into the control block.
+* first code far off still gives a usable step, and needs only the ramp's first 14 us. The second pass
+* measures the count at that code and gives the final code; a third run at the final code is made only where
+* the code moved or the final run needs shorter steps. VFLAG carries the deck's supply_run and VFREQ its
+* ripple frequency into the control block. Every vector that the loop changes is made before the first run,
+* so that it lives outside the runs' plots.
+*
+* Time steps
+* Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
+* code 238 such a run differed from one with 10 ns steps by at most 3.5 uV along the ramp and by 0.3 ps in the
+* start-to-calibration time, and took 57 s against 93 s. Steps of 100 ns are too long: in the model bench's ramp
+* at code 240 the calibration comparator then tripped 9 mV below VREFH, 110 ns early, where 10, 20 and 40 ns
+* agree within 1 ns. A supply run takes at least 20 steps per ripple period and no step limit below the 10 ns
+* of the earlier runs; its clean run takes the same limit, so that the two ramps that are subtracted are
+* sampled alike.
 VFLAG flag 0 {supply_run}
+VFREQ freq 0 {fripple}
 
 .control
-save v(ramp_far) v(rst) v(starttrip) v(caltrip) v(flag) v(vddl)
+save v(ramp_far) v(rst) v(starttrip) v(caltrip) v(flag) v(freq) v(vddl)
 let period = 20n
 let target = 1023.5 * period
 let code = 240
+let coarse = 40n
+let step = coarse
+let step_final = coarse
+let last = code
 let pass = 1
-while pass <= 3
+let done = 0
+while done = 0
   alterparam code = $&code
   alterparam ripple = 0
   reset
   if pass = 1
-    tran 10n 14.5u
+    tran 10n 14.5u 0 $&step
   else
-    tran 10n 24.5u
+    tran 10n 24.5u 0 $&step
+  end
+  if pass = 1
+    if v(flag)[0] > 0.5
+      let step_final = 0.05 / v(freq)[0]
+      if step_final > coarse
+        let step_final = coarse
+      end
+      if step_final < 10n
+        let step_final = 10n
+      end
+    end
   end
   let half = v(vddl)[0] / 2
   meas tran early find v(ramp_far) at=6u
@@ -35,6 +64,8 @@ while pass <= 3
       let factor = (tcal - tstart) / target
     end
   end
+  echo pass $&pass code $&code step $&step
+  let last = code
   if pass < 3
     let share = (0.6 + 0.4 * code / 512) * factor
     let code = floor((share - 0.6) / 0.4 * 512 + 0.5)
@@ -44,6 +75,17 @@ while pass <= 3
     if code < 0
       let code = 0
     end
+  end
+  if pass = 2
+    if code = last
+      if step = step_final
+        let done = 1
+      end
+    end
+    let step = step_final
+  end
+  if pass = 3
+    let done = 1
   end
   let pass = pass + 1
 end
@@ -63,7 +105,7 @@ wrdata clean.dat ramp rst
 if v(flag)[0] > 0.5
   alterparam ripple = 1
   reset
-  tran 10n 24.5u
+  tran 10n 24.5u 0 $&step
   let ramp = v(ramp_far)
   let rst = v(rst)
   wrdata ripple.dat ramp rst
