@@ -191,13 +191,13 @@ def ramp_figures(time, ramp, reset, start, cal):
     reset_level = float(numpy.interp(release - 40e-9, time, ramp))
     low = measure.crossing_time(time, ramp, VREFL, after=release)
     high = measure.crossing_time(time, ramp, VREFH, after=low)
-    # The fit takes the ramp every half count, so that it weighs each part of the ramp alike however densely
-    # the simulator stepped there (closely at the comparators' edges, sparsely in between).
+    # The fit takes the ramp at every count, so that it weighs each part of the ramp alike however densely the
+    # simulator stepped there (closely at the comparators' edges, sparsely in between).
     if numpy.count_nonzero((time >= low) & (time <= high)) < 50:
         raise MeasureError("too few points of the ramp between VREFL and VREFH")
-    grid = numpy.arange(low, high, PERIOD / 2)
-    samples = numpy.interp(grid, time, ramp)
-    tau = grid - release
+    counts = int((high - low) / PERIOD)
+    samples = measure.sample_counts(time, ramp, low, 0, counts)
+    tau = low + numpy.arange(counts + 1) * PERIOD - release
     c3, c2, c1, c0 = numpy.polyfit(tau, samples, 3)
     start_trip = measure.crossing_time(time, start, half, after=release)
     cal_trip = measure.crossing_time(time, cal, half, after=start_trip)

@@ -11,12 +11,12 @@
 *
 * Time steps
 * Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
-* code 238 such a run differed from one with 10 ns steps by at most 3.5 uV along the ramp and by 0.3 ps in the
-* start-to-calibration time, and took 57 s against 93 s. Steps of 100 ns are too long: in the model bench's ramp
-* at code 240 the calibration comparator then tripped 9 mV below VREFH, 110 ns early, where 10, 20 and 40 ns
-* agree within 1 ns. A supply run takes at least 20 steps per ripple period and no step limit below the 10 ns
-* of the earlier runs; its clean run takes the same limit, so that the two ramps that are subtracted are
-* sampled alike.
+* code 238 such a run differed from one with 10 ns steps by at most 3.5 uV along the ramp and by 0.34 ns
+* (0.017 counts) in the start-to-calibration time, and took 57 s against 93 s. Steps of 100 ns are too long:
+* in the model bench's ramp at code 240 the calibration comparator then tripped 9 mV below VREFH, 110 ns early,
+* where 10, 20 and 40 ns agree within 1 ns. A supply run takes at least 20 steps per ripple period and no step
+* limit below the 10 ns of the earlier runs; its clean run takes the same limit, so that the two ramps that are
+* subtracted are sampled alike.
 VFLAG flag 0 {supply_run}
 VFREQ freq 0 {fripple}
 
@@ -37,10 +37,6 @@ while done = 0
   reset
   if pass = 1
     tran 10n 14.5u 0 $&step
-  else
-    tran 10n 24.5u 0 $&step
-  end
-  if pass = 1
     if v(flag)[0] > 0.5
       let step_final = 0.05 / v(freq)[0]
       if step_final > coarse
@@ -50,6 +46,8 @@ while done = 0
         let step_final = 10n
       end
     end
+  else
+    tran 10n 24.5u 0 $&step
   end
   let half = v(vddl)[0] / 2
   meas tran early find v(ramp_far) at=6u
