@@ -6,9 +6,9 @@
 $SIGNOFF_DIR, and prints the figures as 'name = value'. Exits non-zero when a run or its log cannot give them.
 
 By default the DAC code is held at the code on which the calibration loop locks: the smallest code whose
-calibration count is at most the window's top. A first run at code 240 estimates it, and each later run holds the
-code below the estimate in its first conversion and the estimate in its second, until the first lies above the
-window's top and the second does not. The second conversion of the last run is the measured one. With
+calibration count is at most the window's top. A ramp of the generator alone at code 240 estimates it, and each
+run of the whole circuit holds the code below the estimate in its first conversion and the estimate in its second,
+until the first lies above the window's top and the second does not. The second conversion of the last run is the measured one. With
 --calibrate the logic drives the DAC from power-up and the 13th conversion is the measured one."""
 
 import math
@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy
 
 import measure
+import model
 
 ROOT = Path(__file__).resolve().parents[1]
 VREFL, LSB = 0.6, 1.6 / 1024
@@ -41,6 +42,9 @@ START_EARLIEST = 8
 CAL_EARLIEST = 600
 TRACKING_LOW, TRACKING_HIGH = 1000, 1047
 SEARCH_START = 240
+# At code 240 the slow corner's calibration trip comes near count 1225, after a conversion's 1104 counts; 30 us
+# holds 1500 counts.
+SEARCH_RAMP_LENGTH = 30e-6
 SEARCH_RUNS = 6
 CODE_SWITCH_COUNT = 1106
 CALIBRATE_CONVERSIONS = 13
@@ -272,20 +276,28 @@ def number(text, name):
     return float(found[1])
 
 
+def ramp_estimate(folder):
+    """Half counts from the start trip to the calibration trip of one ramp of the generator alone, with its column
+    load, at SEARCH_START: the model bench's transistor ramp, run long enough for the calibration comparator to
+    trip at every corner. It costs about a third of a whole-circuit conversion."""
+    try:
+        ramp = model.transistor_ramp(folder, SEARCH_START, "search_ramp", SEARCH_RAMP_LENGTH)
+    except (model.ModelError, model.MeasureError) as error:
+        raise TopError(f"the first estimate's ramp: {error}") from None
+    print(f"search_ramp: code {SEARCH_START}, {ramp['cal_half']:.2f} half counts", flush=True)
+    return {"tripped": True, "half": ramp["cal_half"]}, ramp["slope"]
+
+
 def search(folder, supplies):
-    """Held-code runs until one shows the code below its code above the window's top and its code not. Every run
-    narrows the bracket of codes known above and not above the top, and the next code is the estimate from the
-    last run, kept inside that bracket. Returns the runs and the lock code."""
-    text, records, attempts = run(folder, 1, supplies, (SEARCH_START, SEARCH_START), "search_1")
-    runs = [{"codes": (SEARCH_START, SEARCH_START), "text": text, "records": records, "attempts": attempts}]
+    """Held-code runs until one shows the code below its code above the window's top and its code not. The
+    first code is estimated from a ramp of the generator alone; every run narrows the bracket of codes known above
+    and not above the top, and the next code is the estimate from the last run, kept inside that bracket. Returns
+    the runs and the lock code."""
+    first, slope = ramp_estimate(folder)
+    code = lock_estimate(SEARCH_START, first, slope)
+    runs = []
     highest_above, lowest_not_above = -1, 512
-    code, last = SEARCH_START, records[-1]
-    for index in range(2, SEARCH_RUNS + 1):
-        if above_window(last):
-            highest_above = max(highest_above, code)
-        else:
-            lowest_not_above = min(lowest_not_above, code)
-        code = lock_estimate(code, last, number(text, "slope_v_per_s"))
+    for index in range(1, SEARCH_RUNS + 1):
         code = min(max(code, highest_above + 1), lowest_not_above, 511)
         codes = (max(code - 1, 0), code)
         text, records, attempts = run(folder, 2, supplies, codes, f"search_{index}")
@@ -295,10 +307,15 @@ def search(folder, supplies):
             return runs, code
         if above_window(below) and not above_window(last):
             return runs, code
+        if above_window(last):
+            highest_above = max(highest_above, code)
+        else:
+            lowest_not_above = min(lowest_not_above, code)
         if above_window(below):
             highest_above = max(highest_above, code - 1)
         else:
             lowest_not_above = min(lowest_not_above, code - 1)
+        code = lock_estimate(code, last, number(text, "slope_v_per_s"))
     raise TopError(f"no run showed a code at most {WINDOW_HIGH} half counts with the code below above it, within "
                    f"{SEARCH_RUNS} runs")
 

@@ -177,7 +177,13 @@ def searched(monkeypatch, counts, start=240):
         slope = 1.6 / (halves[-1] / 2 * top.PERIOD)
         return f"slope_v_per_s = {slope}\n", records, 1
 
+    # The generator's ramp alone is not cut off by the captures' close, so its calibration always trips.
+    def fake_ramp(folder):
+        half = counts(top.SEARCH_START)
+        return record(half=half, tripped=True), 1.6 / (half / 2 * top.PERIOD)
+
     monkeypatch.setattr(top, "run", fake_run)
+    monkeypatch.setattr(top, "ramp_estimate", fake_ramp)
     monkeypatch.setattr(top, "SEARCH_START", start)
     runs, code = top.search(None, (3.3, 1.2))
     return code, tried
@@ -193,7 +199,7 @@ def test_search_finds_the_smallest_code_at_the_window_top(monkeypatch, lock):
     code, tried = searched(monkeypatch, lambda code: round(2048.6 * share(lock) / share(code)))
     assert code == lock
     assert tried[-1] == (max(lock - 1, 0), lock)
-    assert len(tried) <= 3
+    assert len(tried) <= 2
 
 
 def test_search_with_a_poor_first_estimate(monkeypatch):
