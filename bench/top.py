@@ -8,8 +8,8 @@ $SIGNOFF_DIR, and prints the figures as 'name = value'. Exits non-zero when a ru
 By default the DAC code is held at the code on which the calibration loop locks: the smallest code whose
 calibration count is at most the window's top. A ramp of the generator alone at code 240 estimates it, and each
 run of the whole circuit holds the code below the estimate in its first conversion and the estimate in its second,
-until the first lies above the window's top and the second does not. The second conversion of the last run is the measured one. With
---calibrate the logic drives the DAC from power-up and the 13th conversion is the measured one."""
+until the first lies above the window's top and the second does not. The second conversion of the last run is the
+measured one. With --calibrate the logic drives the DAC from power-up and the 13th conversion is the measured one."""
 
 import math
 import os

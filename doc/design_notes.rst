@@ -103,8 +103,8 @@ Each failure below was met in block or bench simulations at the typical corner u
        input cases), about half of the CPU time that CI may spend
      - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
      - The sign-off run holds the DAC code, as the calibrated loop does, at the code whose calibration count lies
-       in the loop's window, found by one run at code 240 and one or more two-conversion runs at the corrected
-       code. The range inputs are three more live columns of the same run. The calibration from power-up is the
+       in the loop's window, found from a ramp of the generator alone at code 240 and one or more two-conversion
+       runs of the whole circuit at the corrected code. The range inputs are three more live columns of the same run. The calibration from power-up is the
        model's record and ``make top`` (``bench/top.py --calibrate``).
    * - The supply error at 1 MHz at the slow corner grew from 0.38 to 1.08 mV p-p once the column load took the
        16u/1u input devices
