@@ -17,7 +17,7 @@ PLOT_RUN ?= build/signoff/ashslope
 
 FLOW_GDS = build/flow/results/ihp-sg13g2/ashslope_ctrl/base/6_final.gds
 
-.PHONY: all top cosim model logic flow layout snapshot linecap test signoff crossings top-mismatch plots clean
+.PHONY: all top nodesets cosim model logic flow layout snapshot linecap test signoff crossings top-mismatch plots clean
 
 all: top
 
@@ -77,6 +77,17 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 	mkdir -p build/tt/top
 	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
 	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py --calibrate
+
+# Nodeset files of the stability and noise benches, from the first op of their sign-off runs at each corner
+NODESET_RUN = build/nodesets
+nodesets: layout
+	signoff sim signoff/ashslope.toml stability noise --corner tt,slow,fast -j 3 --out $(NODESET_RUN)
+	for corner in tt slow fast; do \
+	  $(PYTHON) bench/nodesets.py $(NODESET_RUN)/spec/stability/$$corner/op_all.txt \
+	    bench/stability_nodesets_$$corner.sp --deck stability.sp --skip '^(xdac\.|b[0-8]$$)' || exit 1; \
+	  $(PYTHON) bench/nodesets.py $(NODESET_RUN)/spec/noise/$$corner/op_all.txt \
+	    bench/noise_nodesets_$$corner.sp --deck noise.sp || exit 1; \
+	done
 
 # Ramp line capacitance at the typical corner, a budget check outside sign-off
 linecap:

@@ -95,7 +95,18 @@ XCOL1    vdd vddl 0 cp cn en t1 vbias comparator
 * Every noise analysis solves its own operating point from scratch, and at the slow corner each fell back on
 * gmin stepping. rshunt of 1e13 (0.1 pS a node) cut the slow run from about 4 to 1.2 minutes of CPU, with the
 * input-referred noise the same to seven digits.
-.options rshunt=1e13
+.options rshunt=1e13 itl1=400
+* Every operating point also failed 100 Newton iterations from the default start, even at tt, before gmin
+* stepping. The nodesets, saved from this deck's operating point at the corner, start every node at its solution;
+* itl1=400 gives the slow corner's ops, which converge slowly from there, the iterations they need.
+* Each corner has its own file, picked by the supply.
+.if (vdd < 3.1)
+.include noise_nodesets_slow.sp
+.elseif (vdd > 3.5)
+.include noise_nodesets_fast.sp
+.else
+.include noise_nodesets_tt.sp
+.endif
 
 .control
 set wr_singlescale
@@ -103,6 +114,9 @@ set wr_vecnames
 
 * Ramp operating point
 op
+* the operating point, read by make nodesets
+set width=400
+print all > op_all.txt
 let ramp_rest = v(ramp)
 let vsum_rest = v(vsum)
 print ramp_rest vsum_rest

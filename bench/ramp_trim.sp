@@ -5,7 +5,7 @@
 * counts after the start comparator. The first pass estimates the slope from the ramp itself, so that a
 * first code far off still gives a usable step, and needs only the ramp's first 14 us. The second pass
 * measures the count at that code and gives the final code; a third run at the final code is made only where
-* the code moved or the final run needs shorter steps. VFLAG carries the deck's supply_run and VFREQ its
+* the code moved. VFLAG carries the deck's supply_run and VFREQ its
 * ripple frequency into the control block. Every vector that the loop changes is made before the first run,
 * so that it lives outside the runs' plots.
 *
@@ -14,9 +14,10 @@
 * code 238 such a run differed from one with 10 ns steps by at most 3.5 uV along the ramp and by 0.34 ns
 * (0.017 counts) in the start-to-calibration time, and took 57 s against 93 s. Steps of 100 ns are too long:
 * in the model bench's ramp at code 240 the calibration comparator then tripped 9 mV below VREFH, 110 ns early,
-* where 10, 20 and 40 ns agree within 1 ns. A supply run takes at least 20 steps per ripple period and no step
-* limit below the 10 ns of the earlier runs; its clean run takes the same limit, so that the two ramps that are
-* subtracted are sampled alike.
+* where 10, 20 and 40 ns agree within 1 ns. The ripple run of a supply test takes steps of at most a twentieth
+* of the ripple period, but not below 10 ns (ten steps a period at 10 MHz). Its clean run is the last pass,
+* with 40 ns steps: both ramps are sampled at the same counts, and the 3.5 uV by which 10 and 40 ns steps
+* differ is under 0.1% of the supply error at 10 MHz.
 VFLAG flag 0 {supply_run}
 VFREQ freq 0 {fripple}
 
@@ -76,11 +77,8 @@ while done = 0
   end
   if pass = 2
     if code = last
-      if step = step_final
-        let done = 1
-      end
+      let done = 1
     end
-    let step = step_final
   end
   if pass = 3
     let done = 1
@@ -103,7 +101,7 @@ wrdata clean.dat ramp rst
 if v(flag)[0] > 0.5
   alterparam ripple = 1
   reset
-  tran 10n 24.5u 0 $&step
+  tran 10n 24.5u 0 $&step_final
   let ramp = v(ramp_far)
   let rst = v(rst)
   wrdata ripple.dat ramp rst

@@ -71,12 +71,29 @@ XCOL2    vdd vddl 0 ramp_far in en t2 vbias comparator
 * corner nearly every op fell back on gmin stepping. In a run of this deck at slow for code 255 alone,
 * rshunt of 1e13 (0.1 pS a node) cut the CPU time from 151 to 47 s, and dropping the sweep's own op to 38 s,
 * with the same phase margins to six digits.
-.options rshunt=1e13
+.options rshunt=1e13 itl1=400
+* Each ac analysis solves its own operating point. From the default start each one failed 100 Newton
+* iterations and fell back on gmin stepping, about 1600 iterations, even at tt; the level shifters of the
+* DAC then decide the state of its switches. The nodesets, saved from this deck's operating point at the corner,
+* start every node but the DAC's at its solution, and each ac's op converges directly in about 50 iterations
+* at tt. At slow (-40 C) the first op still took about 365 iterations from its own nodesets, more than the
+* default limit of 100 (itl1), and with that limit it fell back on gmin stepping (1674 iterations).
+* Each corner has its own file, picked by the supply.
+.if (vdd < 3.1)
+.include stability_nodesets_slow.sp
+.elseif (vdd > 3.5)
+.include stability_nodesets_fast.sp
+.else
+.include stability_nodesets_tt.sp
+.endif
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
+* the operating point, read by make nodesets
+set width=400
+print all > op_all.txt
 let high = v(vddl)
 set high = "$&high"
 
