@@ -25,8 +25,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 # Nodes inside the kit's resistors and the extracted core's devices, which print all names in a form that a
-# nodeset cannot reach (xcore.x108_dt for the thermal node of a resistor, held at 0 with self-heating off).
-INTERNAL = re.compile(r"[._]dt$|\.x\d+_\d+$")
+# nodeset cannot reach (xcore.x108_dt, the thermal node of a resistor, held at 0 with self-heating off, and xcore.x1.1).
+INTERNAL = re.compile(r"[._]dt$|\.x\d+[._]\d+$")
 
 
 def own_nodesets(deck):

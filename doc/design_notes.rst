@@ -202,6 +202,38 @@ Each failure below was met in block or bench simulations at the typical corner u
      - None needed in the circuit. The model and the sign-off whole-circuit run take every transistor figure
        from the extracted core, and ``make top`` states that it runs the schematic core, whose lock code is
        about two codes lower.
+   * - A clean-clone ``.ci/run`` of the commit "Trim deck: one branch for the first pass; model ramp fit on the
+       count grid of measure.sample_counts; step comment corrected to 0.34 ns" took 266 minutes of CPU against a
+       budget of about 200
+     - Every operating point of the stability and noise benches, one before each ac and noise analysis, failed
+       the first 100 Newton iterations from ngspice's default start and fell back on gmin stepping, about 1600
+       iterations each, at all three corners. The whole circuit's search began with a whole-circuit run at code
+       240 only to estimate the slope. The supply runs at 10 MHz made their clean ramp again with 10 ns steps.
+     - The stability and noise benches read nodesets saved from their own first op at each corner
+       (``make nodesets``, ``bench/nodesets.py``); the DAC's nodes, whose latches flip with the code, are left
+       out. An op then converges directly in about 50 iterations at tt and fast and 141 at slow (``itl1=400``).
+       In ``signoff sim`` at the three corners the stability runs took 76, 250 and 59 s against 249, 281 and
+       211 s, and the noise runs 9 to 11 s against 110 to 148 s, with the same margins and noise to five digits.
+       The search takes its first estimate from a ramp of the generator alone: at tt, slow and fast it then
+       needed 1, 1 and 2 whole-circuit runs against 2, 3 and 2, locking on the same codes (237, 435, 55), in
+       30 minutes of CPU for the three corners. A supply run now shortens the step in its ripple run only; at
+       tt and 10 MHz the error was 4.06214 against 4.06217 mV p-p.
+   * - The supply error at 10 MHz, a stretch row, was 4.06, 3.89 and 4.40 mV p-p at tt, slow and fast against
+       0.8 mV p-p
+     - Copies of the supply deck at tt and code 238 (schematic core, 10 ns steps) with the 30 mV p-p ripple on
+       one supply at a time gave 0.37 mV p-p with it on the generator alone and 3.87 with it on the column load
+       and the three live columns. Within the load, the PMOS tails and their bias gave 4.38 and the NMOS inputs'
+       drains 1.92, of opposite sign. The load biased the tails of all 61 columns from one diode, which with
+       about 6 pF of tail gates put the pole of their gate node near 1.7 MHz; each comparator has its own
+       diode, whose pole lies above 30 MHz.
+     - The column load repeats each column's diode and switch reference (``cells/colload.spice``), which gave
+       2.51 mV p-p at 10 MHz and 0.170 at 1 MHz at tt (``signoff sim signoff/ashslope.toml supply --corner
+       tt``). The same copies then split the rest as 1.89 mV p-p from the NMOS inputs' gate-drain capacitance,
+       0.46 from the PMOS side and 0.36 from the generator. Two more attempts were run on those copies and not
+       taken: the load's NMOS inputs cascoded, gates at a ground-referenced 2.5 V, gave 0.82 mV p-p, and the
+       comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at 2.97 V;
+       20 pF from the ramp line to ground gave 0.60 mV p-p, but the OTA then slews the line back at about
+       1.4 V/us and does not finish the reset in the 0.96 us between conversions. The row stays missed.
 
 2 Layout failures and fixes
 ---------------------------
