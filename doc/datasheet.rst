@@ -157,14 +157,15 @@ its VGS exceeds the rating by 10%. The datasheet gives no figure for life at tha
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Crossings report:
-attempts and spurious records of the mismatch samples, the calibration's full-scale error defined", which ended in
-SIGNOFF PASS for both configurations. In every bench that holds the ramp core, the core is simulated from its
-extracted netlist, and the other blocks (bias, reference buffer, DAC, comparators, level shifters, column load) from
-their schematics with estimated wire loads; signoff's own table calls such a row "met on the schematic". The whole
-circuit holds the DAC code on which the loop locks, the smallest whose count is at most the window's top, and its
-last run shows the code below it above the top. Model figures come from the model bench at the same corner, whose
-parameters come from that corner's block runs. The margin is the distance of the worst corner to the limit.
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Nodesets skip the
+extracted devices' inner nodes; supply error at 10 MHz analysed with three recorded attempts; pending rows reworded as
+budget notes where the specification sets no limit", which ended in SIGNOFF PASS for both configurations. In every bench
+that holds the ramp core, the core is simulated from its extracted netlist, and the other blocks (bias, reference
+buffer, DAC, comparators, level shifters, column load) from their schematics with estimated wire loads; signoff's own
+table calls such a row "met on the schematic". The whole circuit holds the DAC code on which the loop locks, the
+smallest whose count is at most the window's top, and its last run shows the code below it above the top. Model figures
+come from the model bench at the same corner, whose parameters come from that corner's block runs. The margin is the
+distance of the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -208,21 +209,21 @@ parameters come from that corner's block runs. The margin is the distance of the
    * - Calibration count at the lock code and the code below, half counts
      - 2048, 2050
      - 2049, 2051
-     - 2049, 2051
+     - 2048, 2051
      - window 2047 to 2049
      -
      - whole circuit
    * - Full-scale error, last ramp of the whole circuit
      - -0.27 LSB
      - -0.98 LSB
-     - -1.45 LSB
+     - -0.44 LSB
      - reported
      -
      - whole circuit
    * - Reset level below VREFL
-     - 41.8 mV
+     - 42.1 mV
      - 45.4 mV
-     - 38.1 mV
+     - 38.5 mV
      - reported
      -
      - whole circuit
@@ -234,46 +235,46 @@ parameters come from that corner's block runs. The margin is the distance of the
      -
      - whole circuit
    * - Ramp deviation over 10 to 90% of full scale
-     - 0.260 mV
-     - 0.267 mV
-     - 0.191 mV
-     - at most 1.56 mV
-     - 1.29 mV
-     - ramp bench
-   * - Ramp deviation, drawn core alone
-     - 0.260 mV
-     - 0.256 mV
-     - 0.174 mV
+     - 0.252 mV
+     - 0.263 mV
+     - 0.149 mV
      - at most 1.56 mV
      - 1.30 mV
+     - ramp bench
+   * - Ramp deviation, drawn core alone
+     - 0.252 mV
+     - 0.251 mV
+     - 0.134 mV
+     - at most 1.56 mV
+     - 1.31 mV
      - core bench, extracted
    * - Supply error, 30 mV p-p at 1 MHz
-     - 0.217 mV p-p
-     - 0.199 mV p-p
-     - 0.258 mV p-p
+     - 0.170 mV p-p
+     - 0.151 mV p-p
+     - 0.196 mV p-p
      - at most 0.8 mV p-p
-     - 0.54 mV p-p
+     - 0.60 mV p-p
      - supply bench
    * - Supply error, 30 mV p-p at 10 MHz (stretch)
-     - 4.06 mV p-p
-     - 3.89 mV p-p
-     - 4.40 mV p-p
+     - 2.51 mV p-p
+     - 2.26 mV p-p
+     - 2.76 mV p-p
      - at most 0.8 mV p-p
      - missed
      - supply bench
    * - Input-referred noise, .noise estimate (stretch)
-     - 0.225 mV rms
+     - 0.217 mV rms
      - 0.203 mV rms
-     - 0.251 mV rms
+     - 0.241 mV rms
      - at most 0.8 mV rms
-     - 0.55 mV rms
+     - 0.56 mV rms
      - noise bench
    * - OTA phase margin in reset
-     - 67.3 deg
-     - 66.0 deg
-     - 66.3 deg
+     - 65.1 deg
+     - 64.5 deg
+     - 62.9 deg
      - at least 55 deg
-     - 11.0 deg
+     - 7.9 deg
      - stability bench
    * - V-to-I phase margin
      - 100.7 deg
@@ -319,17 +320,17 @@ parameters come from that corner's block runs. The margin is the distance of the
      - offset bench, schematic
    * - Full-scale error, conversions 12 to 32, ten clock phases
      - -1.44 LSB
-     - -1.41 LSB
-     - -1.44 LSB
+     - -1.47 LSB
+     - -1.47 LSB
      - within 2 LSB
-     - 0.56 LSB
+     - 0.53 LSB
      - model
    * - Model's rise to count 1023 against the transistors at the lock code
-     - +0.015%
-     - +0.013%
-     - +0.006%
+     - +0.017%
+     - +0.017%
+     - +0.003%
      - within 0.2%
-     - 0.185%
+     - 0.183%
      - model, ramp at the lock code
    * - Conversions until full scale stays within 2 LSB, from power-up
      - 10
@@ -353,15 +354,15 @@ parameters come from that corner's block runs. The margin is the distance of the
      -
      - model
    * - INL over 1024 codes
-     - +0.168 LSB
-     - -0.237 LSB
-     - +0.343 LSB
+     - +0.191 LSB
+     - -0.231 LSB
+     - +0.352 LSB
      - reported
      -
      - model
    * - Code error, 10, 50 and 90% columns, ten clock phases
      - +1 LSB
-     - +1 LSB
+     - +2 LSB
      - +1 LSB
      - reported
      -
@@ -420,21 +421,21 @@ V = origin + u + bend2 u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
      - -0.12 mV
      - -0.30 mV
    * - C_INT
-     - 12.816 pF
-     - 14.101 pF
-     - 11.553 pF
+     - 12.815 pF
+     - 14.097 pF
+     - 11.555 pF
    * - Reset level
      - 557.9 mV
      - 554.6 mV
      - 561.1 mV
    * - Release step
-     - -0.31 mV
-     - -0.13 mV
-     - -0.25 mV
+     - -0.33 mV
+     - -0.19 mV
+     - -0.22 mV
    * - bend2
-     - -0.00275 /V
-     - -0.00119 /V
-     - -0.00215 /V
+     - -0.00282 /V
+     - -0.00150 /V
+     - -0.00172 /V
    * - Lock code in the model
      - 236
      - 435
@@ -491,8 +492,12 @@ The loop gain of each loop at the DAC code where its phase margin is lowest (sta
 .. image:: loops.png
 
 The noise figure is an estimate from small-signal .noise at frozen operating points, because ngspice has no
-periodic noise analysis. The supply error at 10 MHz, a stretch row, misses its 0.8 mV p-p by a factor of about five
-at every corner, and its cause was not analysed.
+periodic noise analysis. The supply error at 10 MHz, a stretch row, misses its 0.8 mV p-p at every corner. Runs with
+the ripple on one supply at a time (tt, code 238) put most of it on the column inputs: the NMOS input devices of the
+61 columns couple VDD onto the ramp line through their gate-drain capacitance (1.89 mV p-p alone), the columns' PMOS
+side gives 0.46 mV p-p and the generator itself 0.36. Cascoding those inputs (0.82 mV p-p) or adding 20 pF to the
+line (0.60 mV p-p, but the line then no longer resets between conversions) were tried on copies of the bench and not
+taken; ``doc/design_notes.rst`` (section 1) records them.
 
 8 Mismatch
 ----------

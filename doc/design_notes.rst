@@ -217,7 +217,11 @@ Each failure below was met in block or bench simulations at the typical corner u
        The search takes its first estimate from a ramp of the generator alone: at tt, slow and fast it then
        needed 1, 1 and 2 whole-circuit runs against 2, 3 and 2, locking on the same codes (237, 435, 55), in
        30 minutes of CPU for the three corners. A supply run now shortens the step in its ripple run only; at
-       tt and 10 MHz the error was 4.06214 against 4.06217 mV p-p.
+       tt and 10 MHz the error was 4.06214 against 4.06217 mV p-p. A clean-clone ``.ci/run`` of the commit
+       "Nodesets skip the extracted devices' inner nodes; supply error at 10 MHz analysed with three recorded
+       attempts; pending rows reworded as budget notes where the specification sets no limit", which also holds
+       the column load of the next row, then took 42.0 minutes and 244 minutes of CPU (``/usr/bin/time``), still
+       above the budget; ``signoff/pending`` keeps the row.
    * - The supply error at 10 MHz, a stretch row, was 4.06, 3.89 and 4.40 mV p-p at tt, slow and fast against
        0.8 mV p-p
      - Copies of the supply deck at tt and code 238 (schematic core, 10 ns steps) with the 30 mV p-p ripple on
@@ -228,7 +232,8 @@ Each failure below was met in block or bench simulations at the typical corner u
        diode, whose pole lies above 30 MHz.
      - The column load repeats each column's diode and switch reference (``cells/colload.spice``), which gave
        2.51 mV p-p at 10 MHz and 0.170 at 1 MHz at tt (``signoff sim signoff/ashslope.toml supply --corner
-       tt``). The same copies then split the rest as 1.89 mV p-p from the NMOS inputs' gate-drain capacitance,
+       tt``), and 2.26 and 2.76 mV p-p at 10 MHz at slow and fast in the clean-clone run of the row above; the
+       OTA's phase margin fell from 66.3 to 62.9 degrees at fast in that run. The same copies then split the rest as 1.89 mV p-p from the NMOS inputs' gate-drain capacitance,
        0.46 from the PMOS side and 0.36 from the generator. Two more attempts were run on those copies and not
        taken: the load's NMOS inputs cascoded, gates at a ground-referenced 2.5 V, gave 0.82 mV p-p, and the
        comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at 2.97 V;

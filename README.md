@@ -27,31 +27,31 @@ rejected and counted, and the code and the search step are held. The datasheet i
 ## 1 Results
 
 The table below is the summary of the datasheet (`doc/datasheet.rst`, section 4). Every figure comes from the
-`signoff run` of `.ci/run` on a clean clone of the commit "Crossings report: attempts and spurious records of the
-mismatch samples, the calibration's full-scale error defined", which ended in SIGNOFF PASS for `signoff/ashslope.toml`
-and `signoff/ramp_core.toml`, with every planted fault caught. Every bench that holds the ramp core simulates its
-extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose calibration count is
-at most the window's top, and its last run shows the code below it above the top. Rows not met are listed in
-`signoff/pending`.
+`signoff run` of `.ci/run` on a clean clone of the commit "Nodesets skip the extracted devices' inner nodes; supply
+error at 10 MHz analysed with three recorded attempts; pending rows reworded as budget notes where the specification
+sets no limit", which ended in SIGNOFF PASS for `signoff/ashslope.toml` and `signoff/ramp_core.toml`, with every planted
+fault caught. Every bench that holds the ramp core simulates its extracted netlist. The whole circuit holds the code on
+which the loop locks, the smallest whose calibration count is at most the window's top, and its last run shows the code
+below it above the top. Rows not met are listed in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB | whole circuit |
 | columns converted, range columns read | 3, 3 | 3, 3 | 3, 3 | 3, 3 | whole circuit |
-| lock code; count there and one code below, half counts | 237; 2048, 2050 | 435; 2049, 2051 | 55; 2049, 2051 | window 2047 to 2049 | whole circuit |
+| lock code; count there and one code below, half counts | 237; 2048, 2050 | 435; 2049, 2051 | 55; 2048, 2051 | window 2047 to 2049 | whole circuit |
 | attempts of any run, spurious records | 1, 0 | 1, 0 | 1, 0 | 1, 0 | whole circuit |
-| ramp deviation | 0.260 mV | 0.267 mV | 0.191 mV | at most 1.56 mV | ramp |
-| supply error, 1 MHz | 0.217 mV p-p | 0.199 mV p-p | 0.258 mV p-p | at most 0.8 mV p-p | supply |
-| supply error, 10 MHz (stretch) | 4.06 mV p-p | 3.89 mV p-p | 4.40 mV p-p | at most 0.8 mV p-p | supply |
-| input-referred noise, .noise estimate (stretch) | 0.225 mV rms | 0.203 mV rms | 0.251 mV rms | at most 0.8 mV rms | noise |
-| phase margin: OTA, V-to-I, reference buffer | 67.3, 100.7, 73.7 deg | 66.0, 110.1, 82.5 deg | 66.3, 92.6, 64.2 deg | at least 55 deg | stability |
+| ramp deviation | 0.252 mV | 0.263 mV | 0.149 mV | at most 1.56 mV | ramp |
+| supply error, 1 MHz | 0.170 mV p-p | 0.151 mV p-p | 0.196 mV p-p | at most 0.8 mV p-p | supply |
+| supply error, 10 MHz (stretch) | 2.51 mV p-p | 2.26 mV p-p | 2.76 mV p-p | at most 0.8 mV p-p | supply |
+| input-referred noise, .noise estimate (stretch) | 0.217 mV rms | 0.203 mV rms | 0.241 mV rms | at most 0.8 mV rms | noise |
+| phase margin: OTA, V-to-I, reference buffer | 65.1, 100.7, 73.7 deg | 64.5, 110.1, 82.5 deg | 62.9, 92.6, 64.2 deg | at least 55 deg | stability |
 | power, generator and one column | 0.819 mW | | | at most 1.0 mW | power |
 | DAC DNL, 30 mismatch samples | -0.153 to +0.338 step | | | within 0.5 step | dac |
 | comparator offset; calibration less start trip, sigma of 30 samples | 1.37 mV; 3.87 mV | | | reported | offset |
-| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.41 LSB | -1.44 LSB | within 2 LSB | model |
-| model against transistors, rise to count 1023 at the lock code | +0.015% | +0.013% | +0.006% | within 0.2% | model |
+| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.47 LSB | -1.47 LSB | within 2 LSB | model |
+| model against transistors, rise to count 1023 at the lock code | +0.017% | +0.017% | +0.003% | within 0.2% | model |
 | conversions to lock from power-up; from code 0, 511 | 10; 11, 9 | 9; 10, 11 | 9; 10, 9 | at most 12 | model |
-| DNL, INL over 1024 codes | +0.032, +0.168 LSB | +0.032, -0.237 LSB | -0.032, +0.343 LSB | reported | model |
+| DNL, INL over 1024 codes | +0.032, +0.191 LSB | +0.032, -0.231 LSB | -0.032, +0.352 LSB | reported | model |
 | logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic |
 | setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
 | drawn ramp core | 90401 um2 | | | reported | layout |
