@@ -63,8 +63,11 @@ def deck(title, body, control=""):
     if not header or not netlist:
         raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
     text = (ROOT / "bench" / body).read_text().replace("$ROOT", str(ROOT)) if body else ""
+    # ngspice keeps the last definition of a parameter, and the bench files set vdd and vddl for tt, so the
+    # corner's own parameters come again at the end.
+    params = "\n".join(line for line in Path(header).read_text().splitlines() if line.lower().startswith(".param"))
     return (f"* {title}\n.include \"{Path(header).resolve()}\"\n.include \"{Path(netlist).resolve()}\"\n"
-            f".include \"{STDCELLS}\"\n{text}\n{control}\n.end\n")
+            f".include \"{STDCELLS}\"\n{text}\n{control}\n{params}\n.end\n")
 
 
 def ngspice(folder, name, text):

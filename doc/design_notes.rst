@@ -239,6 +239,14 @@ Each failure below was met in block or bench simulations at the typical corner u
        comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at 2.97 V;
        20 pF from the ramp line to ground gave 0.60 mV p-p, but the OTA then slews the line back at about
        1.4 V/us and does not finish the reset in the 0.96 us between conversions. The row stays missed.
+   * - The model bench's block runs at slow and fast ran at 3.3 V and 1.2 V, the supplies of tt
+     - ngspice keeps the last definition of a parameter. The bench files that the model bench builds its decks
+       from (``dac_sweep.sp``, ``model_gain.sp``, ``offset_levels.sp``, ``ramp_circuit.sp``) set vdd and vddl
+       for tt after the corner's header, so the DAC table, the gain, the comparator trips and the transistor
+       ramps took the corner's models and temperature but not its supplies (an op of the slow corner's ramp
+       deck printed v(vdd) = 3.3 V). The whole-circuit bench already restated the corner's supplies at the end.
+     - ``bench/model.py`` restates the corner's parameters at the end of every deck, as the sign-off's own
+       decks do.
 
 2 Layout failures and fixes
 ---------------------------
