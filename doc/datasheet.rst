@@ -452,10 +452,11 @@ three corners. The search reaches the lock code in the tenth conversion at the l
 
 .. image:: calibration.png
 
-Started from code 0 or code 511 in place of 256, which the model does through a test-only write into the logic's
-code register, the loop also locks within 8 to 11 conversions at tt, slow, fast and at the two crossings that put the
-code nearest the ends of its range (``doc/crossings.rst``, model runs at code_high, ss, 2.97 V, 85 C with wcs
-passives, lock code 461, and at code_low, ff, 3.63 V, -40 C with bcs passives, lock code 39).
+Started from code 0 or code 511 in place of 256, which the model does through a test-only write into the logic's code
+register, the loop also locks within 8 to 11 conversions at tt, slow, fast and at the two crossings that put the code
+nearest the ends of its range (``doc/crossings.rst``, model runs at code_high, ss, 2.97 V, 85 C with wcs passives, lock
+code 461, and at code_low, ff, 3.63 V, -40 C with bcs passives, lock code 39). Those two crossing runs took the supplies
+of tt (section 9).
 
 The logic's phase cases in Icarus (``tb/ashslope_ctrl_tb.sv``) move the comparator delay across the clock period
 and let the passives drift across the window. Over the conversions whose count lies in the window, the 90% input
@@ -558,6 +559,13 @@ phase margin was 62.1 deg (the OTA at ss, 3.3 V, -40 C with bcs passives), the l
 every whole-circuit run read a code error of 0 or +1 LSB and its range columns correctly at its first attempt with
 no spurious record. The lock codes ran from 39 (code_low) to 462 (code_high), and over 10 mismatch samples at those
 two crossings the ramp bench's trim search kept every code at least 33 codes from the ends of the DAC range.
+
+The model's runs in ``make crossings`` predate a fix to the model bench: until then its block runs took the
+supplies of tt, 3.3 V and 1.2 V, at every corner and crossing (``doc/design_notes.rst``, section 1). The model's
+crossing figures at a supply other than 3.3 V (code_high, code_low, slow_cold, fast_hot_low and the model rows at
+slow and fast of the crossings report) and its runs with the DAC bench's samples at fast come from those runs and
+were not made again; ``make crossings`` takes several hours of one core. The sign-off figures of section 4 come
+from the fixed bench.
 
 10 Layout and logic
 -------------------

@@ -102,10 +102,10 @@ Each failure below was met in block or bench simulations at the typical corner u
    * - The whole-circuit bench took about 18 minutes of one loaded core for each of six runs (three corners, two
        input cases), about half of the CPU time that CI may spend
      - Thirteen conversions from power-up, and a second run for the inputs at the ends of the range.
-     - The sign-off run holds the DAC code, as the calibrated loop does, at the code whose calibration count lies
-       in the loop's window, found from a ramp of the generator alone at code 240 and one or more two-conversion
-       runs of the whole circuit at the corrected code. The range inputs are three more live columns of the same run. The calibration from power-up is the
-       model's record and ``make top`` (``bench/top.py --calibrate``).
+     - The sign-off run holds the DAC code, as the calibrated loop does, at the code whose calibration count lies in the
+       loop's window, found from a ramp of the generator alone at code 240 and one or more two-conversion runs of the
+       whole circuit at the corrected code. The range inputs are three more live columns of the same run. The
+       calibration from power-up is the model's record and ``make top`` (``bench/top.py --calibrate``).
    * - The supply error at 1 MHz at the slow corner grew from 0.38 to 1.08 mV p-p once the column load took the
        16u/1u input devices
      - The load modelled each column's PMOS input with its tail but without the current switch of the comparator.
@@ -230,15 +230,15 @@ Each failure below was met in block or bench simulations at the typical corner u
        drains 1.92, of opposite sign. The load biased the tails of all 61 columns from one diode, which with
        about 6 pF of tail gates put the pole of their gate node near 1.7 MHz; each comparator has its own
        diode, whose pole lies above 30 MHz.
-     - The column load repeats each column's diode and switch reference (``cells/colload.spice``), which gave
-       2.51 mV p-p at 10 MHz and 0.170 at 1 MHz at tt (``signoff sim signoff/ashslope.toml supply --corner
-       tt``), and 2.26 and 2.76 mV p-p at 10 MHz at slow and fast in the clean-clone run of the row above; the
-       OTA's phase margin fell from 66.3 to 62.9 degrees at fast in that run. The same copies then split the rest as 1.89 mV p-p from the NMOS inputs' gate-drain capacitance,
-       0.46 from the PMOS side and 0.36 from the generator. Two more attempts were run on those copies and not
-       taken: the load's NMOS inputs cascoded, gates at a ground-referenced 2.5 V, gave 0.82 mV p-p, and the
-       comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at 2.97 V;
-       20 pF from the ramp line to ground gave 0.60 mV p-p, but the OTA then slews the line back at about
-       1.4 V/us and does not finish the reset in the 0.96 us between conversions. The row stays missed.
+     - The column load repeats each column's diode and switch reference (``cells/colload.spice``), which gave 2.51 mV
+       p-p at 10 MHz and 0.170 at 1 MHz at tt (``signoff sim signoff/ashslope.toml supply --corner tt``), and 2.26 and
+       2.76 mV p-p at 10 MHz at slow and fast in the clean-clone run of the row above; the OTA's phase margin fell from
+       66.3 to 62.9 degrees at fast in that run. The same copies then split the rest as 1.89 mV p-p from the NMOS
+       inputs' gate-drain capacitance, 0.46 from the PMOS side and 0.36 from the generator. Two more attempts were run
+       on those copies and not taken: the load's NMOS inputs cascoded, gates at a ground-referenced 2.5 V, gave 0.82 mV
+       p-p, and the comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at
+       2.97 V; 20 pF from the ramp line to ground gave 0.60 mV p-p, but the OTA then slews the line back at about 1.4
+       V/us and does not finish the reset in the 0.96 us between conversions. The row stays missed.
    * - The model bench's block runs at slow and fast ran at 3.3 V and 1.2 V, the supplies of tt
      - ngspice keeps the last definition of a parameter. The bench files that the model bench builds its decks
        from (``dac_sweep.sp``, ``model_gain.sp``, ``offset_levels.sp``, ``ramp_circuit.sp``) set vdd and vddl
