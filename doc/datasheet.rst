@@ -157,15 +157,14 @@ its VGS exceeds the rating by 10%. The datasheet gives no figure for life at tha
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Nodesets skip the
-extracted devices' inner nodes; supply error at 10 MHz analysed with three recorded attempts; pending rows reworded as
-budget notes where the specification sets no limit", which ended in SIGNOFF PASS for both configurations. In every bench
-that holds the ramp core, the core is simulated from its extracted netlist, and the other blocks (bias, reference
-buffer, DAC, comparators, level shifters, column load) from their schematics with estimated wire loads; signoff's own
-table calls such a row "met on the schematic". The whole circuit holds the DAC code on which the loop locks, the
-smallest whose count is at most the window's top, and its last run shows the code below it above the top. Model figures
-come from the model bench at the same corner, whose parameters come from that corner's block runs. The margin is the
-distance of the worst corner to the limit.
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Model bench: the corner's
+supplies restated at the end of every deck, so its block runs at slow and fast take their own supplies", which ended in
+SIGNOFF PASS for both configurations. In every bench that holds the ramp core, the core is simulated from its extracted
+netlist, and the other blocks (bias, reference buffer, DAC, comparators, level shifters, column load) from their
+schematics with estimated wire loads; signoff's own table calls such a row "met on the schematic". The whole circuit
+holds the DAC code on which the loop locks, the smallest whose count is at most the window's top, and its last run shows
+the code below it above the top. Model figures come from the model bench at the same corner, whose parameters come from
+that corner's block runs. The margin is the distance of the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -321,14 +320,14 @@ distance of the worst corner to the limit.
    * - Full-scale error, conversions 12 to 32, ten clock phases
      - -1.44 LSB
      - -1.47 LSB
-     - -1.47 LSB
+     - -1.31 LSB
      - within 2 LSB
      - 0.53 LSB
      - model
    * - Model's rise to count 1023 against the transistors at the lock code
      - +0.017%
      - +0.017%
-     - +0.003%
+     - -0.000%
      - within 0.2%
      - 0.183%
      - model, ramp at the lock code
@@ -342,27 +341,27 @@ distance of the worst corner to the limit.
    * - The same, loop started at code 0 and at code 511
      - 11, 9
      - 10, 11
-     - 10, 9
+     - 9, 10
      - reported
      -
      - model
    * - DNL over 1024 codes
      - +0.032 LSB
      - +0.032 LSB
-     - -0.032 LSB
+     - +0.032 LSB
      - reported
      -
      - model
    * - INL over 1024 codes
      - +0.191 LSB
-     - -0.231 LSB
-     - +0.352 LSB
+     - -0.169 LSB
+     - +0.376 LSB
      - reported
      -
      - model
    * - Code error, 10, 50 and 90% columns, ten clock phases
      - +1 LSB
-     - +2 LSB
+     - +1 LSB
      - +1 LSB
      - reported
      -
@@ -414,32 +413,32 @@ V = origin + u + bend2 u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
      - 42.77 kOhm
    * - Mirror ratio k_mirror
      - 0.09996
-     - 0.09997
-     - 0.09994
+     - 0.09998
+     - 0.09988
    * - V-to-I offset
      - -0.18 mV
-     - -0.12 mV
-     - -0.30 mV
+     - -0.08 mV
+     - -0.75 mV
    * - C_INT
      - 12.815 pF
-     - 14.097 pF
-     - 11.555 pF
+     - 14.098 pF
+     - 11.556 pF
    * - Reset level
      - 557.9 mV
-     - 554.6 mV
+     - 554.7 mV
      - 561.1 mV
    * - Release step
      - -0.33 mV
-     - -0.19 mV
-     - -0.22 mV
+     - -0.34 mV
+     - -0.06 mV
    * - bend2
      - -0.00282 /V
-     - -0.00150 /V
-     - -0.00172 /V
+     - -0.00146 /V
+     - -0.00174 /V
    * - Lock code in the model
      - 236
      - 435
-     - 56
+     - 55
 
 5 Calibration
 -------------

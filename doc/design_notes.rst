@@ -221,7 +221,8 @@ Each failure below was met in block or bench simulations at the typical corner u
        "Nodesets skip the extracted devices' inner nodes; supply error at 10 MHz analysed with three recorded
        attempts; pending rows reworded as budget notes where the specification sets no limit", which also holds
        the column load of the next row, then took 42.0 minutes and 244 minutes of CPU (``/usr/bin/time``), still
-       above the budget; ``signoff/pending`` keeps the row.
+       above the budget; ``signoff/pending`` keeps the row. The run of the commit with the model bench's supply fix
+       below took 46.7 minutes and 246 minutes of CPU.
    * - The supply error at 10 MHz, a stretch row, was 4.06, 3.89 and 4.40 mV p-p at tt, slow and fast against
        0.8 mV p-p
      - Copies of the supply deck at tt and code 238 (schematic core, 10 ns steps) with the 30 mV p-p ripple on

@@ -27,12 +27,12 @@ rejected and counted, and the code and the search step are held. The datasheet i
 ## 1 Results
 
 The table below is the summary of the datasheet (`doc/datasheet.rst`, section 4). Every figure comes from the
-`signoff run` of `.ci/run` on a clean clone of the commit "Nodesets skip the extracted devices' inner nodes; supply
-error at 10 MHz analysed with three recorded attempts; pending rows reworded as budget notes where the specification
-sets no limit", which ended in SIGNOFF PASS for `signoff/ashslope.toml` and `signoff/ramp_core.toml`, with every planted
-fault caught. Every bench that holds the ramp core simulates its extracted netlist. The whole circuit holds the code on
-which the loop locks, the smallest whose calibration count is at most the window's top, and its last run shows the code
-below it above the top. Rows not met are listed in `signoff/pending`.
+`signoff run` of `.ci/run` on a clean clone of the commit "Model bench: the corner's supplies restated at the end of
+every deck, so its block runs at slow and fast take their own supplies", which ended in SIGNOFF PASS for
+`signoff/ashslope.toml` and `signoff/ramp_core.toml`, with every planted fault caught. Every bench that holds the ramp
+core simulates its extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose
+calibration count is at most the window's top, and its last run shows the code below it above the top. Rows not met are
+listed in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -48,10 +48,10 @@ below it above the top. Rows not met are listed in `signoff/pending`.
 | power, generator and one column | 0.819 mW | | | at most 1.0 mW | power |
 | DAC DNL, 30 mismatch samples | -0.153 to +0.338 step | | | within 0.5 step | dac |
 | comparator offset; calibration less start trip, sigma of 30 samples | 1.37 mV; 3.87 mV | | | reported | offset |
-| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.47 LSB | -1.47 LSB | within 2 LSB | model |
-| model against transistors, rise to count 1023 at the lock code | +0.017% | +0.017% | +0.003% | within 0.2% | model |
-| conversions to lock from power-up; from code 0, 511 | 10; 11, 9 | 9; 10, 11 | 9; 10, 9 | at most 12 | model |
-| DNL, INL over 1024 codes | +0.032, +0.191 LSB | +0.032, -0.231 LSB | -0.032, +0.352 LSB | reported | model |
+| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.47 LSB | -1.31 LSB | within 2 LSB | model |
+| model against transistors, rise to count 1023 at the lock code | +0.017% | +0.017% | -0.000% | within 0.2% | model |
+| conversions to lock from power-up; from code 0, 511 | 10; 11, 9 | 9; 10, 11 | 9; 9, 10 | at most 12 | model |
+| DNL, INL over 1024 codes | +0.032, +0.191 LSB | +0.032, -0.169 LSB | +0.032, +0.376 LSB | reported | model |
 | logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic |
 | setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
 | drawn ramp core | 90401 um2 | | | reported | layout |
