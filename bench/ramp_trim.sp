@@ -5,9 +5,8 @@
 * counts after the start comparator. The first pass estimates the slope from the ramp itself, so that a
 * first code far off still gives a usable step, and needs only the ramp's first 14 us. The second pass
 * measures the count at that code and gives the final code; a third run at the final code is made only where
-* the code moved. VFLAG carries the deck's supply_run and VFREQ its
-* ripple frequency into the control block. Every vector that the loop changes is made before the first run,
-* so that it lives outside the runs' plots.
+* the code moved. VFLAG carries the deck's supply_run and VFREQ its ripple frequency into the control block.
+* Every vector that the loop changes is made before the first run, so that it lives outside the runs' plots.
 *
 * Time steps
 * Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
@@ -27,7 +26,6 @@ let period = 20n
 let target = 1023.5 * period
 let code = 240
 let coarse = 40n
-let step = coarse
 let step_final = coarse
 let last = code
 let pass = 1
@@ -37,18 +35,9 @@ while done = 0
   alterparam ripple = 0
   reset
   if pass = 1
-    tran 10n 14.5u 0 $&step
-    if v(flag)[0] > 0.5
-      let step_final = 0.05 / v(freq)[0]
-      if step_final > coarse
-        let step_final = coarse
-      end
-      if step_final < 10n
-        let step_final = 10n
-      end
-    end
+    tran 10n 14.5u 0 $&coarse
   else
-    tran 10n 24.5u 0 $&step
+    tran 10n 24.5u 0 $&coarse
   end
   let half = v(vddl)[0] / 2
   meas tran early find v(ramp_far) at=6u
@@ -63,7 +52,7 @@ while done = 0
       let factor = (tcal - tstart) / target
     end
   end
-  echo pass $&pass code $&code step $&step
+  echo pass $&pass code $&code
   let last = code
   if pass < 3
     let share = (0.6 + 0.4 * code / 512) * factor
@@ -99,6 +88,13 @@ let rst = v(rst)
 wrdata clean.dat ramp rst
 
 if v(flag)[0] > 0.5
+  let step_final = 0.05 / v(freq)[0]
+  if step_final > coarse
+    let step_final = coarse
+  end
+  if step_final < 10n
+    let step_final = 10n
+  end
   alterparam ripple = 1
   reset
   tran 10n 24.5u 0 $&step_final

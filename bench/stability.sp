@@ -76,8 +76,8 @@ XCOL2    vdd vddl 0 ramp_far in en t2 vbias comparator
 * iterations and fell back on gmin stepping, about 1600 iterations, even at tt; the level shifters of the
 * DAC then decide the state of its switches. The nodesets, saved from this deck's operating point at the corner,
 * start every node but the DAC's at its solution, and each ac's op converges directly in about 50 iterations
-* at tt. At slow (-40 C) the first op still took about 365 iterations from its own nodesets, more than the
-* default limit of 100 (itl1), and with that limit it fell back on gmin stepping (1674 iterations).
+* at tt. At slow (-40 C) an op still takes about 141 iterations from its own nodesets, more than the default
+* limit of 100 (itl1), and with that limit it fell back on gmin stepping (1664 iterations).
 * Each corner has its own file, picked by the supply.
 .if (vdd < 3.1)
 .include stability_nodesets_slow.sp
