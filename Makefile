@@ -14,6 +14,7 @@ PYTHON  ?= python3
 
 MODEL_SOURCES = model/ashslope_params.sv model/ashslope_model.sv model/model_tb.sv rtl/ashslope_ctrl.sv
 PLOT_RUN ?= build/signoff/ashslope
+PLOT_COMMIT ?= $(shell git rev-parse --short HEAD)
 
 FLOW_GDS = build/flow/results/ihp-sg13g2/ashslope_ctrl/base/6_final.gds
 
@@ -93,9 +94,9 @@ nodesets: layout
 linecap:
 	cd bench && ngspice -b linecap.sp
 
-# Datasheet plots from the last sign-off run
+# Datasheet plots from the last sign-off run, titled with the commit that made it
 plots:
-	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --out doc
+	$(PYTHON) doc/plots.py --run $(PLOT_RUN) --commit $(PLOT_COMMIT) --out doc
 
 # Tests and sign-off
 test: cosim model

@@ -62,19 +62,30 @@ def shown(path):
         return str(path)
 
 
-def configuration(run):
-    """The configuration's name from report.json, which a full sign-off run writes; a sim run has only its
-    folder."""
+def configuration(run, given=None):
+    """The configuration's name from report.json, which a full sign-off run writes; a sim run has none, so its
+    name must be given."""
     report = run / "report.json"
     if not report.exists():
-        return shown(run)
+        if not given:
+            raise PlotError(f"{shown(run)} holds no report.json; name its configuration with --config")
+        return given
     try:
         name = json.loads(report.read_text())["name"]
     except (OSError, ValueError, KeyError, TypeError):
         raise PlotError(f"{shown(report)} is not a sign-off report with a name") from None
     if not isinstance(name, str) or not name:
         raise PlotError(f"{shown(report)} holds no configuration name")
+    if given and given != name:
+        raise PlotError(f"{shown(report)} is of configuration {name}, not {given}")
     return name
+
+
+def commit_words(commit):
+    """The commit that made the run, as a title names it."""
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit or ""):
+        raise PlotError(f"--commit takes the hash of the commit that made the run, not {commit!r}")
+    return commit[:7]
 
 
 def span(values, unit):
@@ -396,6 +407,8 @@ def main(argv):
     parser.add_argument("--run", default=str(ROOT / "build/signoff/ashslope"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     parser.add_argument("--corners", default=",".join(CORNERS), help="a comma list of tt, slow and fast")
+    parser.add_argument("--commit", required=True, help="hash of the commit whose run is plotted")
+    parser.add_argument("--config", help="configuration of a run folder without report.json")
     args = parser.parse_args(argv)
     run, out = Path(args.run), Path(args.out)
     corners = list(dict.fromkeys(args.corners.split(",")))
@@ -405,7 +418,7 @@ def main(argv):
     try:
         if not run.is_dir():
             raise PlotError(f"no run folder {shown(run)}")
-        name = configuration(run)
+        name = f"{configuration(run, args.config)} at commit {commit_words(args.commit)}"
         chosen = plans(run, corners)
         wanted = args.plots or list(chosen)
         unknown = [plot for plot in wanted if plot not in chosen]

@@ -56,8 +56,9 @@ module logic_tb;
     real   period, lsb;
 
     // Case settings
-    int  conversions    = 16;
+    int  conversions    = 32;
     int  lock_at        = 12;
+    int  judged_to      = 32;
     int  codes_from     = 13;
     bit  codes_in_window_only = 1'b0;
     real first_delay    = 0.0;
@@ -394,7 +395,8 @@ module logic_tb;
                                   conversion, CAPTURE_LAST + late_pulse_in[conversion], cal_tripped ? "" : " not"));
         if (late_pulse_in.size() > 0 && !late_pulse_in.exists(conversion))
             expect_that(!cal_tripped, $sformatf("conversion %0d: the calibration comparator tripped", conversion));
-        if (conversion == lock_at)
+        if (lock_at > 0 && conversion >= lock_at && conversion <= judged_to && conversion != false_record_in
+            && conversion != impossible_in)
             expect_that(cal_tripped && $signed(cal_half) >= 2044 && $signed(cal_half) <= 2052,
                         $sformatf("conversion %0d: full scale %0d half counts, not within 2 LSB", conversion,
                                   cal_half));
@@ -467,6 +469,7 @@ module logic_tb;
                 conversions = 48;
                 phase_step  = 1.3;
                 codes_in_window_only = 1'b1;
+                judged_to   = 13;
                 deposit[14] = 440;
                 deposit[18] = 438;
                 deposit[22] = 441;

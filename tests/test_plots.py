@@ -18,6 +18,7 @@ SPEC.loader.exec_module(plots)
 LSB = plots.model.LSB
 VREFL = plots.model.VREFL
 PERIOD = plots.measure.CLOCK_PERIOD
+RUN_WORDS = ["--commit", "0123456789abcdef", "--config", "ashslope"]
 PNGS = ("ramp.png", "dac.png", "loops.png", "calibration.png", "model_linearity.png")
 
 
@@ -92,7 +93,7 @@ def png_size(path):
 # Whole run
 
 def test_every_plot_is_written(run, tmp_path, capsys):
-    assert plots.main(["--run", str(run), "--out", str(tmp_path), "--corners", "tt,fast"]) == 0
+    assert plots.main(["--run", str(run), "--out", str(tmp_path), "--corners", "tt,fast"] + RUN_WORDS) == 0
     printed = capsys.readouterr().out.splitlines()
     assert [line.split(":")[0] for line in printed] == list(PNGS)
     assert "spec/dac/tt_sample_{1..3}/dac.dat" in printed[1]
@@ -102,10 +103,27 @@ def test_every_plot_is_written(run, tmp_path, capsys):
         assert (tmp_path / name).stat().st_size < 100_000
 
 
+def test_title_names_commit_and_configuration(run, tmp_path):
+    assert plots.configuration(run, "ashslope") == "ashslope"
+    assert plots.commit_words("0123456789abcdef") == "0123456"
+    with pytest.raises(plots.PlotError, match="--config"):
+        plots.configuration(run)
+    with pytest.raises(plots.PlotError, match="--commit"):
+        plots.commit_words("/tmp/run")
+    (tmp_path / "report.json").write_text('{"name": "ramp_core"}')
+    assert plots.configuration(tmp_path) == "ramp_core"
+    with pytest.raises(plots.PlotError, match="not ashslope"):
+        plots.configuration(tmp_path, "ashslope")
+    (tmp_path / "report.json").write_text("{garbled")
+    with pytest.raises(plots.PlotError, match="not a sign-off report"):
+        plots.configuration(tmp_path)
+
+
 def test_missing_file_fails_naming_it(tmp_path, monkeypatch, capsys):
     broken = tmp_path / "run"
     (broken / "spec/ramp/tt").mkdir(parents=True)
-    monkeypatch.setattr(sys, "argv", ["plots.py", "--run", str(broken), "--out", str(tmp_path), "--corners", "tt"])
+    monkeypatch.setattr(sys, "argv", ["plots.py", "--run", str(broken), "--out", str(tmp_path), "--corners", "tt"]
+                        + RUN_WORDS)
     with pytest.raises(SystemExit) as stop:
         runpy.run_path(str(ROOT / "doc/plots.py"), run_name="__main__")
     assert stop.value.code == 1
@@ -120,7 +138,8 @@ def test_garbled_file_fails_before_any_picture(tmp_path, capsys):
     dac_run(garbled / "spec/dac/tt", 100, 0.2)
     with (garbled / "spec/dac/tt/dac.dat").open("a") as file:
         file.write("512 0.6 0.1\n")
-    assert plots.main(["--run", str(garbled), "--out", str(tmp_path), "--corners", "tt", "ramp", "dac"]) == 1
+    assert plots.main(["--run", str(garbled), "--out", str(tmp_path), "--corners", "tt", "ramp", "dac"]
+                      + RUN_WORDS) == 1
     assert "spec/dac/tt/dac.dat" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.png"))
 
