@@ -1,12 +1,13 @@
 * ------------------------------------------------------------------
 * ramp_trim.sp  code search and the measured ramps
 * ------------------------------------------------------------------
-* The code is found as the calibration loop would find it: the calibration comparator must trip 1023.5
-* counts after the start comparator. The first pass estimates the slope from the ramp itself, so that a
-* first code far off still gives a usable step, and needs only the ramp's first 14 us. The second pass
-* measures the count at that code and gives the final code; a third run at the final code is made only where
-* the code moved. VFLAG carries the deck's supply_run and VFREQ its ripple frequency into the control block.
-* Every vector that the loop changes is made before the first run, so that it lives outside the runs' plots.
+* The code is held as the calibration loop holds it: the smallest code whose calibration count is at most
+* the window's top, 2049 half counts, with the count taken from the trips' times. The first pass estimates
+* the slope from the ramp itself, needs only the ramp's first 14 us, and gives the code that should be the
+* smallest. The code below it is run first, to show it above the window's top, and then the code itself, so
+* that the last run is at the held code. A miss in either direction moves both by one. VFLAG carries the
+* deck's supply_run and VFREQ its ripple frequency into the control block. Every vector that the loop changes
+* is made before the first run, so that it lives outside the runs' plots.
 *
 * Time steps
 * Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
@@ -23,14 +24,21 @@ VFREQ freq 0 {fripple}
 .control
 save v(ramp_far) v(rst) v(starttrip) v(caltrip) v(flag) v(freq) v(vddl)
 let period = 20n
-let target = 1023.5 * period
+let top = 2049
 let code = 240
 let coarse = 40n
 let step_final = coarse
-let last = code
 let pass = 1
 let done = 0
+let count = 0
+let count_below = 0
+let proven_below = 0
+let ran = code
+let slope = 0
+let half_counts_here = 0
+let share = 0
 while done = 0
+  let ran = code
   alterparam code = $&code
   alterparam ripple = 0
   reset
@@ -40,47 +48,70 @@ while done = 0
     tran 10n 24.5u 0 $&coarse
   end
   let half = v(vddl)[0] / 2
-  meas tran early find v(ramp_far) at=6u
-  meas tran late find v(ramp_far) at=14u
-  let slope = (late - early) / 8u
-  let factor = 1.6 / target / slope
-  let tripped = vecmax(v(caltrip)) > half
-  if pass > 1
-    if tripped
-      meas tran tstart when v(starttrip)=$&half rise=1
-      meas tran tcal when v(caltrip)=$&half rise=1
-      let factor = (tcal - tstart) / target
-    end
-  end
   echo pass $&pass code $&code
-  let last = code
-  if pass < 3
-    let share = (0.6 + 0.4 * code / 512) * factor
-    let code = floor((share - 0.6) / 0.4 * 512 + 0.5)
+
+  * first pass, slope estimate
+  * The count at code c scales as 1 / (0.6 + 0.4 c / 512), so the smallest code at the top follows.
+  if pass = 1
+    meas tran early find v(ramp_far) at=6u
+    meas tran late find v(ramp_far) at=14u
+    let slope = (late - early) / 8u
+    let half_counts_here = 2 * 1.6 / slope / period
+    let share = (0.6 + 0.4 * code / 512) * half_counts_here / top
+    let code = ceil((share - 0.6) / 0.4 * 512) - 1
     if code > 511
       let code = 511
     end
     if code < 0
       let code = 0
+      let proven_below = 1
+    end
+  else
+    let count = 1e6
+    if vecmax(v(caltrip)) > half
+      meas tran tstart when v(starttrip)=$&half rise=1
+      meas tran tcal when v(caltrip)=$&half rise=1
+      let count = 2 * (tcal - tstart) / period
+    end
+    echo pass $&pass half counts $&count
+
+    * one code a step
+    if count > top
+      let count_below = count
+      let proven_below = 1
+      if ran = 511
+        let done = 1
+      else
+        let code = ran + 1
+      end
+    else
+      if proven_below
+        let done = 1
+      else
+        if ran = 0
+          let count_below = -1
+          let done = 1
+        else
+          let code = ran - 1
+        end
+      end
     end
   end
-  if pass = 2
-    if code = last
-      let done = 1
-    end
-  end
-  if pass = 3
-    let done = 1
-  end
+
   let pass = pass + 1
+  if done = 0
+    if pass > 10
+      echo no held code within nine ramps
+      quit 1
+    end
+  end
 end
 
-let c_cal_counts = 0
-if tripped
-  let c_cal_counts = (tcal - tstart) / period
-end
 print code
-print c_cal_counts
+let half_counts = count
+let half_counts_below = count_below
+print half_counts
+print half_counts_below
 set wr_singlescale
 set wr_vecnames
 let ramp = v(ramp_far)
