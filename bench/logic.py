@@ -24,6 +24,7 @@ CASES = (
     ("phases_typical",   "typical"),
     ("phases_slow",      "slow"),
     ("phases_fast",      "fast"),
+    ("phases_measured",  "measured_typical"),
     ("tracking",         "slow"),
     ("saturate_high",    "saturate_high"),
     ("saturate_low",     "saturate_low"),

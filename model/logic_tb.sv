@@ -461,7 +461,7 @@ module logic_tb;
             "typical":        first_delay = 0.0;
             "slow":           first_delay = 7.0;
             "fast":           first_delay = 13.0;
-            "phases_typical", "phases_slow", "phases_fast": begin
+            "phases_typical", "phases_slow", "phases_fast", "phases_measured": begin
                 conversions = 40;
                 phase_step  = 1.3;
             end

@@ -19,14 +19,24 @@ LOCK_CODE = 240
 RESET_LEVEL = VREFL - 0.040
 DELAY_NS = 40
 
-# Case, description, C_INT factor, calibration comparator's trip offset in mV
+# Comparator laws: trip offsets in mV and delays in ns at 0.6, 1.4 and 2.2 V
+IDEAL = ((0, 0, 0), (DELAY_NS, DELAY_NS, DELAY_NS))
+NEVER_TRIPS = ((1300, 1300, 1300), (DELAY_NS, DELAY_NS, DELAY_NS))
+
+# Measured comparator at tt
+# The model bench's comparator run at tt (signoff sim signoff/ashslope.toml model --corner tt, schematic
+# comparator): trip levels at a slow ramp and the delays at the real slope less the trip level's share.
+MEASURED_TYPICAL = ((1.2614, 1.249, 1.165), (62.6341, 55.2698, 47.488))
+
+# Case, description, C_INT factor, start and column law, calibration law
 CASES = (
-    ("typical",       "ideal design at the typical corner",               1.0,   0),
-    ("slow",          "ideal design, C_INT 1.198 times typical",          1.198, 0),
-    ("fast",          "ideal design, C_INT 0.819 times typical",          0.819, 0),
-    ("saturate_high", "C_INT 1.4 times typical, beyond code 511",         1.4,   0),
-    ("saturate_low",  "C_INT 0.7 times typical, below code 0",            0.7,   0),
-    ("never_trips",   "calibration comparator 1.3 V high, never trips",   1.0,   1300),
+    ("typical",          "ideal design at the typical corner",               1.0,   IDEAL,            IDEAL),
+    ("slow",             "ideal design, C_INT 1.198 times typical",          1.198, IDEAL,            IDEAL),
+    ("fast",             "ideal design, C_INT 0.819 times typical",          0.819, IDEAL,            IDEAL),
+    ("saturate_high",    "C_INT 1.4 times typical, beyond code 511",         1.4,   IDEAL,            IDEAL),
+    ("saturate_low",     "C_INT 0.7 times typical, below code 0",            0.7,   IDEAL,            IDEAL),
+    ("never_trips",      "calibration comparator 1.3 V high, never trips",   1.0,   IDEAL,            NEVER_TRIPS),
+    ("measured_typical", "ideal ramp, comparators as measured at tt",         1.0,   MEASURED_TYPICAL, MEASURED_TYPICAL),
 )
 
 
@@ -40,7 +50,12 @@ def r_v():
     return K_MIRROR * vdac(LOCK_CODE) / current
 
 
-def text(name, about, factor, cal_trip_mv):
+def law(values):
+    trips, delays = values
+    return " ".join(f"{value:g}" for value in trips) + "    " + " ".join(f"{value:g}" for value in delays)
+
+
+def text(name, about, factor, column_law, cal_law):
     rule = "# " + "-" * 66
     lines = [rule, f"# logic_{name}.params  {about}", rule,
              "# Written by tests/cases/logic_params.py; change the script and run it again.",
@@ -58,9 +73,9 @@ def text(name, about, factor, cal_trip_mv):
              "bend3         0.0",
              "",
              "# comparator  name     trip offset, mV at 0.6, 1.4, 2.2 V    delay, ns at 0.6, 1.4, 2.2 V",
-             f"comparator    start    0 0 0    {DELAY_NS} {DELAY_NS} {DELAY_NS}",
-             f"comparator    cal      {cal_trip_mv} {cal_trip_mv} {cal_trip_mv}    {DELAY_NS} {DELAY_NS} {DELAY_NS}",
-             f"comparator    column   0 0 0    {DELAY_NS} {DELAY_NS} {DELAY_NS}",
+             f"comparator    start    {law(column_law)}",
+             f"comparator    cal      {law(cal_law)}",
+             f"comparator    column   {law(column_law)}",
              "",
              "# vdac  code  volts"]
     lines += [f"vdac    {code:<4}  {vdac(code):.12f}" for code in range(512)]
@@ -68,7 +83,7 @@ def text(name, about, factor, cal_trip_mv):
 
 
 def files():
-    return {HERE / f"logic_{name}.params": text(name, about, factor, trip) for name, about, factor, trip in CASES}
+    return {HERE / f"logic_{case[0]}.params": text(*case) for case in CASES}
 
 
 def main():
