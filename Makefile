@@ -49,18 +49,29 @@ flow:
 	bash flow/run.sh
 	klayout -zz -r layout/snapshot.py -rd source=$(FLOW_GDS) -rd target=doc/ctrl_layout.png -rd height=420
 
-# Drawn ramp core
-# Magic reads the script on standard input and writes the GDS that extblock.py completes.
-layout: build/gds/ramp_core.gds
+# Drawn ramp core and comparator
+# Magic reads each script on standard input and writes the GDS that extblock.py completes.
+layout: build/gds/ramp_core.gds build/gds/comparator.gds build/gds/comparator_row.gds
 
 build/gds/ramp_core.gds: layout/ramp_core.tcl layout/extblock.py
 	rm -f build/gds/ramp_core_magic.gds $@ && mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/ramp_core.tcl > build/gds/magic.log 2>&1 || { tail -5 build/gds/magic.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd source=build/gds/ramp_core_magic.gds -rd target=$@
 
-# Picture of the drawn core, committed for the documents
-snapshot: build/gds/ramp_core.gds
-	klayout -zz -r layout/snapshot.py -rd source=$< -rd target=doc/ramp_core_layout.png -rd height=1000
+# The comparator, then the row of three abutted at its pitch, each from a Magic run of its own
+build/gds/comparator.gds build/gds/comparator_row.gds &: layout/comparator.tcl layout/extblock.py
+	rm -f build/gds/comparator_magic.gds build/gds/comparator_row_magic.gds build/gds/comparator.gds build/gds/comparator_row.gds
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) < layout/comparator.tcl > build/gds/comparator_magic.log 2>&1 || { tail -5 build/gds/comparator_magic.log; exit 1; }
+	COMPARATOR_ROW=1 magic -dnull -noconsole -rcfile $(MAGICRC) < layout/comparator.tcl > build/gds/comparator_row_magic.log 2>&1 || { tail -5 build/gds/comparator_row_magic.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd source=build/gds/comparator_magic.gds -rd target=build/gds/comparator.gds
+	klayout -b -r layout/extblock.py -rd source=build/gds/comparator_row_magic.gds -rd target=build/gds/comparator_row.gds
+
+# Pictures of the drawn core and comparator, committed for the documents
+snapshot: build/gds/ramp_core.gds build/gds/comparator.gds build/gds/comparator_row.gds
+	klayout -zz -r layout/snapshot.py -rd source=build/gds/ramp_core.gds -rd target=doc/ramp_core_layout.png -rd height=1000
+	klayout -zz -r layout/snapshot.py -rd source=build/gds/comparator.gds -rd target=doc/comparator_layout.png -rd height=700
+	klayout -zz -r layout/snapshot.py -rd source=build/gds/comparator_row.gds -rd target=doc/comparator_row_layout.png -rd height=700
 
 # Whole circuit at the typical corner outside the sign-off tool, calibrating from power-up
 build/tt/header.spice:
