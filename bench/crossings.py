@@ -54,7 +54,7 @@ SHOWN = {
     "ramp":      ("code", "deviation_mv"),
     "top":       ("code_error_lsb", "columns_converted", "range_columns_read", "calibration_code", "c_cal_half",
                   "c_cal_half_below", "fullscale_error_lsb", "attempts", "spurious_counts"),
-    "model":     ("fullscale_error_lsb", "ramp_end_error_pct", "lock_code", "conversions_to_lock",
+    "model":     ("fullscale_error_lsb", "ramp_end_error_pct", "lock_code_low", "lock_code_high", "conversions_to_lock",
                   "conversions_to_lock_from_0", "conversions_to_lock_from_511", "code_changes_after_lock"),
 }
 MODEL_CORNERS = ("tt", "fast")

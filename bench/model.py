@@ -49,6 +49,8 @@ TESTBENCH_INPUTS = (VREFL + 102.5 * LSB, VREFL + 512.5 * LSB, VREFL + 921.5 * LS
 RANGE_INPUTS = (0.59141, VREFL + 1022.5 * LSB, 2.20391)
 START_CODES = (0, 511)
 START_CONVERSIONS = 160
+# Bench currents drawn out of VSUM in the C_INT runs, with the time each run needs to pass VREFH at slow
+CINT_CURRENTS = ((-0.25e-6, 40e-6), (0.25e-6, 24e-6))
 
 
 class ModelError(Exception):
@@ -87,7 +89,13 @@ def printed(log, name):
     found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
     if not found:
         raise ModelError(f"{name} was not printed")
-    return float(found[-1])
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise ModelError(f"{name} was printed as {found[-1]}") from None
+    if not numpy.isfinite(value):
+        raise ModelError(f"{name} was printed as {found[-1]}")
+    return value
 
 
 # Block runs
@@ -154,6 +162,138 @@ def dynamic_delay(trip_mv, delay_ns):
     return delay_ns - 1e-3 * trip_mv / BENCH_SLOPE * 1e9
 
 
+CINT_RUN = """
+alter ILOAD dc = {amps:.6g}
+tran 10n {stop:.6g} 0 40n
+let ramp = v(ramp)
+let rst = v(rst)
+wrdata cint_{index}.dat ramp rst
+destroy all
+"""
+
+
+def integrator_capacitance(folder):
+    """C_INT as the integrator sees it: the bench current's step over the step of the ramp's mean slope from VREFL
+    to VREFH. The mirror's own current is the same in both runs and drops out."""
+    runs = "".join(CINT_RUN.format(amps=amps, stop=stop, index=index)
+                   for index, (amps, stop) in enumerate(CINT_CURRENTS))
+    control = f".control\nsave v(ramp) v(rst)\nset wr_singlescale\nset wr_vecnames\n{runs}.endc\n"
+    ngspice(folder, "cint", deck("integrating capacitance", "model_cint.sp", control))
+    slopes = []
+    for index in range(len(CINT_CURRENTS)):
+        table = measure.read_table(folder / f"cint_{index}.dat")
+        time, ramp = measure.column(table, "time"), measure.column(table, "ramp")
+        release = measure.count_zero(time, measure.column(table, "rst"))
+        slopes.append(window(time, ramp, release)[2])
+    (low, _), (high, _) = CINT_CURRENTS
+    if slopes[1] <= slopes[0]:
+        raise ModelError("the ramp does not steepen with the current drawn out of VSUM")
+    return (high - low) / (slopes[1] - slopes[0])
+
+
+# Capacitance in the netlist
+
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(word):
+    """A number with an optional SPICE scale suffix, or a product of such numbers."""
+    value = 1.0
+    for factor in word.split("*"):
+        match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", factor.strip().lower())
+        if not match:
+            raise ModelError(f"{word} is not a number")
+        value *= float(match[1]) * SPICE_SCALE.get(match[2], 1.0)
+    return value
+
+
+def spice_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def mim_law(header):
+    """Area and sidewall capacitance of cap_cmim and its temperature terms, from the kit's library section that
+    the header loads and the corner's temperature."""
+    lines = spice_lines(Path(header).read_text())
+    loads = [line.split() for line in lines if line.lower().startswith(".lib") and "cornercap" in line.lower()]
+    temps = [line.split() for line in lines if line.lower().startswith(".temp")]
+    if len(loads) != 1 or len(loads[0]) != 3 or len(temps) != 1 or len(temps[0]) != 2:
+        raise ModelError(f"{header} does not name one capacitor corner and one temperature")
+    library, section = Path(loads[0][1]), loads[0][2].lower()
+    body, inside = [], False
+    for line in spice_lines(library.read_text()):
+        words = line.split()
+        if words[0].lower() == ".lib" and len(words) == 2:
+            inside = words[1].lower() == section
+        elif words[0].lower() == ".endl":
+            inside = False
+        elif inside:
+            body.append(line)
+    params = {key.lower(): value
+              for key, value in re.findall(r"(?im)^\.param\s+(\w+)\s*=\s*(\S+)$", "\n".join(body))}
+    includes = [line.split()[1] for line in body if line.lower().startswith(".include")]
+    if not params or len(includes) != 1:
+        raise ModelError(f"{library} has no section {section} with its parameters and one model file")
+    models = "\n".join(spice_lines((library.parent / includes[0]).read_text()))
+    found = re.search(r"(?im)^\.model\s+cmim_core\s+c\s*\((.*)\)", models)
+    if not found:
+        raise ModelError(f"{includes[0]} holds no model cmim_core")
+    terms = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", found[1])}
+    try:
+        law = {key: spice_number(params.get(terms[key].lower(), terms[key]))
+               for key in ("cj", "cjsw", "tc1", "tc2", "tnom")}
+    except KeyError as missing:
+        raise ModelError(f"the model cmim_core has no {missing}") from None
+    law["temp"] = spice_number(temps[0][1])
+    return law
+
+
+def netlist_capacitance(netlist, header):
+    """Capacitance between VSUM and RAMP in the ramp_core subcircuit: its MIM devices at the corner plus the
+    extracted wiring capacitors between the two nets."""
+    lines, body = spice_lines(Path(netlist).read_text()), None
+    for line in lines:
+        if re.match(r"(?i)^\.subckt\s+ramp_core\s", line):
+            body = []
+        elif body is not None and line.lower().startswith(".ends"):
+            break
+        elif body is not None:
+            body.append(line)
+    else:
+        raise ModelError(f"{netlist} holds no complete subcircuit ramp_core")
+    law = mim_law(header)
+    ports = {"vsum", "ramp"}
+    area = perimeter = wiring = 0.0
+    for line in body:
+        words = line.split()
+        nodes = {word.lower() for word in words[1:3]}
+        values = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+        if words[0][0] in "Xx" and any(word.lower() == "cap_cmim" for word in words) and nodes == ports:
+            if "w" not in values or "l" not in values:
+                raise ModelError(f"a MIM device has no w or l: {line[:60]}")
+            width, length = spice_number(values["w"]) / 1e-6, spice_number(values["l"]) / 1e-6
+            count = spice_number(values.get("m", "1"))
+            area += count * width * length
+            perimeter += count * 2 * (width + length)
+        elif words[0][0] in "Cc" and nodes == ports:
+            if len(words) < 4:
+                raise ModelError(f"a capacitor has no value: {line[:60]}")
+            wiring += spice_number(values.get("c", words[3]))
+    if area == 0:
+        raise ModelError(f"{netlist} has no MIM device between VSUM and RAMP in ramp_core")
+    delta = law["temp"] - law["tnom"]
+    mim = (law["cj"] * area + law["cjsw"] * perimeter) * (1 + law["tc1"] * delta + law["tc2"] * delta ** 2)
+    return mim + wiring
+
+
 # The ramp is smooth between the reset edges, so the run takes steps of up to 40 ns, as the ramp bench does and
 # for the reason given there.
 RAMP_CONTROL = """
@@ -173,27 +313,49 @@ wrdata {name}.dat ramp rst start cal
 
 def transistor_ramp(folder, code, name, length=22.08e-6):
     """One ramp of the generator with its full column load at a held code, released 2 us after power-up, for
-    the given time."""
+    the given time: time, ramp, reset and the two trips."""
     body = (ROOT / "bench/ramp_circuit.sp").read_text().replace("$ROOT", str(ROOT))
     control = (f".param code={code} supply_run=0 ramp_length={length:.6g}\n"
                + RAMP_CONTROL.format(stop=f"{2e-6 + length + 0.4e-6:.6g}", name=name))
     ngspice(folder, name, deck(f"ramp at code {code}", None, body + control))
     table = measure.read_table(folder / f"{name}.dat")
-    return ramp_figures(measure.column(table, "time"), measure.column(table, "ramp"), measure.column(table, "rst"),
-                        measure.column(table, "start"), measure.column(table, "cal"))
+    return tuple(measure.column(table, name) for name in ("time", "ramp", "rst", "start", "cal"))
 
 
 # Ramp figures
+
+def window(time, ramp, release):
+    """Crossings of VREFL and VREFH after the release, and the mean slope between them."""
+    low = measure.crossing_time(time, ramp, VREFL, after=release)
+    high = measure.crossing_time(time, ramp, VREFH, after=low)
+    return low, high, (VREFH - VREFL) / (high - low)
+
+
+def trip_time(time, reset, trip, after):
+    return measure.crossing_time(time, trip, (numpy.max(reset) + numpy.min(reset)) / 2, after=after)
+
+
+def ramp_rise(time, ramp, reset, start):
+    """Rise of the ramp from the start trip over 1023 counts, or up to its crossing of VREFH where that comes
+    first, with the counts it was taken over."""
+    begin = trip_time(time, reset, start, measure.count_zero(time, reset))
+    end = begin + 1023 * PERIOD
+    if end > time[-1]:
+        raise MeasureError("the run ends before count 1023 after the start trip")
+    base = float(numpy.interp(begin, time, ramp))
+    if numpy.any(ramp[(time >= begin) & (time <= end)] >= VREFH):
+        return {"counts": (measure.crossing_time(time, ramp, VREFH, after=begin) - begin) / PERIOD,
+                "rise": VREFH - base}
+    return {"counts": 1023.0, "rise": float(numpy.interp(end, time, ramp)) - base}
+
 
 def ramp_figures(time, ramp, reset, start, cal):
     """Reset level, release, fitted ramp and trips of one transistor ramp. The ramp between its crossings of VREFL
     and VREFH is fitted with a cubic in the time from the release, V = c0 + c1 t + c2 t^2 + c3 t^3, so that with
     u = c1 t it reads V = c0 + u + bend2 u^2 + bend3 u^3."""
     release = measure.count_zero(time, reset)
-    half = (numpy.max(reset) + numpy.min(reset)) / 2
     reset_level = float(numpy.interp(release - 40e-9, time, ramp))
-    low = measure.crossing_time(time, ramp, VREFL, after=release)
-    high = measure.crossing_time(time, ramp, VREFH, after=low)
+    low, high, mean_slope = window(time, ramp, release)
     # The fit takes the ramp at every count, so that it weighs each part of the ramp alike however densely the
     # simulator stepped there (closely at the comparators' edges, sparsely in between).
     if numpy.count_nonzero((time >= low) & (time <= high)) < 50:
@@ -202,34 +364,41 @@ def ramp_figures(time, ramp, reset, start, cal):
     samples = measure.sample_counts(time, ramp, low, 0, counts)
     tau = low + numpy.arange(counts + 1) * PERIOD - release
     c3, c2, c1, c0 = numpy.polyfit(tau, samples, 3)
-    start_trip = measure.crossing_time(time, start, half, after=release)
-    cal_trip = measure.crossing_time(time, cal, half, after=start_trip)
-    end = start_trip + 1023 * PERIOD
+    begin = trip_time(time, reset, start, release)
+    cal_trip = trip_time(time, reset, cal, begin)
+    end = begin + 1023 * PERIOD
     if end > time[-1]:
         raise MeasureError("the run ends before count 1023 after the start trip")
-    rise = float(numpy.interp(end, time, ramp) - numpy.interp(start_trip, time, ramp))
+    rise = float(numpy.interp(end, time, ramp) - numpy.interp(begin, time, ramp))
     fitted = c0 + c1 * tau + c2 * tau ** 2 + c3 * tau ** 3
-    return {"release": release, "reset_level": reset_level, "slope": c1, "release_step": c0 - reset_level,
-            "bend2": c2 / c1 ** 2, "bend3": c3 / c1 ** 3, "start_trip_ns": 1e9 * (start_trip - release),
-            "cal_half": 2 * (cal_trip - start_trip) / PERIOD, "rise_1023": rise,
-            "fit_error_mv": 1e3 * float(numpy.max(numpy.abs(samples - fitted)))}
+    return {"release": release, "reset_level": reset_level, "slope": c1, "mean_slope": mean_slope,
+            "release_step": c0 - reset_level, "bend2": c2 / c1 ** 2, "bend3": c3 / c1 ** 3,
+            "start_trip_ns": 1e9 * (begin - release), "cal_half": 2 * (cal_trip - begin) / PERIOD,
+            "rise_1023": rise, "fit_error_mv": 1e3 * float(numpy.max(numpy.abs(samples - fitted)))}
 
 
 # Model
 
-def parameters(path, table, current, comparators, ramp):
+def model_capacitance(capacitance, ramp):
+    """The model's c_int sets the ramp's slope at the release, and its bends carry the ramp on from there. The
+    measured C_INT gives the mean slope from VREFL to VREFH, so it is scaled by the known ramp's ratio of mean to
+    initial slope, a ratio of its shape that holds neither its current nor its capacitance."""
+    if ramp["slope"] <= 0 or ramp["mean_slope"] <= 0:
+        raise ModelError("the known ramp does not rise")
+    return capacitance * ramp["mean_slope"] / ramp["slope"]
+
+
+def parameters(path, table, current, comparators, ramp, c_int):
     lines = [f"period_ns     {PERIOD * 1e9:g}", f"vrefl         {VREFL:g}", f"vrefh         {VREFH:g}"]
     lines += [f"vdac          {code:3d} {volts:.9f}" for code, volts in enumerate(table)]
-    ir = current["k_mirror"] * (table[KNOWN_CODE] - current["vtoi_offset"]) / current["r_v"]
     lines += [f"k_mirror      {current['k_mirror']:.9g}", f"r_v           {current['r_v']:.9g}",
-              f"vtoi_offset   {current['vtoi_offset']:.9g}", f"c_int         {ir / ramp['slope']:.9g}",
+              f"vtoi_offset   {current['vtoi_offset']:.9g}", f"c_int         {c_int:.9g}",
               f"reset_level   {ramp['reset_level']:.9g}", f"release_step  {ramp['release_step']:.9g}",
               f"bend2         {ramp['bend2']:.9g}", f"bend3         {ramp['bend3']:.9g}"]
     trips, delays = comparators
     for name in ("start", "cal", "column"):
         lines.append(f"comparator    {name:6s} " + " ".join(f"{value:.6g}" for value in trips + delays))
     path.write_text("\n".join(lines) + "\n")
-    return ir / ramp["slope"]
 
 
 def run_model(binary, folder, params, name, inputs, conversions, delay_ns, start_code=None):
@@ -256,6 +425,29 @@ def model_sweep(binary, folder, params, name, inputs, delay_ns):
     if len(rows) != len(inputs) or any(len(row) != 2 for row in rows):
         raise ModelError(f"{name}: the sweep holds {len(rows)} lines for {len(inputs)} inputs")
     return [int(row[1]) for row in rows]
+
+
+def held_rise(binary, folder, params, code, counts, name):
+    """The model's rise from the start trip over the given counts, in its first conversion at a held code. The
+    model reports its rise over 1023 periods, so the run reads a copy of the parameter file whose period makes
+    1023 of them span the given counts of 20 ns. Nothing else in a ramp depends on the period."""
+    text = params.read_text()
+    scaled, found = re.subn(r"(?m)^period_ns\s+\S+$", f"period_ns     {PERIOD * 1e9 * counts / 1023:.12g}", text)
+    if found != 1:
+        raise ModelError(f"{params} does not hold one period")
+    path = folder / f"{name}.params"
+    path.write_text(scaled)
+    records = model_run(binary, folder, path, name, ["+conversions=1"], 0.0, code)
+    return held_record(records, code, name)["rise_1023"]
+
+
+def held_record(records, code, name):
+    """The first conversion of a run from a start code, which runs at that code."""
+    if not records or records[0]["dac"] != code:
+        raise ModelError(f"{name}: the first conversion does not run at code {code}")
+    if not numpy.isfinite(records[0]["rise_1023"]):
+        raise ModelError(f"{name}: the start comparator did not trip at code {code}")
+    return records[0]
 
 
 def model_run(binary, folder, params, name, words, delay_ns, start_code):
@@ -369,9 +561,18 @@ def calibration(binary, folder, params, name, delay_ns, start_code=None, convers
     return records, codes, errors
 
 
+def lock_codes(runs):
+    """The code each clock phase's loop holds at its last conversion, with the records of the first phase that
+    holds it."""
+    held = {}
+    for records, _, _ in runs:
+        held.setdefault(records[-1]["dac"], records)
+    return dict(sorted(held.items()))
+
+
 def loop_figures(binary, folder, params, tag):
     """The loop from power-up at every clock phase: the worst full-scale and code errors over conversions 12 to
-    32, the latest lock, and the code changes after conversion 12. Returns them with the records of phase 0."""
+    32, the latest lock, the lock codes and the code changes after conversion 12. Returns them with the runs."""
     runs = []
     for index in range(PHASES):
         delay_ns = index * PERIOD * 1e9 / PHASES
@@ -382,9 +583,19 @@ def loop_figures(binary, folder, params, tag):
                    if before["dac"] != after["dac"]) for records, _, _ in runs]
     locks = [conversions_to_lock(errors) for _, _, errors in runs]
     found = {"fullscale_error_lsb": worst(judged), "code_error_lsb": worst(codes),
-             "conversions_to_lock": -1 if -1 in locks else max(locks), "lock_code": runs[0][0][-1]["dac"],
-             "code_changes_after_lock": max(changes), "rejected_records": max(r[0][-1]["rejected"] for r in runs)}
-    return found, runs[0][0]
+             "conversions_to_lock": -1 if -1 in locks else max(locks), "lock_code_low": min(lock_codes(runs)),
+             "lock_code_high": max(lock_codes(runs)), "code_changes_after_lock": max(changes),
+             "rejected_records": max(r[0][-1]["rejected"] for r in runs)}
+    return found, runs
+
+
+def error_pct(model_rise, transistor_rise):
+    return 100 * (model_rise - transistor_rise) / transistor_rise
+
+
+def report(found, stream):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", file=stream)
 
 
 def main():
@@ -392,36 +603,60 @@ def main():
     parser.add_argument("--model", default=str(MODEL))
     binary = Path(parser.parse_args().model).resolve()
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    found = {}
     try:
         if not binary.is_file():
             raise ModelError(f"no model binary at {binary}; build it with make model")
+
+        # Block runs
         table = dac_table(folder)
         current = gain(folder)
         comparators = comparator(folder)
-        known = transistor_ramp(folder, KNOWN_CODE, "ramp_known", KNOWN_LENGTH)
+        capacitance = integrator_capacitance(folder)
+        netlist = netlist_capacitance(os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_HEADER"])
+        ramps = {KNOWN_CODE: transistor_ramp(folder, KNOWN_CODE, "ramp_known", KNOWN_LENGTH)}
+        known = ramp_figures(*ramps[KNOWN_CODE])
         params = folder / "model.params"
-        c_int = parameters(params, table, current, comparators, known)
+        c_int = model_capacitance(capacitance, known)
+        parameters(params, table, current, comparators, known, c_int)
 
         # Calibration from power-up at every clock phase
-        found, records = loop_figures(binary, folder, params, "phase")
-        lock = found["lock_code"]
+        found, runs = loop_figures(binary, folder, params, "phase")
 
-        # Agreement with the transistors at the lock code
-        locked = transistor_ramp(folder, lock, "ramp_lock")
-        model_rise = records[-1]["rise_1023"]
-        found["ramp_end_error_pct"] = 100 * (model_rise - locked["rise_1023"]) / locked["rise_1023"]
-        found["transistor_rise_1023_mv"] = 1e3 * locked["rise_1023"]
-        found["model_rise_1023_mv"] = 1e3 * model_rise
-        found["transistor_cal_half_at_lock"] = locked["cal_half"]
+        # Agreement with the transistors at every lock code
+        agreement, counts = {}, {}
+        for code, records in lock_codes(runs).items():
+            if code not in ramps:
+                ramps[code] = transistor_ramp(folder, code, f"ramp_{code}")
+            locked = ramp_figures(*ramps[code])
+            agreement[code] = error_pct(records[-1]["rise_1023"], locked["rise_1023"])
+            counts[code] = locked["cal_half"]
+        found["ramp_end_error_pct"] = worst(list(agreement.values()))
+        for end in ("low", "high"):
+            code = found[f"lock_code_{end}"]
+            found[f"ramp_end_error_lock_{end}_pct"] = agreement[code]
+            found[f"transistor_cal_half_lock_{end}"] = counts[code]
 
         # Starts at the ends of the code range
         # A search that starts from a code other than 256 leaves tracking to walk the rest of the way, one code a
-        # conversion, so these runs are longer, and their full-scale error is the worst of the last 20.
+        # conversion, so these runs are longer, and their full-scale error is the worst of the last 20. Their first
+        # conversion runs at the start code and is compared with the transistors there. The model's bends are
+        # fitted between VREFL and VREFH, so a ramp that passes VREFH before count 1023, as code 511 does at
+        # every corner, is compared up to that crossing.
         for start_code in START_CODES:
-            records, _, errors = calibration(binary, folder, params, f"start_{start_code}", 0.0, start_code,
-                                             START_CONVERSIONS)
+            name = f"start_{start_code}"
+            records, _, errors = calibration(binary, folder, params, name, 0.0, start_code, START_CONVERSIONS)
             found[f"conversions_to_lock_from_{start_code}"] = conversions_to_lock(errors)
             found[f"fullscale_error_from_{start_code}_lsb"] = worst(errors[-20:])
+            if start_code not in ramps:
+                ramps[start_code] = transistor_ramp(folder, start_code, f"ramp_{start_code}")
+            transistors = ramp_rise(*ramps[start_code][:4])
+            if transistors["counts"] < 1023:
+                model_rise = held_rise(binary, folder, params, start_code, transistors["counts"], f"held_{start_code}")
+            else:
+                model_rise = held_record(records, start_code, name)["rise_1023"]
+            found[f"ramp_end_error_code{start_code}_pct"] = error_pct(model_rise, transistors["rise"])
+            found[f"ramp_end_counts_code{start_code}"] = transistors["counts"]
 
         # Linearity over the whole input range
         inputs = list(VREFL + numpy.arange(-2 * 32, SWEEP_TOP * 32) * SWEEP_STEP)
@@ -429,15 +664,18 @@ def main():
         found["dnl_lsb"], found["inl_lsb"] = linearity(inputs, swept)
 
         # Parameters
-        found.update({"c_int_pf": 1e12 * c_int, "r_v_kohm": 1e-3 * current["r_v"], "k_mirror": current["k_mirror"],
-                      "vtoi_offset_mv": 1e3 * current["vtoi_offset"], "reset_level_mv": 1e3 * known["reset_level"],
-                      "release_step_mv": 1e3 * known["release_step"], "bend2_per_v": known["bend2"],
-                      "bend3_per_v2": known["bend3"], "ramp_fit_error_mv": known["fit_error_mv"]})
-    except (ModelError, MeasureError, OSError, ValueError) as error:
+        found.update({"c_int_pf": 1e12 * capacitance, "c_int_netlist_pf": 1e12 * netlist,
+                      "c_int_model_pf": 1e12 * c_int, "r_v_kohm": 1e-3 * current["r_v"],
+                      "k_mirror": current["k_mirror"], "vtoi_offset_mv": 1e3 * current["vtoi_offset"],
+                      "reset_level_mv": 1e3 * known["reset_level"], "release_step_mv": 1e3 * known["release_step"],
+                      "bend2_per_v": known["bend2"], "bend3_per_v2": known["bend3"],
+                      "ramp_fit_error_mv": known["fit_error_mv"]})
+    except (ModelError, MeasureError, OSError, ValueError, KeyError) as error:
+        # The figures had before the failure go to the log to show what failed, not as results.
+        report(found, sys.stderr)
         print(f"model.py: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    report(found, sys.stdout)
     return 0
 
 
