@@ -102,8 +102,12 @@ nodesets: layout
 	done
 
 # Ramp line capacitance at the typical corner, a budget check outside sign-off
-linecap:
+linecap: layout
+	mkdir -p build/linecap
+	signoff extract signoff/comparator.toml comparator --to build/linecap > build/linecap/extract.log
+	sed 's/^\.subckt comparator /.subckt comparator_drawn /' build/linecap/comparator.spice > build/linecap/comparator_drawn.spice
 	cd bench && ngspice -b linecap.sp
+	@echo "colload, per column:" && grep '^\.param line_' cells/colload.spice
 
 # Datasheet plots from the last sign-off run, titled with the commit that made it
 plots:

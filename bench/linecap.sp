@@ -10,6 +10,7 @@
 .include ../cells/lshift_dn.spice
 .include ../cells/comparator.spice
 .include ../cells/colload.spice
+.include ../build/linecap/comparator_drawn.spice
 
 .param vdd=3.3 vddl=1.2 level=1.4 probe=0
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -42,6 +43,14 @@ XCOL0  vdd vddl 0 ramp_far in0   en trip0 vbias comparator
 XCOL1  vdd vddl 0 ramp_far in1   en trip1 vbias comparator
 XCOL2  vdd vddl 0 ramp_far in2   en trip2 vbias comparator
 
+* one comparator, schematic and extracted
+* Each sits on a source of its own, so that the difference of their loads is the drawn comparator's wiring on
+* INP, which colload adds per column.
+VONES  ones  0 dc {level} ac {probe}
+VONED  oned  0 dc {level} ac {probe}
+XONES  vdd vddl 0 ones vrefh en trips vbias comparator
+XONED  vdd vddl 0 oned vrefh en tripd vbias comparator_drawn
+
 * ---------------------------------------------------------------
 * levels
 * ---------------------------------------------------------------
@@ -50,6 +59,7 @@ XCOL2  vdd vddl 0 ramp_far in2   en trip2 vbias comparator
 compose levels values 0.62 0.8 1.0 1.2 1.38 1.6 1.8 2.0 2.18
 let to_vdd_ff = vector(9)
 let total_ff = vector(9)
+let wiring_ff = vector(9)
 let index = 0
 while index < 9
   let level = levels[index]
@@ -62,13 +72,15 @@ while index < 9
   reset
   ac lin 1 1e6 1e6
   let total_ff[index] = 1e15*abs(imag(i(vramp)))/(2*pi*1e6)
+  let wiring_ff[index] = 1e15*(abs(imag(i(voned))) - abs(imag(i(vones))))/(2*pi*1e6)
   destroy all
   let index = index + 1
 end
-print levels to_vdd_ff total_ff
+print levels to_vdd_ff total_ff wiring_ff
 let to_vdd_ff_worst = vecmax(to_vdd_ff)
 let total_ff_worst = vecmax(total_ff)
-print to_vdd_ff_worst total_ff_worst
+let wiring_ff_mean = mean(wiring_ff)
+print to_vdd_ff_worst total_ff_worst wiring_ff_mean
 .endc
 
 .end

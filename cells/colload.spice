@@ -1,6 +1,19 @@
 * ---------------------------------------------------------------
 * colload.spice  ramp line with the inputs of 61 columns
 * ---------------------------------------------------------------
+* ---------------------------------------------------------------
+* line load of one drawn comparator
+* ---------------------------------------------------------------
+* The line is the comparators' INP rail, Metal5 1 um wide and 30 um a column (0.088 Ohm/sq). Its wiring
+* capacitance per column is the INP net of the extracted comparator, split by the net on its other side:
+* the PMOS and NMOS pairs' sources, the supply side (na, nb and VDD) and the rest. make linecap prints
+* these against the extracted comparator's own.
+.param line_rail_ohm = 2.64
+.param line_to_sp    = 6.57f
+.param line_to_sn    = 3.35f
+.param line_to_vdd   = 3.57f
+.param line_to_vss   = 9.87f
+
 .subckt colload VDD VSS NEAR FAR VBIAS
 
 * Every input device has the size of the comparator's XMN1 or XMP1. A change there must be made here too,
@@ -15,9 +28,11 @@
 * alone moved the ramp by 4.4 mV p-p.
 
 * segment 1, 15 columns
-* Metal2 line over 16 columns: 480 um at 0.1 Ohm/sq and 0.2 fF/um, an estimated wire load.
-RW1  NEAR l1   48
-CW1  l1   VSS  96f
+RW1  NEAR l1   {15 * line_rail_ohm}
+CW1  l1   VSS  {15 * line_to_vss}
+CV1  l1   VDD  {15 * line_to_vdd}
+CP1  l1   sp1  {15 * line_to_sp}
+CN1  l1   sn1  {15 * line_to_sn}
 XMR1A gpm1  VBIAS   VSS   VSS sg13_hv_nmos w=1u   l=2u m=15  $ each column's quarter-unit reference, 1.25 uA
 XMR1B gpm1  gpm1    VDD   VDD sg13_hv_pmos w=2u   l=2u m=15  $ each column's diode for its PMOS tails
 XMV1A vref1 gpm1    VDD   VDD sg13_hv_pmos w=0.8u l=2u m=15  $ each column's 0.5 uA switch reference
@@ -30,9 +45,11 @@ XMS1 VSS  vref1 sp1 sp1 sg13_hv_pmos w=16u l=1u m=15    $ their current switches
 XMQ1 sp1  gpm1  VDD VDD sg13_hv_pmos w=4u l=2u m=60    $ their 10 uA tails
 
 * segment 2, 15 columns
-* Metal2 line over 16 columns: 480 um at 0.1 Ohm/sq and 0.2 fF/um, an estimated wire load.
-RW2  l1   l2   48
-CW2  l2   VSS  96f
+RW2  l1   l2   {15 * line_rail_ohm}
+CW2  l2   VSS  {15 * line_to_vss}
+CV2  l2   VDD  {15 * line_to_vdd}
+CP2  l2   sp2  {15 * line_to_sp}
+CN2  l2   sn2  {15 * line_to_sn}
 XMR2A gpm2  VBIAS   VSS   VSS sg13_hv_nmos w=1u   l=2u m=15  $ each column's quarter-unit reference, 1.25 uA
 XMR2B gpm2  gpm2    VDD   VDD sg13_hv_pmos w=2u   l=2u m=15  $ each column's diode for its PMOS tails
 XMV2A vref2 gpm2    VDD   VDD sg13_hv_pmos w=0.8u l=2u m=15  $ each column's 0.5 uA switch reference
@@ -45,9 +62,11 @@ XMS2 VSS  vref2 sp2 sp2 sg13_hv_pmos w=16u l=1u m=15    $ their current switches
 XMQ2 sp2  gpm2  VDD VDD sg13_hv_pmos w=4u l=2u m=60    $ their 10 uA tails
 
 * segment 3, 15 columns
-* Metal2 line over 16 columns: 480 um at 0.1 Ohm/sq and 0.2 fF/um, an estimated wire load.
-RW3  l2   l3   48
-CW3  l3   VSS  96f
+RW3  l2   l3   {15 * line_rail_ohm}
+CW3  l3   VSS  {15 * line_to_vss}
+CV3  l3   VDD  {15 * line_to_vdd}
+CP3  l3   sp3  {15 * line_to_sp}
+CN3  l3   sn3  {15 * line_to_sn}
 XMR3A gpm3  VBIAS   VSS   VSS sg13_hv_nmos w=1u   l=2u m=15  $ each column's quarter-unit reference, 1.25 uA
 XMR3B gpm3  gpm3    VDD   VDD sg13_hv_pmos w=2u   l=2u m=15  $ each column's diode for its PMOS tails
 XMV3A vref3 gpm3    VDD   VDD sg13_hv_pmos w=0.8u l=2u m=15  $ each column's 0.5 uA switch reference
@@ -60,9 +79,11 @@ XMS3 VSS  vref3 sp3 sp3 sg13_hv_pmos w=16u l=1u m=15    $ their current switches
 XMQ3 sp3  gpm3  VDD VDD sg13_hv_pmos w=4u l=2u m=60    $ their 10 uA tails
 
 * segment 4, 16 columns
-* Metal2 line over 16 columns: 480 um at 0.1 Ohm/sq and 0.2 fF/um, an estimated wire load.
-RW4  l3   FAR  48
-CW4  FAR  VSS  96f
+RW4  l3   FAR  {16 * line_rail_ohm}
+CW4  FAR  VSS  {16 * line_to_vss}
+CV4  FAR  VDD  {16 * line_to_vdd}
+CP4  FAR  sp4  {16 * line_to_sp}
+CN4  FAR  sn4  {16 * line_to_sn}
 XMR4A gpm4  VBIAS   VSS   VSS sg13_hv_nmos w=1u   l=2u m=16  $ each column's quarter-unit reference, 1.25 uA
 XMR4B gpm4  gpm4    VDD   VDD sg13_hv_pmos w=2u   l=2u m=16  $ each column's diode for its PMOS tails
 XMV4A vref4 gpm4    VDD   VDD sg13_hv_pmos w=0.8u l=2u m=16  $ each column's 0.5 uA switch reference
