@@ -44,17 +44,118 @@ XU1    d1 b1 vddl 0 sg13g2_buf_1
 XU0    d0 b0 vddl 0 sg13g2_buf_1
 
 * solver settings
-* Every op starts from scratch, and without these nodesets each of the 512 needs gmin stepping. itl1=200
-* lets a level shifter that flips take more than the default 100 iterations. An op that has not converged by
-* then goes on to fail anyway: in two tt mismatch samples the same ops (4 and 62) took gmin stepping at an itl1
-* of 60, 100, 200 and 1000 with the same outputs to the last digit, and 200 cut the samples' time from 68 and
-* 146 s to 55 and 82 s against 1000.
-* rshunt of 1e13 (0.1 pS a node, 1e-8 of the ladder current) stopped gmin stepping at ss, -40 C with bcs
-* passives, where one op in 512 had failed, and cut a mismatch sample's time by a sixth. 1e12 did the opposite
-* at tt, so the value is not a free choice.
+* Each op starts from ngspice's own initial guess, whatever code came before. Left alone, the nine level
+* shifters took 45 to 100 Newton iterations an op to find their states, and under mismatch or at slow many ops
+* fell back on gmin stepping (510 of 512 at slow, 171 s). The code's own bits give every logic node's state,
+* so each is held at it through 1 kOhm from a source that the sweep sets with the bit. A logic node sits on its
+* rail and draws no current, so the hold carries none at the solution. Against the ops without holds vdac
+* agreed within 1.7e-7 V at every code at tt, slow and fast and in two tt mismatch samples, which is inside the
+* ops' own tolerance (reltol 1e-6) and 4e-4 of a DAC step, and no op fell back on gmin stepping. The analog
+* nodes start from their corner's own nodesets.
 .options reltol=1e-6 vntol=1e-9 abstol=1e-13 itl1=200 rshunt=1e13
-.nodeset v(iref)=1.85 v(vbias)=0.82 v(ibref)=2.23 v(ibvtoi)=2.23 v(ibmir)=2.23 v(ibota)=2.23
-.nodeset v(vr)=0.6 v(xref.out1)=0.7 v(xref.dn)=0.8 v(xref.tail)=1.3
+.if (vdd < 3.1)
+.nodeset v(iref)=2.03 v(vbias)=0.901 v(ibref)=1.826 v(ibvtoi)=1.826 v(ibmir)=1.826 v(ibota)=1.824
+.nodeset v(vr)=0.6 v(xref.out1)=0.865 v(xref.cz)=0.865 v(xref.dn)=0.89 v(xref.tail)=1.427
+.elseif (vdd > 3.5)
+.nodeset v(iref)=1.672 v(vbias)=0.737 v(ibref)=2.647 v(ibvtoi)=2.647 v(ibmir)=2.647 v(ibota)=2.645
+.nodeset v(vr)=0.6 v(xref.out1)=0.681 v(xref.cz)=0.681 v(xref.dn)=0.714 v(xref.tail)=1.182
+.else
+.nodeset v(iref)=1.853 v(vbias)=0.819 v(ibref)=2.234 v(ibvtoi)=2.234 v(ibmir)=2.234 v(ibota)=2.232
+.nodeset v(vr)=0.6 v(xref.out1)=0.774 v(xref.cz)=0.774 v(xref.dn)=0.802 v(xref.tail)=1.304
+.endif
+
+* logic holds, per bit
+* nodea and nodeb of the level shifter, its input inverter, the driving buffer's inner node and its output
+VHA8   ha8    0  0
+VHB8   hb8    0  0
+VHI8   hi8    0  0
+VHN8   hn8    0  0
+VHD8   hd8    0  0
+RHA8   xdac.xl8.nodea ha8 1k
+RHB8   xdac.xl8.nodeb hb8 1k
+RHI8   xdac.xl8.inb   hi8 1k
+RHN8   xu8.net1       hn8 1k
+RHD8   d8             hd8 1k
+VHA7   ha7    0  0
+VHB7   hb7    0  0
+VHI7   hi7    0  0
+VHN7   hn7    0  0
+VHD7   hd7    0  0
+RHA7   xdac.xl7.nodea ha7 1k
+RHB7   xdac.xl7.nodeb hb7 1k
+RHI7   xdac.xl7.inb   hi7 1k
+RHN7   xu7.net1       hn7 1k
+RHD7   d7             hd7 1k
+VHA6   ha6    0  0
+VHB6   hb6    0  0
+VHI6   hi6    0  0
+VHN6   hn6    0  0
+VHD6   hd6    0  0
+RHA6   xdac.xl6.nodea ha6 1k
+RHB6   xdac.xl6.nodeb hb6 1k
+RHI6   xdac.xl6.inb   hi6 1k
+RHN6   xu6.net1       hn6 1k
+RHD6   d6             hd6 1k
+VHA5   ha5    0  0
+VHB5   hb5    0  0
+VHI5   hi5    0  0
+VHN5   hn5    0  0
+VHD5   hd5    0  0
+RHA5   xdac.xl5.nodea ha5 1k
+RHB5   xdac.xl5.nodeb hb5 1k
+RHI5   xdac.xl5.inb   hi5 1k
+RHN5   xu5.net1       hn5 1k
+RHD5   d5             hd5 1k
+VHA4   ha4    0  0
+VHB4   hb4    0  0
+VHI4   hi4    0  0
+VHN4   hn4    0  0
+VHD4   hd4    0  0
+RHA4   xdac.xl4.nodea ha4 1k
+RHB4   xdac.xl4.nodeb hb4 1k
+RHI4   xdac.xl4.inb   hi4 1k
+RHN4   xu4.net1       hn4 1k
+RHD4   d4             hd4 1k
+VHA3   ha3    0  0
+VHB3   hb3    0  0
+VHI3   hi3    0  0
+VHN3   hn3    0  0
+VHD3   hd3    0  0
+RHA3   xdac.xl3.nodea ha3 1k
+RHB3   xdac.xl3.nodeb hb3 1k
+RHI3   xdac.xl3.inb   hi3 1k
+RHN3   xu3.net1       hn3 1k
+RHD3   d3             hd3 1k
+VHA2   ha2    0  0
+VHB2   hb2    0  0
+VHI2   hi2    0  0
+VHN2   hn2    0  0
+VHD2   hd2    0  0
+RHA2   xdac.xl2.nodea ha2 1k
+RHB2   xdac.xl2.nodeb hb2 1k
+RHI2   xdac.xl2.inb   hi2 1k
+RHN2   xu2.net1       hn2 1k
+RHD2   d2             hd2 1k
+VHA1   ha1    0  0
+VHB1   hb1    0  0
+VHI1   hi1    0  0
+VHN1   hn1    0  0
+VHD1   hd1    0  0
+RHA1   xdac.xl1.nodea ha1 1k
+RHB1   xdac.xl1.nodeb hb1 1k
+RHI1   xdac.xl1.inb   hi1 1k
+RHN1   xu1.net1       hn1 1k
+RHD1   d1             hd1 1k
+VHA0   ha0    0  0
+VHB0   hb0    0  0
+VHI0   hi0    0  0
+VHN0   hn0    0  0
+VHD0   hd0    0  0
+RHA0   xdac.xl0.nodea ha0 1k
+RHB0   xdac.xl0.nodeb hb0 1k
+RHI0   xdac.xl0.inb   hi0 1k
+RHN0   xu0.net1       hn0 1k
+RHD0   d0             hd0 1k
 
 * ---------------------------------------------------------------
 * code sweep
@@ -71,27 +172,31 @@ set sweep = $curplot
 let code = vector(512)
 let vdac = vector(512)
 let high = {$first}.vddl
+let supply = {$first}.vdd
 destroy $first
 
-* Gray-order sweep
-* Each op starts from the previous solution. Stepping in Gray order flips one level shifter at a time, which
-* converges directly, while a binary count flips several latches at once and falls back on gmin stepping.
+* one op a code, holds set from its bits
 let k = 0
 while k < 512
-  let gray = 0
   let weight = 256
   foreach bit 8 7 6 5 4 3 2 1 0
-    let bit = floor(k / weight) - 2 * floor(k / (2 * weight))
-    let above = floor(k / (2 * weight)) - 2 * floor(k / (4 * weight))
-    let level = high * abs(bit - above)
+    let level = high * (floor(k / weight) - 2 * floor(k / (2 * weight)))
     alter vb$bit dc = $&level
-    let gray = gray + weight * level / high
+    let state = level / high
+    let held = supply * (1 - state)
+    alter vha$bit dc = $&held
+    let held = supply * state
+    alter vhb$bit dc = $&held
+    let held = high * (1 - state)
+    alter vhi$bit dc = $&held
+    alter vhn$bit dc = $&held
+    alter vhd$bit dc = $&level
     let weight = weight / 2
   end
   op
   set point = $curplot
   setplot $sweep
-  let vdac[gray] = {$point}.vdac
+  let vdac[k] = {$point}.vdac
   destroy $point
   let k = k + 1
 end
