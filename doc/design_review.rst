@@ -274,3 +274,69 @@ each failing case and what now covers it.
      - The search halves a bracket of codes and ends on the lock code from any start (``doc/design_notes.rst``).
      - Model bench figures ``conversions_to_lock_from_0`` and ``conversions_to_lock_from_511`` at every corner;
        the logic bench's case ``start_code`` and its reference of every search step.
+
+5 Findings of the review of the model and the sign-off runs
+-----------------------------------------------------------
+
+The model bench and the sign-off runs were read again before the comparator was drawn. Each case was shown on the
+landed design or on a copy of it with one function changed. The table gives each failing case and what now covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - The ramp and supply benches trimmed to the code nearest 1023.5 counts, not by the loop's rule, and held
+       238, 437 and 56 at 2046.0, 2046.4 and 2046.1 half counts, below the window's foot, where the loop holds
+       237, 435 and 55.
+     - moderate
+     - ``bench/ramp_trim.sp`` holds the smallest code whose count is at most 2049 half counts. A slope estimate
+       gives the code, the code below it is run first and must lie above 2049, and a miss moves both by one.
+     - The ramp and supply benches print ``code``, ``half_counts`` and ``half_counts_below``. At tt the ramp
+       bench held 237 at 2048.1 half counts with 236 at 2050.1 (``signoff sim signoff/ashslope.toml ramp
+       --corner tt``).
+   * - X2
+     - The model's C_INT was solved from the transistor ramp's slope at code 240, so the V-to-I and mirror gain
+       cancelled out of every model figure. A copy whose gain step returned twice the real gain passed both
+       model rows at tt and printed C_INT as 25.63 pF.
+     - serious
+     - C_INT comes from a block run of its own (``bench/model_cint.sp``): two known currents drawn from VSUM in
+       turn on the extracted core, C = delta I / delta slope. The bench prints it beside the capacitance between
+       VSUM and RAMP in the extracted netlist (12.843 against 12.840 pF at tt). The transistor ramps only check
+       the model.
+     - Model bench, ``c_int_pf`` and ``c_int_netlist_pf``. Known-answer and garbled-input tests of the gain,
+       parameter, delay and C_INT steps in ``tests/test_model_bench.py``. The copy with the gain doubled was
+       run once more at tt. Its loop rejected every record and its bench stopped, so every model row counts as
+       missed, and before it stopped it logged +7.78 LSB of full-scale error and +100.8% agreement.
+   * - X3
+     - The model's lock code was taken at clock phase 0 only (236 at tt), while the other phases and the whole
+       circuit lock on 237, and the transistors at 236 give 2050.1 half counts, outside the window.
+     - minor
+     - The bench prints ``lock_code_low`` and ``lock_code_high`` over the ten phases (236 and 237 at tt) and
+       compares the model with a transistor ramp at every lock code found, and at codes 0 and 511.
+     - Model bench, ``ramp_end_error_pct`` (the worst over the lock codes), ``ramp_end_error_code0_pct`` and
+       ``ramp_end_error_code511_pct``.
+   * - X4
+     - The 10 MHz supply run steps at 10 ns, ten steps a period.
+     - minor
+     - The difference is recorded beside the figure. At tt and code 237 the run gave 2.565 mV p-p with 10 ns
+       steps, 2.288 with 2 ns and 2.279 with 1 ns, so the sign-off figure reads about 12% high. The row misses
+       its 0.8 mV p-p either way and stays pending with its three recorded attempts.
+     - Supply bench at 10 MHz with 2 ns and 1 ns steps, on copies of the deck, recorded in ``signoff/pending``.
+   * - X5
+     - The logic bench checked full scale at conversion 12 only and ran on typed-in ideal comparator laws.
+     - minor
+     - Full scale is checked in every conversion from the lock to conversion 32. A case (``phases_measured``)
+       runs the logic with the trip levels and delays that the model bench's comparator run measured at tt.
+     - Logic bench, every case; ``tests/cases/logic_params.py`` writes the case's parameter file.
+   * - X6
+     - The datasheet's plots printed a temporary run folder of one machine in their titles.
+     - minor
+     - ``doc/plots.py`` titles each plot with the commit and the configuration of its run.
+     - ``tests/test_plots.py``, ``test_title_names_commit_and_configuration``.
