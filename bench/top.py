@@ -281,7 +281,7 @@ def ramp_estimate(folder):
     load, at SEARCH_START: the model bench's transistor ramp, run long enough for the calibration comparator to
     trip at every corner. It costs about a third of a whole-circuit conversion."""
     try:
-        ramp = model.transistor_ramp(folder, SEARCH_START, "search_ramp", SEARCH_RAMP_LENGTH)
+        ramp = model.ramp_figures(*model.transistor_ramp(folder, SEARCH_START, "search_ramp", SEARCH_RAMP_LENGTH))
     except (model.ModelError, model.MeasureError) as error:
         raise TopError(f"the first estimate's ramp: {error}") from None
     print(f"search_ramp: code {SEARCH_START}, {ramp['cal_half']:.2f} half counts", flush=True)
