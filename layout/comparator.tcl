@@ -108,16 +108,22 @@ set spine_first     0.6
 set stub_width      0.2
 set stack_pitch     1.05
 set stack_stub      0.6
+set quiet_column    1.2     ;# sink drain column of a quiet net to its neighbours
 set leg_pitch       1.18    ;# GatPoly space of 0.18 between legs
 set column_offset   0.36    ;# resistor end to outer column, clear of the head pads
+set quiet_pitch     0.9     ;# quiet track to its neighbours
+set quiet_pair_pitch 1.35   ;# between two quiet tracks
+
+# Nets of the latch and output, kept apart from their neighbours
+set quiet           {x y o w}
 
 # Rails
 #                       width   channel
 set rail(VDDL)        {1.0     0}
 set rail(VSS)         {2.0     1}
-set rail(VBIAS)       {1.0     2}
-set rail(VDD)         {2.0     3}
-set rail(INP)         {1.0     4}
+set rail(VBIAS)       {1.0     3}
+set rail(VDD)         {2.0     7}
+set rail(INP)         {1.0     6}
 
 set out_file        build/gds/comparator_magic.gds
 set row_file        build/gds/comparator_row_magic.gds
@@ -196,8 +202,8 @@ proc item {kind args} {
     lappend items [list $kind {*}$args]
 }
 
-proc mos {key drain gate source} {
-    return [list $key $drain $gate $source]
+proc mos {key drain gate source args} {
+    return [list $key $drain $gate $source $args]
 }
 
 proc pattern {letters mapping} {
@@ -234,14 +240,27 @@ proc item_nets {item} {
     set up {}
     switch [lindex $item 0] {
         row {
-            lassign $item - facing groups
-            set nets {}
+            lassign $item - facing groups back taps
+            set front {}
+            set rear {}
             foreach group $groups {
                 lassign $group kind body units
-                lappend nets $body
-                foreach unit $units {lappend nets {*}[lrange $unit 1 3]}
+                lappend [expr {$taps eq "behind" ? "rear" : "front"}] $body
+                foreach unit $units {
+                    lassign $unit key drain gate source flags
+                    lappend [expr {"turned" in $flags ? "rear" : "front"}] $gate
+                    foreach net [list $drain $source] {
+                        lappend [expr {$net in $back ? "rear" : "front"}] $net
+                    }
+                }
             }
-            if {$facing eq "up"} {set up $nets} else {set down $nets}
+            if {$facing eq "up"} {
+                set up $front
+                set down $rear
+            } else {
+                set down $front
+                set up $rear
+            }
         }
         stack {
             lassign $item - body units
@@ -257,8 +276,9 @@ proc item_nets {item} {
     return [list $down $up]
 }
 
+set planned_stubs {}
 proc plan_channels {} {
-    global items channel_tracks channel_count rail middle shared track_pitch shared_pitch
+    global items channel_tracks channel_count rail middle shared shared_high track_pitch shared_pitch planned_stubs
     set channel -1
     foreach item $items {
         if {[lindex $item 0] eq "channel"} {
@@ -270,6 +290,17 @@ proc plan_channels {} {
         lappend below([expr {$channel + 1}]) {*}$up
     }
     set channel_count [expr {$channel + 1}]
+
+    # Once a first placement has recorded its stubs, a channel holds just the nets that reach it.
+    if {[llength $planned_stubs]} {
+        array unset above
+        array unset below
+        foreach record $planned_stubs {
+            lassign $record net target
+            lassign [split $target .] c side
+            lappend [expr {$side eq "b" ? "below" : "above"}]($c) $net
+        }
+    }
     for {set c 0} {$c < $channel_count} {incr c} {
         foreach side {below above} {
             if {![info exists ${side}($c)]} {set ${side}($c) {}}
@@ -291,10 +322,21 @@ proc plan_channels {} {
         foreach net $lower {add_track b/$net $track_pitch}
         foreach net $centre {add_track m/$net [expr {2 * $track_pitch}]}
         set apart [expr {[llength $centre] ? 2 * $track_pitch : $shared_pitch}]
-        foreach net $common {add_track s/$net $apart}
-        foreach net $upper {
-            add_track a/$net $apart
-            set apart $track_pitch
+        if {[info exists shared_high($c)]} {
+            foreach net $upper {
+                add_track a/$net $apart
+                set apart $track_pitch
+            }
+            foreach net $common {
+                add_track s/$net $apart
+                set apart $shared_pitch
+            }
+        } else {
+            foreach net $common {add_track s/$net $apart}
+            foreach net $upper {
+                add_track a/$net $apart
+                set apart $track_pitch
+            }
         }
         set channel_tracks($c) $entries
     }
@@ -307,8 +349,18 @@ proc plan_channels {} {
 }
 
 proc add_track {key spacing} {
+    global quiet quiet_pitch quiet_pair_pitch
     upvar 1 entries entries offset offset
-    if {[llength $entries]} {set offset [expr {$offset + $spacing}]}
+    if {[llength $entries]} {
+        set last [lindex [split [lindex $entries end-1] /] 1]
+        set net [lindex [split $key /] 1]
+        if {$net in $quiet && $last in $quiet} {
+            set spacing [expr {max($spacing, $quiet_pair_pitch)}]
+        } elseif {$net in $quiet || $last in $quiet} {
+            set spacing [expr {max($spacing, $quiet_pitch)}]
+        }
+        set offset [expr {$offset + $spacing}]
+    }
     lappend entries $key $offset
 }
 
@@ -421,18 +473,38 @@ proc stub {net channel x y} {
 # The gate pad is taken out on Metal1 towards the channel before it turns to Metal2. A thin-oxide gate lies too
 # close to its drain and source stubs, so its pad is taken 0.5 um past the source first. Drain and source
 # contacts narrower than 0.45 um get Metal1 away from the gate for M1.d.
-proc mos_terminals {instance w drain gate source channel facing} {
-    set sign [expr {$facing eq "up" ? 1 : -1}]
+# On thick oxide, a terminal on the body net is tied to the tap strip instead of the channel, and a diode's gate
+# pad is joined to its drain on Metal1, which keeps those stubs out of the channel.
+set ties {}
+proc mos_terminals {instance w drain gate source body kind channel back rear facing turned behind} {
+    global ties
+    set sign [expr {($facing eq "up") != $turned ? 1 : -1}]
+    set thick [expr {$kind eq "n" || $kind eq "p"}]
     set xs {}
     foreach {pin net} [list D $drain S $source] {
         lassign [label_at $instance $pin] x y
-        stub $net $channel $x $y
+        set at($pin) [list $x $y]
+        if {$thick && $net eq $body} {
+            lappend ties [list m2 $x $y]
+        } else {
+            stub $net [expr {$net in $rear ? $back : $channel}] $x $y
+        }
         lappend xs $x
         if {$w < 0.45} {
             rect m1 [expr {$x - 0.15}] [expr {$y - $sign * 0.4}] [expr {$x + 0.15}] [expr {$y + $sign * 0.1}]
         }
     }
     lassign [label_at $instance G] x y
+    if {$thick && $gate eq $body && !$behind && !$turned} {
+        lappend ties [list m1 $x $y]
+        return
+    }
+    if {$thick && $gate eq $drain} {
+        lassign $at(D) dx dy
+        rect m1 [expr {$dx - 0.15}] [expr {min($y, $dy) - 0.1}] [expr {$dx + 0.15}] [expr {max($y, $dy) + 0.1}]
+        rect m1 [expr {min($x, $dx) - 0.15}] [expr {$y - 0.1}] [expr {max($x, $dx)}] [expr {$y + 0.1}]
+        return
+    }
     set stub_x $x
     if {abs($x - [lindex $xs 0]) < 0.42 || abs($x - [lindex $xs 1]) < 0.42} {
         set stub_x [expr {max([lindex $xs 0], [lindex $xs 1]) + 0.5}]
@@ -440,7 +512,24 @@ proc mos_terminals {instance w drain gate source channel facing} {
     rect m1 [expr {$x - 0.15}] [expr {$y - $sign * 0.08}] [expr {$x + 0.15}] [expr {$y + $sign * 0.75}]
     rect m1 [expr {$x - 0.15}] [expr {$y + $sign * 0.35}] [expr {$stub_x + 0.15}] [expr {$y + $sign * 0.75}]
     via via1 $stub_x [expr {$y + $sign * 0.55}]
-    stub $gate $channel $stub_x [expr {$y + $sign * 0.4}]
+    stub $gate [expr {$turned ? $back : $channel}] $stub_x [expr {$y + $sign * 0.4}]
+}
+
+# Ties of one row to its tap strip, whose via row lies at tap_y
+proc draw_ties {tap_y} {
+    global ties
+    foreach tie $ties {
+        lassign $tie layer x y
+        if {$layer eq "m2"} {
+            set low [expr {min($y, $tap_y - 0.15)}]
+            set high [expr {max($y, $tap_y + 0.15)}]
+            rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+            via via1 $x $tap_y
+        } else {
+            rect m1 [expr {$x - 0.15}] [expr {min($y, $tap_y)}] [expr {$x + 0.15}] [expr {max($y, $tap_y)}]
+        }
+    }
+    set ties {}
 }
 
 # ==================================================================
@@ -476,13 +565,15 @@ proc oxide_hint {x1 y1 x2 y2} {
 
 # Places one row. A row facing up has its units at y and its taps above them; one facing down has its taps at
 # y and its units turned over above them. Returns the top of the row.
-proc draw_row {groups facing channel y} {
+proc draw_row {groups facing channel back rear taps y} {
     global gap group_gap well_gap tap_margin tap_offset tap_height well_margin edge pitch
-    set unit_y [expr {$facing eq "up" ? $y : $y + $tap_height + $tap_offset}]
-    set orient [expr {$facing eq "up" ? 0 : "v"}]
+    set behind [expr {$taps eq "behind"}]
+    set taps_low [expr {($facing eq "down") != $behind}]
+    set unit_y [expr {$taps_low ? $y + $tap_height + $tap_offset : $y}]
     set x $edge
     set top $unit_y
     set drawn {}
+    set placed {}
     set last {}
     foreach group $groups {
         lassign $group kind body units
@@ -497,11 +588,14 @@ proc draw_row {groups facing channel y} {
         set group_x [expr {$x + $tap_margin}]
         set x $group_x
         foreach unit $units {
-            lassign $unit key drain gate source
+            lassign $unit key drain gate source flags
             lassign [unit_size $key] w l
+            set turned [expr {"turned" in $flags}]
+            set orient [dict get {up,0 0 up,1 h down,0 v down,1 180} \
+                [expr {($facing eq "up") != $turned ? "up" : "down"}],[expr {"mirrored" in $flags}]]
             set cell [device_cell [model_of $kind] w $w l $l viagate 0 botc 0]
             lassign [place $cell $x $unit_y $orient] instance x1 y1 x2 y2
-            mos_terminals $instance $w $drain $gate $source $channel $facing
+            lappend placed [list $instance $x1 $y1 $y2 $w $drain $gate $source $body $kind $turned]
             set x [expr {$x2 + $gap($kind)}]
             if {$y2 > $top} {set top $y2}
         }
@@ -511,19 +605,35 @@ proc draw_row {groups facing channel y} {
     }
     if {$x > $pitch - $edge} {error "row ends at x = $x, past the pitch"}
 
+    # Units of a row facing up are aligned at the top, so that every gate lies as close to its tap strip
+    foreach record $placed {
+        lassign $record instance x1 y1 y2 w drain gate source body kind turned
+        if {$facing eq "up" && $y2 < $top} {
+            select cell $instance
+            move to [snap $x1]um [snap [expr {$y1 + $top - $y2}]]um
+            select clear
+        }
+        mos_terminals $instance $w $drain $gate $source $body $kind $channel $back $rear $facing $turned $behind
+    }
+
     # Taps and wells
-    if {$facing eq "up"} {
-        set tap_y [expr {$top + $tap_offset}]
-        set well_y1 $unit_y
-        set well_y2 [expr {$tap_y + $tap_height + $well_margin}]
-    } else {
+    if {$taps_low} {
         set tap_y $y
         set well_y1 [expr {$y - $well_margin}]
         set well_y2 $top
+    } else {
+        set tap_y [expr {$top + $tap_offset}]
+        set well_y1 $unit_y
+        set well_y2 [expr {$tap_y + $tap_height + $well_margin}]
     }
+    draw_ties [expr {$tap_y + 0.3}]
     foreach group $drawn {
         lassign $group kind body x1 x2
-        tap_strip $kind $body $x1 $x2 $tap_y $channel $facing
+        if {$behind} {
+            tap_strip $kind $body $x1 $x2 $tap_y $back [expr {$facing eq "up" ? "down" : "up"}]
+        } else {
+            tap_strip $kind $body $x1 $x2 $tap_y $channel $facing
+        }
         if {[has_well $kind]} {
             rect nwell [expr {$x1 - $well_margin}] $well_y1 [expr {$x2 + $well_margin}] $well_y2
         }
@@ -532,7 +642,7 @@ proc draw_row {groups facing channel y} {
                 [expr {max($tap_y + $tap_height, $top)}]
         }
     }
-    return [expr {$facing eq "up" ? $tap_y + $tap_height : $top}]
+    return [expr {$taps_low ? $top : $tap_y + $tap_height}]
 }
 
 proc row_has_well {groups} {
@@ -550,11 +660,24 @@ proc row_has_well {groups} {
 # column of its own that climbs over the sinks above it. Lower sinks take the columns further right, so that no
 # drain strap crosses a stub from below.
 proc draw_stack {body units channel y} {
-    global edge tap_margin tap_offset tap_height stack_pitch stack_stub
+    global edge tap_margin tap_offset tap_height stack_pitch stack_stub quiet quiet_column
     set x0 [expr {$edge + $tap_margin}]
     set count [llength $units]
     set gates {}
     set sources {}
+
+    # Drain columns from the top sink down, quiet nets' a column further from their neighbours
+    set x [expr {$x0 + 1.0}]
+    set last ""
+    for {set j [expr {$count - 1}]} {$j >= 0} {incr j -1} {
+        set net [lindex $units $j 1]
+        if {$last ne ""} {
+            set x [expr {$x + (($net in $quiet || $last in $quiet) ? $quiet_column : $stack_stub)}]
+        }
+        set column($j) $x
+        set last $net
+    }
+
     for {set j 0} {$j < $count} {incr j} {
         lassign [lindex $units $j] key drain gate source
         lassign [unit_size $key] w l
@@ -566,9 +689,8 @@ proc draw_stack {body units channel y} {
         # Metal1 area of the narrow contacts, then the drain strap
         rect m1 [expr {$dx - 0.4}] [expr {$dy - 0.105}] [expr {$dx + 0.15}] [expr {$dy + 0.105}]
         rect m1 [expr {$sx - 0.15}] [expr {$sy - 0.105}] [expr {$sx + 0.4}] [expr {$sy + 0.105}]
-        set column [expr {$x0 + 1.0 + ($count - 1 - $j) * $stack_stub}]
-        rect m2 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$column + 0.1}] [expr {$dy + 0.1}]
-        stub $drain $channel $column $dy
+        rect m2 [expr {$dx - 0.1}] [expr {$dy - 0.1}] [expr {$column($j) + 0.1}] [expr {$dy + 0.1}]
+        stub $drain $channel $column($j) $dy
         lappend gates [label_at $instance G]
         lappend sources [list $sx $sy]
     }
@@ -683,6 +805,18 @@ proc draw_stub {net channel x y} {
         set high $y
     }
     rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    # Two stubs of one net that land on its track closer than the Via2 space share the first one's via,
+    # joined to it on Metal2 along the track.
+    global stub_vias
+    set key "[format %.3f $track]/$net"
+    if {![info exists stub_vias($key)]} {set stub_vias($key) {}}
+    foreach other $stub_vias($key) {
+        if {abs($other - $x) < 0.45} {
+            rect m2 [expr {min($x, $other) - $half}] [expr {$track - 0.1}] [expr {max($x, $other) + $half}] [expr {$track + 0.1}]
+            return [list $x $low $high]
+        }
+    }
+    lappend stub_vias($key) $x
     via via2 $x $track
     return [list $x $low $high]
 }
@@ -706,38 +840,58 @@ proc check_stubs {segments} {
     }
 }
 
-# Spine columns, longest spans first, each in the free column nearest the middle of its stubs
+# Spine columns, quiet nets first and then the longest spans, each in the free column that lengthens its tracks
+# least. Spines that share a height keep a column apart, and those of quiet nets three, because the coupling
+# between neighbours at the least spacing outweighs the rest of a spine's load. The apart rule is eased only
+# where no column would be free.
 proc plan_spines {spans} {
-    global spine_x spine_pitch spine_first pitch
+    global spine_x spine_pitch spine_first pitch quiet
     set columns [expr {int(($pitch - 2 * $spine_first) / $spine_pitch) + 1}]
     set order {}
     dict for {net span} $spans {
         lassign $span low high
         lappend order [list $net [expr {$high - $low}]]
     }
-    foreach entry [lsort -real -decreasing -index 1 $order] {
+    set placed_spans {}
+    set order [lsort -real -decreasing -index 1 $order]
+    set first {}
+    set rest {}
+    foreach entry $order {
+        if {[lindex $entry 0] in $quiet} {lappend first $entry} else {lappend rest $entry}
+    }
+    foreach entry [concat $first $rest] {
         set net [lindex $entry 0]
-        lassign [dict get $spans $net] low high target
+        lassign [dict get $spans $net] low high ranges
         set choices {}
         for {set c 0} {$c < $columns} {incr c} {
-            lappend choices [list $c [expr {abs($spine_first + $c * $spine_pitch - $target)}]]
+            set x [expr {$spine_first + $c * $spine_pitch}]
+            set cost 0.0
+            foreach range $ranges {
+                lassign $range a b
+                set cost [expr {$cost + max($a - $x, 0.0) + max($x - $b, 0.0) + 0.01 * abs($x - ($a + $b) / 2.0)}]
+            }
+            lappend choices [list $c $cost]
         }
+        set choices [lsort -real -index 1 $choices]
         set placed 0
-        foreach choice [lsort -real -index 1 $choices] {
-            set c [lindex $choice 0]
-            set free 1
-            if {[info exists used($c)]} {
-                foreach span $used($c) {
-                    lassign $span a b
-                    if {$low < $b + 0.6 && $a < $high + 0.6} {set free 0; break}
+        foreach ease {0 1 2 3} {
+            foreach choice $choices {
+                set c [lindex $choice 0]
+                set free 1
+                foreach other $placed_spans {
+                    lassign $other other_net other_c a b
+                    set apart [expr {($net in $quiet || $other_net in $quiet) ? 3 : 1}]
+                    set apart [expr {max($apart - $ease, 0)}]
+                    if {abs($c - $other_c) <= $apart && $low < $b + 0.6 && $a < $high + 0.6} {set free 0; break}
+                }
+                if {$free} {
+                    lappend placed_spans [list $net $c $low $high]
+                    set spine_x($net) [expr {$spine_first + $c * $spine_pitch}]
+                    set placed 1
+                    break
                 }
             }
-            if {$free} {
-                lappend used($c) [list $low $high]
-                set spine_x($net) [expr {$spine_first + $c * $spine_pitch}]
-                set placed 1
-                break
-            }
+            if {$placed} break
         }
         if {!$placed} {error "no spine column free for $net"}
     }
@@ -763,16 +917,20 @@ proc draw_items {} {
                 set walled [expr {$last_kind ne "loads" && [lindex $items [expr {$i + 1}] 0] ni {loads {}}}]
                 set span [channel_span $channel $walled]
                 set channel_base($channel) [expr {$y + $track_clear + ($span - [channel_used $channel]) / 2}]
+                puts "CHANNEL $channel from $y base $channel_base($channel) span $span"
                 set y [expr {$y + $span}]
             }
             row {
-                lassign $item - facing groups
+                lassign $item - facing groups rear taps
                 set well [row_has_well $groups]
                 if {$last_kind eq "row"} {
                     set y [expr {$y + ($well && $last_well ? $row_well_gap : $row_gap)}]
                 }
-                set target [expr {$facing eq "up" ? "[expr {$channel + 1}].b" : "$channel.a"}]
-                set y [draw_row $groups $facing $target $y]
+                set front [expr {$facing eq "up" ? "[expr {$channel + 1}].b" : "$channel.a"}]
+                set back [expr {$facing eq "up" ? "$channel.a" : "[expr {$channel + 1}].b"}]
+                puts "ROW $facing at $y"
+                set y [draw_row $groups $facing $front $back $rear $taps $y]
+                puts "ROW end $y"
                 set last_well $well
             }
             stack {
@@ -799,7 +957,8 @@ if {[catch {
     units microns
     drc off
 
-    set middle(4)           INP
+    set middle(6)           INP
+    set shared_high(4)      1
     set pin_edge(EN)        bottom
     set pin_edge(TRIP)      bottom
     set pin_edge(INN)       top
@@ -814,70 +973,80 @@ if {[catch {
                           [mos dn.XM1 dn.inb q VSS]]]]
     item channel
 
-    # PMOS of the shifters, output and set-reset latch, clear and idle switches
+    # PMOS of the shifters and set-reset latch, idle switches and the tail of the latch PMOS inputs
     item row down [list \
         [list p VDD [list [mos up.XM5 up.nodea up.nodeb VDD] [mos up.XM6 up.nodeb up.nodea VDD] \
                           [mos up.XM8 enh up.nodea VDD] [mos up.XM10 enb up.nodeb VDD] \
-                          [mos XMS1 qb q VDD] [mos XMS3 q qb VDD] [mos XMO1 o x VDD] [mos XMO2 w y VDD] \
-                          [mos XMW1 ready enh VDD] [mos XMC1 x enh VDD] [mos XMF1 soft enb VDD] \
-                          [mos XMK1 gpm soft VDD] [mos XMV1 vref gpm VDD]]]]
+                          [mos XMS1 qb q VDD] [mos XMS3 q qb VDD] [mos XMW1 ready enh VDD] \
+                          [mos XMF1 soft enb VDD] [mos XMK1 gpm soft VDD] [mos XMV1 vref gpm VDD] \
+                          [mos XML6 sq gpm VDD]]]]
 
-    # NMOS of the set-reset latch, output and switches
+    # NMOS of the set-reset latch and switches
     item row up [list \
-        [list n VSS [list [mos XMS2 qb q VSS] [mos XMS4 q qb VSS] [mos XMS5 qb o VSS] [mos XMS6 q enb VSS] \
-                          [mos XMC2 o ready VSS] [mos XMC3 w enb VSS] [mos XMC4 u enb VSS] [mos XMC5 v enb VSS] \
-                          [mos XMB1 VBIAS enh gb] [mos XMB2 gb enb fade] [mos XMW2 ready enh rsk] \
-                          [mos XMO3 o w VSS] [mos XMO4 w w VSS]]]]
+        [list n VSS [list [mos XMS2 qb q VSS] [mos XMS4 q qb VSS] [mos XMS6 q enb VSS] \
+                          [mos XMB1 VBIAS enh gb] [mos XMB2 gb enb fade] [mos XMW2 ready enh rsk]]]]
     item channel
 
-    # Latch folds, references and capacitors
-    item row down [list \
-        [list n VSS [list [mos XML7 u u VSS] [mos XML8 x u VSS] [mos XML9 v v VSS] [mos XML10 y v VSS] \
-                          [mos XMR1 gpm gb VSS] [mos XMF3 VSS soft VSS] [mos XMW4 VSS ready VSS] \
-                          [mos XMW3 rsk VBIAS VSS]]]]
+    # References, capacitors, the latch tail and the fold clears
+    item row up [list \
+        [list n VSS [list [mos XMR1 gpm gb VSS] [mos XMF3 VSS soft VSS] [mos XMW4 VSS ready VSS] \
+                          [mos XMW3 rsk VBIAS VSS] [mos XML3 sl gb VSS] [mos XMV2 vref vref vmid] \
+                          [mos XMV3 vmid vmid VSS] [mos XMC4 u enb VSS] [mos XMC5 v enb VSS]]]]
+    item channel
 
-    # Sinks
+    # Latch PMOS inputs, common centroid in their own well, and the fold diodes
+    set units [dict create D [mos XML4 sq sq sq] A [mos XML4 u pa sq] B [mos XML5 v pb sq] \
+                           a [mos XML4 u pa sq mirrored] b [mos XML5 v pb sq mirrored]]
+    item row down [list [list p sq [pattern DABbaD $units]] \
+        [list n VSS [list [mos XML7 u u VSS] [mos XML9 v v VSS]]]]
+
+    # Sinks, the latch pair's on top
     set sinks {}
-    foreach {key drain} {XMB3 fade XMF2 soft XMK2 sn XMK3 sl XMK9 x XMK10 y XMK4 nd XMK5 vref XMK6 vmid
-                         XMK7 sp XMK8 sq} {
+    foreach {key drain} {XMB3 fade XMF2 soft XMK2 sn XMK4 nd XMK5 vref XMK6 vmid XMK7 sp XMK8 sq XMK3 sl
+                         XMK9 x XMK10 y} {
         lappend sinks [mos $key $drain VBIAS VSS]
     }
     item stack VSS $sinks
     item channel
 
-    # Latch NMOS inputs, common centroid, and the switch reference
-    set units [dict create D [mos XML1 VSS VSS VSS] A [mos XML1 x nb sl] B [mos XML2 y na sl]]
+    # Latch NMOS inputs, common centroid, with the fold outputs and the set device
+    # Latch nodes are taken behind the row, and the set device is turned so that its gate faces them too.
+    set units [dict create D [mos XML1 VSS VSS VSS] A [mos XML1 x nb sl] B [mos XML2 y na sl] \
+                           a [mos XML1 x nb sl mirrored] b [mos XML2 y na sl mirrored]]
     item row down [list \
-        [list n VSS [concat [pattern DABBAD $units] \
-                            [list [mos XML3 sl gb VSS] [mos XMV2 vref vref vmid] [mos XMV3 vmid vmid VSS]]]]]
-
-    # Latch PMOS inputs, common centroid in their own well
-    set units [dict create D [mos XML4 sq sq sq] A [mos XML4 u pa sq] B [mos XML5 v pb sq]]
-    item row up [list [list p sq [pattern DABBAD $units]]]
+        [list n VSS [concat [list [mos XMS5 qb o VSS turned]] [pattern DABbaD $units] \
+                            [list [mos XML8 x u VSS] [mos XML10 y v VSS]]]]] {x y}
     item channel
 
-    # PMOS tails, mirror diode and latch loads
+    # Output stage and latch loads, with their taps behind
     item row down [list \
-        [list p VDD [list [mos XMP3 sp gpm VDD] [mos XMP4 sp gpm VDD] [mos XMP5 sp gpm VDD] [mos XMP6 sp gpm VDD] \
-                          [mos XMR2 gpm gpm VDD] [mos XML6 sq gpm VDD] [mos XML11 x x VDD] [mos XML12 x y VDD] \
-                          [mos XML13 y y VDD] [mos XML14 y x VDD]]]]
+        [list n VSS [list [mos XMO3 o w VSS] [mos XMO4 w w VSS] [mos XMC3 w enb VSS] [mos XMC2 o ready VSS]]] \
+        [list p VDD [list [mos XMO2 w y VDD] [mos XMO1 o x VDD] [mos XMC1 x enh VDD] [mos XML11 x x VDD] \
+                          [mos XML14 y x VDD] [mos XML12 x y VDD] [mos XML13 y y VDD]]]] {} behind
+    item channel
 
     # NMOS pair, common centroid, with its tail and switch diode
     set units [dict create D [mos XMN1 VSS VSS VSS] A [mos XMN1 na INP sn] B [mos XMN2 nb INN sn]]
     item row up [list \
-        [list n VSS [concat [pattern DABBAABBAD $units] [list [mos XMN3 sn nd VSS] [mos XMN4 nd nd VSS]]]]]
+        [list n VSS [concat [pattern DABBAABBAD $units] [list [mos XMN3 sn nd VSS] [mos XMN4 nd nd VSS]]]]] \
+        {} behind
     item channel
 
     # PMOS pair, common centroid, and the current switch in the same well
     set units [dict create D [mos XMP1 sp sp sp] A [mos XMP1 pa INP sp] B [mos XMP2 pb INN sp] \
                            C [mos XMP7 nd vref sp]]
     item row down [list [list p sp [pattern DABBAABBADCC $units]]]
+
+    # PMOS tails and mirror diode
+    item row up [list \
+        [list p VDD [list [mos XMP3 sp gpm VDD] [mos XMP4 sp gpm VDD] [mos XMP5 sp gpm VDD] [mos XMP6 sp gpm VDD] \
+                          [mos XMR2 gpm gpm VDD]]]]
     item channel
 
-    # Loads
+    # Loads, each with its pair's ends at the bottom
     item loads XRP XRP VSS pa VSS pb VSS
     item channel
-    item loads XRN XRN VSS VDD na VDD nb
+    item loads XRN XRN VSS na VDD nb VDD
     item channel
 
     # First placement in a scratch cell, for the stubs' places
@@ -887,6 +1056,7 @@ if {[catch {
     plan_shared
 
     # Placement
+    set planned_stubs $stubs
     set stubs {}
     set oxide_hints {}
     set top_cell comparator
@@ -907,7 +1077,8 @@ if {[catch {
     foreach key [array names track_x] {
         lassign [split $key ,] ty net
         lappend net_points($net) $ty
-        lappend net_stub_x($net) {*}$track_x($key)
+        set xs [lsort -real $track_x($key)]
+        lappend net_ranges($net) [list [lindex $xs 0] [lindex $xs end]]
     }
     foreach net [array names rail] {
         lappend net_points($net) [expr {[rail_y $net] + 0.35}]
@@ -919,10 +1090,10 @@ if {[catch {
     foreach net [array names net_points] {
         set ys [lsort -real -unique $net_points($net)]
         if {[llength $ys] < 2} continue
-        set xs [lsort -real $net_stub_x($net)]
-        dict set spans $net [list [lindex $ys 0] [lindex $ys end] [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]]
+        dict set spans $net [list [lindex $ys 0] [lindex $ys end] $net_ranges($net)]
     }
     plan_spines $spans
+    dict for {net span} $spans {puts "SPINE $net $spine_x($net) $span"}
     set half [expr {$spine_width / 2}]
     dict for {net span} $spans {
         lassign $span low high
@@ -940,6 +1111,7 @@ if {[catch {
         if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
         set xs [lsort -real $xs]
         rect m3 [expr {[lindex $xs 0] - 0.35}] [expr {$ty - $half}] [expr {[lindex $xs end] + 0.35}] [expr {$ty + $half}]
+        puts "TRACK $net $ty [lindex $xs 0] [lindex $xs end] [llength $xs]"
         if {[info exists spine_x($net)]} {via via3 $spine_x($net) $ty}
     }
 
