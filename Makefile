@@ -107,6 +107,7 @@ linecap: layout
 	signoff extract signoff/comparator.toml comparator --to build/linecap > build/linecap/extract.log
 	sed 's/^\.subckt comparator /.subckt comparator_drawn /' build/linecap/comparator.spice > build/linecap/comparator_drawn.spice
 	cd bench && ngspice -b linecap.sp
+	$(PYTHON) bench/linecap_split.py build/linecap/comparator.spice
 	@echo "colload, per column:" && grep '^\.param line_' cells/colload.spice
 
 # Datasheet plots from the last sign-off run, titled with the commit that made it

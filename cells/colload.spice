@@ -7,12 +7,12 @@
 * The line is the comparators' INP rail, Metal5 1 um wide and 30 um a column (0.088 Ohm/sq). Its wiring
 * capacitance per column is the INP net of the extracted comparator, split by the net on its other side:
 * the PMOS and NMOS pairs' sources, the supply side (na, nb and VDD) and the rest. make linecap prints
-* these against the extracted comparator's own.
+* these from the extracted comparator (bench/linecap_split.py) beside the values below.
 .param line_rail_ohm = 2.64
-.param line_to_sp    = 6.57f
-.param line_to_sn    = 3.35f
-.param line_to_vdd   = 3.57f
-.param line_to_vss   = 9.87f
+.param line_to_sp    = 4.39f
+.param line_to_sn    = 1.27f
+.param line_to_vdd   = 1.71f
+.param line_to_vss   = 10.69f
 
 .subckt colload VDD VSS NEAR FAR VBIAS
 

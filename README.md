@@ -100,7 +100,7 @@ The other targets are listed below.
 | `make logic` | the logic bench around the model and the Icarus reset test (`bench/logic.py`) |
 | `make flow` | ashslope_ctrl through the kit's stock OpenROAD flow, and `doc/ctrl_layout.png` |
 | `make layout`, `make snapshot` | the drawn ramp core as GDS in `build/gds/ramp_core.gds`, and `doc/ramp_core_layout.png` |
-| `make linecap` | capacitance of the ramp line at the typical corner, total and to VDD |
+| `make linecap` | capacitance of the ramp line at the typical corner, total and to VDD, and the wiring per column that colload takes from the extracted comparator |
 | `make plots` | the datasheet's plots from the last sign-off run (`PLOT_RUN`, default `build/signoff/ashslope`) |
 | `make top-mismatch` | the whole circuit at tt in 10 fixed-seed mismatch samples |
 | `make crossings` | every block's shortest bench and the whole circuit at the crossings of the specification's ranges, the model at the two ends of the DAC range, and the mismatch runs, written to `doc/crossings.rst` (several hours of one core, outside CI) |
