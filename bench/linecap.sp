@@ -28,6 +28,7 @@ XMD   vbias vbias 0 0 sg13_hv_nmos w=4u l=2u  $ stands in for the bias block dio
 * ---------------------------------------------------------------
 * line and its comparators, all armed
 * ---------------------------------------------------------------
+* The start, calibration and three columns are the extracted comparator; colload stands for the other columns.
 VRAMP ramp  0 dc {level} ac {probe}
 VEN   en    0 {vddl}
 VREFL vrefl 0 0.6
@@ -37,15 +38,15 @@ VIN1  in1   0 1.40078
 VIN2  in2   0 2.03984
 
 XLOAD  vdd 0 ramp ramp_far vbias colload
-XSTART vdd vddl 0 ramp     vrefl en start vbias comparator
-XCAL   vdd vddl 0 ramp     vrefh en cal   vbias comparator
-XCOL0  vdd vddl 0 ramp_far in0   en trip0 vbias comparator
-XCOL1  vdd vddl 0 ramp_far in1   en trip1 vbias comparator
-XCOL2  vdd vddl 0 ramp_far in2   en trip2 vbias comparator
+XSTART vdd vddl 0 ramp     vrefl en start vbias comparator_drawn
+XCAL   vdd vddl 0 ramp     vrefh en cal   vbias comparator_drawn
+XCOL0  vdd vddl 0 ramp_far in0   en trip0 vbias comparator_drawn
+XCOL1  vdd vddl 0 ramp_far in1   en trip1 vbias comparator_drawn
+XCOL2  vdd vddl 0 ramp_far in2   en trip2 vbias comparator_drawn
 
 * one comparator, schematic and extracted
 * Each sits on a source of its own, so that the difference of their loads is the drawn comparator's wiring on
-* INP, which colload adds per column.
+* INP, which colload adds per column. column_ff is the drawn comparator's whole load on the line.
 VONES  ones  0 dc {level} ac {probe}
 VONED  oned  0 dc {level} ac {probe}
 XONES  vdd vddl 0 ones vrefh en trips vbias comparator
@@ -60,6 +61,7 @@ compose levels values 0.62 0.8 1.0 1.2 1.38 1.6 1.8 2.0 2.18
 let to_vdd_ff = vector(9)
 let total_ff = vector(9)
 let wiring_ff = vector(9)
+let column_ff = vector(9)
 let index = 0
 while index < 9
   let level = levels[index]
@@ -72,15 +74,17 @@ while index < 9
   reset
   ac lin 1 1e6 1e6
   let total_ff[index] = 1e15*abs(imag(i(vramp)))/(2*pi*1e6)
+  let column_ff[index] = 1e15*abs(imag(i(voned)))/(2*pi*1e6)
   let wiring_ff[index] = 1e15*(abs(imag(i(voned))) - abs(imag(i(vones))))/(2*pi*1e6)
   destroy all
   let index = index + 1
 end
-print levels to_vdd_ff total_ff wiring_ff
+print levels to_vdd_ff total_ff column_ff wiring_ff
 let to_vdd_ff_worst = vecmax(to_vdd_ff)
 let total_ff_worst = vecmax(total_ff)
+let column_ff_worst = vecmax(column_ff)
 let wiring_ff_mean = mean(wiring_ff)
-print to_vdd_ff_worst total_ff_worst wiring_ff_mean
+print to_vdd_ff_worst total_ff_worst column_ff_worst wiring_ff_mean
 .endc
 
 .end
