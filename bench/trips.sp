@@ -32,6 +32,8 @@
 .param slope  = 78.125e3
 .param tend   = {tstart + (vend - vstart) / slope}
 .csparam tstop = {tend + 0.3u}
+.csparam tarm_c = {tarm}
+.csparam tend_c = {tend}
 
 VRAMP  ramp_src  0  pwl(0 {vstart} {tstart} {vstart} {tend} {vend})
 RRAMP  ramp_src  ramp  1.2k
@@ -41,6 +43,9 @@ RRAMP  ramp_src  ramp  1.2k
 * ---------------------------------------------------------------
 VDD    vdd    0  {vdd}
 VDDL   vddl   0  {vddl}
+* the 50% column's own supplies, for its power armed and after its trip
+VDDC1  vdd_c1  0  {vdd}
+VDDLC1 vddl_c1 0  {vddl}
 IREF   vdd    iref  10u
 XBIAS  vdd 0 iref vbias ibref ibvtoi ibmir ibota bias
 
@@ -74,14 +79,14 @@ XLOAD  vdd 0 ramp ramp_far vbias colload
 XSTART vdd vddl 0 ramp     vrefl en starttrip vbias comparator
 XCAL   vdd vddl 0 ramp     vrefh en caltrip   vbias comparator
 XCOL0  vdd vddl 0 ramp_far in0   en trip0     vbias comparator
-XCOL1  vdd vddl 0 ramp_far in1   en trip1     vbias comparator
+XCOL1  vdd_c1 vddl_c1 0 ramp_far in1 en trip1 vbias comparator
 XCOL2  vdd vddl 0 ramp_far in2   en trip2     vbias comparator
 
 * ---------------------------------------------------------------
 * codes
 * ---------------------------------------------------------------
 .control
-save v(ramp) v(starttrip) v(caltrip) v(trip0) v(trip1) v(trip2) v(vddl)
+save v(ramp) v(starttrip) v(caltrip) v(trip0) v(trip1) v(trip2) v(vddl) v(vdd_c1) i(vddc1) i(vddlc1)
 tran 2n $&tstop 0 20n
 
 meas tran vlogic find v(vddl) at=1u
@@ -113,6 +118,20 @@ let span_counts = span / 20n
 
 print span_counts code_102 code_512 code_921
 print code_error_lsb
+
+* The 50% column's power, armed from 0.5 us after EN rises to 0.3 us before its trip, and tripped from 0.3 us
+* after its trip to the end of the ramp
+meas tran vcolumn find v(vdd_c1) at=1u
+let armed_from = tarm_c + 0.5u
+let armed_to = tcol1 - 0.3u
+let tripped_from = tcol1 + 0.3u
+meas tran i_armed avg i(vddc1) from=$&armed_from to=$&armed_to
+meas tran il_armed avg i(vddlc1) from=$&armed_from to=$&armed_to
+meas tran i_tripped avg i(vddc1) from=$&tripped_from to=$&tend_c
+meas tran il_tripped avg i(vddlc1) from=$&tripped_from to=$&tend_c
+let column_armed_uw = -1e6 * (i_armed * vcolumn + il_armed * vlogic)
+let column_tripped_uw = -1e6 * (i_tripped * vcolumn + il_tripped * vlogic)
+print column_armed_uw column_tripped_uw
 .endc
 
 .end

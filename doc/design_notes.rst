@@ -252,8 +252,8 @@ Each failure below was met in block or bench simulations at the typical corner u
 2 Layout failures and fixes
 ---------------------------
 
-The failures below were met while drawing ramp_core with the Magic script and checking it with the kit's KLayout DRC
-deck and the LVS of the sign-off tool.
+The failures below were met while drawing ramp_core and the column comparator with their Magic scripts and checking
+them with the kit's KLayout DRC deck and the LVS of the sign-off tool.
 
 .. list-table::
    :header-rows: 1
@@ -280,6 +280,25 @@ deck and the LVS of the sign-off tool.
    * - LVS refused the ramp_core schematic because it held ideal capacitors
      - The estimated wire loads CW1 to CW4 were still in the schematic.
      - They were removed, because the extracted netlist now carries the wiring of the core.
+   * - The first drawn comparator was DRC-clean and matched its schematic, but its extracted netlist tripped 163.6,
+       146.8 and 134.2 ns after the ramp crossed 0.6, 1.4 and 2.2 V, against 78.8, 71.3 and 62.4 ns for the
+       schematic, and its equivalent trip spread 2.30 mV over those levels against 1.28 mV (offset bench, tt,
+       nominal devices, ``signoff sim signoff/ashslope.toml offset --corner tt --samples 0``)
+     - The latch nodes x and y and the output nodes w and o, whose swing sets the decision time, ran on Metal3
+       tracks and Metal4 spines at the least spacing from their neighbours, and every channel held a track for
+       nets whose stubs did not reach it, which lengthened the tracks. The coupling to the neighbours outweighed
+       the rest of those nodes' load.
+     - The floorplan was reworked: a channel holds only the nets whose stubs reach it, the quiet nets x, y, w and
+       o keep 0.9 um from their neighbours on a track (1.35 um between two of them) and three columns between
+       spines, and their drain columns sit 1.2 um from the next. The reworked cell trips after 104.7, 93.9 and
+       82.1 ns, and its equivalent trip spreads 1.77 mV, in the same bench. The model and the whole circuit take
+       the extracted comparator's own trips and delays, so the remaining difference from the schematic is carried
+       into every figure rather than hidden.
+   * - After the rework, two Metal2 stubs of one net that landed on the net's Metal3 track less than 0.45 um apart
+       each drew a Via2, closer than the Via2 space
+     - Each stub drew its own via where it met the track.
+     - A stub that lands within 0.45 um of an earlier stub of its net on the same track shares that stub's via,
+       joined to it by Metal2 along the track.
 
 3 Comparator input pair
 -----------------------

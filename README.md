@@ -141,6 +141,24 @@ are placed as listed in the table below (A and B are the two sides, D a dummy wi
 | OTA PMOS load, 2 units each | ABBA |
 | V-to-I amplifier input pair, 4 units each | ABBAABBA |
 
+`layout/comparator.tcl` draws the column comparator, its level shifters included, in the same way and with its own
+size table, 30 um wide (the column pitch) and 220.95 um high, 6628.5 um2. Five rails cross the cell on Metal5 from
+edge to edge, so that cells abut into a row: VDDL 1 um wide centred 8.45 um above the bottom edge, VSS 2 um at 29.19,
+VBIAS 1 um at 69.18, INP (the ramp line) 1 um at 105.77 and VDD 2 um at 130.2. INN enters at the top edge on
+Metal4 (x = 12.0 um), and EN enters (x = 10.8 um) and TRIP leaves (x = 6.6 um) at the bottom edge on Metal4. The
+logic and level shifters sit at the bottom near VDDL, the latch in the middle, the input pairs and their tails
+above it, and the two rppd load pairs at the top. The same script with `COMPARATOR_ROW=1` writes three cells abutted
+(`doc/comparator_row_layout.png`), which the comparator's configuration checks for DRC and LVS as a cell of its own.
+The comparator's matched groups are placed as below.
+
+| Devices | Arrangement |
+|---|---|
+| preamplifier NMOS pair, four units each of XMN1 (A) and XMN2 (B) | DABBAABBAD, dummies on VSS |
+| preamplifier PMOS pair, four units each of XMP1 (A) and XMP2 (B), in one well with the current switch XMP7 (C) | DABBAABBADCC, dummies on the well's net sp |
+| latch NMOS inputs, two units each of XML1 (A) and XML2 (B) | DABBAD, dummies on VSS |
+| latch PMOS inputs, two units each of XML4 (A) and XML5 (B) | DABBAD, dummies on the well's net sq |
+| rppd loads of each pair, XRN and XRP, 17 legs of 27.36 um each across the pitch | legs of the two sides interleaved from the bottom as D A B A B ... A B D, dummy legs on VSS |
+
 The MIM cells are made with `gencell_makecell`, because the parameter check that `gencell` applies limits a side to
 30 um. A planted fault (`tests/faults/mirror_unit_on_output_side.patch`) draws one input unit of the 10:1 mirror on
 its output side, and LVS must find it.
@@ -161,5 +179,5 @@ failures and fixes are in section 4 of `doc/design_notes.rst`.
 | flow/ | OpenROAD flow configuration, constraints and script of ashslope_ctrl |
 | tests/ | pytest cases, the logic bench's parameter files (cases/) and the planted faults (faults/) |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| layout/ | Magic script of the drawn ramp core, its EXTBlock step and the picture script |
+| layout/ | Magic scripts of the drawn ramp core and comparator, their EXTBlock step and the picture script |
 | doc/ | datasheet, design review, design notes, crossings, the plot script and the pictures |
