@@ -157,11 +157,15 @@ its VGS exceeds the rating by 10%. The datasheet gives no figure for life at tha
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Model bench: the corner's
-supplies restated at the end of every deck, so its block runs at slow and fast take their own supplies", which ended in
-SIGNOFF PASS for both configurations. In every bench that holds the ramp core, the core is simulated from its extracted
-netlist, and the other blocks (bias, reference buffer, DAC, comparators, level shifters, column load) from their
-schematics with estimated wire loads; signoff's own table calls such a row "met on the schematic". The whole circuit
+The figures below come from ``signoff run signoff/ashslope.toml`` and ``signoff run signoff/comparator.toml`` on
+the commit "Nodesets saved again from the extracted comparator's nodes; power bench prints the 90% column's power
+armed and after its trip; linecap puts drawn comparators on the line and prints one's whole load; snapshots of the
+reworked comparator", which ended in SIGNOFF PASS for the three configurations; the column's power comes from
+``signoff sim signoff/comparator.toml trips`` on the next commit, which added it to the trips bench. In every bench
+that holds the ramp core or a comparator, those are simulated from their extracted netlists, and the other blocks
+(bias, reference buffer, DAC, level shifters of the DAC, column load) from their schematics; the column load's
+wiring per column comes from the extracted comparator. signoff's own table calls a row "met on the schematic" while
+any block of its bench is a schematic. The whole circuit
 holds the DAC code on which the loop locks, the smallest whose count is at most the window's top, and its last run shows
 the code below it above the top. Model figures come from the model bench at the same corner, whose parameters come from
 that corner's block runs. The margin is the distance of the worst corner to the limit.
@@ -199,30 +203,30 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      -
      - whole circuit
    * - Lock code
-     - 237
+     - 236
      - 435
      - 55
      - 240 +/- 10 at tt, the plan's
-     - 7 codes
+     - 6 codes
      - whole circuit
    * - Calibration count at the lock code and the code below, half counts
-     - 2048, 2050
+     - 2049, 2052
      - 2049, 2051
-     - 2048, 2051
+     - 2049, 2051
      - window 2047 to 2049
      -
      - whole circuit
    * - Full-scale error, last ramp of the whole circuit
-     - -0.27 LSB
-     - -0.98 LSB
-     - -0.44 LSB
+     - -1.36 LSB
+     - -0.99 LSB
+     - -0.61 LSB
      - reported
      -
      - whole circuit
    * - Reset level below VREFL
-     - 42.1 mV
-     - 45.4 mV
-     - 38.5 mV
+     - 41.9 mV
+     - 45.2 mV
+     - 38.4 mV
      - reported
      -
      - whole circuit
@@ -234,46 +238,46 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      -
      - whole circuit
    * - Ramp deviation over 10 to 90% of full scale
-     - 0.252 mV
-     - 0.263 mV
-     - 0.149 mV
+     - 0.311 mV
+     - 0.294 mV
+     - 0.254 mV
      - at most 1.56 mV
-     - 1.30 mV
+     - 1.25 mV
      - ramp bench
    * - Ramp deviation, drawn core alone
-     - 0.252 mV
-     - 0.251 mV
-     - 0.134 mV
+     - 0.268 mV
+     - 0.267 mV
+     - 0.141 mV
      - at most 1.56 mV
-     - 1.31 mV
+     - 1.29 mV
      - core bench, extracted
    * - Supply error, 30 mV p-p at 1 MHz
-     - 0.170 mV p-p
-     - 0.151 mV p-p
-     - 0.196 mV p-p
+     - 0.209 mV p-p
+     - 0.208 mV p-p
+     - 0.243 mV p-p
      - at most 0.8 mV p-p
-     - 0.60 mV p-p
+     - 0.56 mV p-p
      - supply bench
    * - Supply error, 30 mV p-p at 10 MHz (stretch)
-     - 2.51 mV p-p
-     - 2.26 mV p-p
-     - 2.76 mV p-p
+     - 3.34 mV p-p
+     - 3.05 mV p-p
+     - 3.57 mV p-p
      - at most 0.8 mV p-p
      - missed
      - supply bench
    * - Input-referred noise, .noise estimate (stretch)
-     - 0.217 mV rms
-     - 0.203 mV rms
-     - 0.241 mV rms
+     - 0.201 mV rms
+     - 0.260 mV rms
+     - 0.240 mV rms
      - at most 0.8 mV rms
-     - 0.56 mV rms
+     - 0.54 mV rms
      - noise bench
    * - OTA phase margin in reset
-     - 65.1 deg
-     - 64.5 deg
-     - 62.9 deg
+     - 68.0 deg
+     - 67.8 deg
+     - 65.9 deg
      - at least 55 deg
-     - 7.9 deg
+     - 10.9 deg
      - stability bench
    * - V-to-I phase margin
      - 100.7 deg
@@ -290,11 +294,11 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 9.2 deg
      - stability bench
    * - Power, generator and one column
-     - 0.819 mW
+     - 0.820 mW
      -
      -
      - at most 1.0 mW at tt
-     - 0.181 mW
+     - 0.180 mW
      - power bench
    * - DAC DNL, 30 mismatch samples
      - -0.153 to +0.338 step
@@ -304,33 +308,40 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 0.162 step
      - dac bench, schematic
    * - Comparator offset at 1.4 V, sigma of 30 samples
-     - 1.37 mV
+     - 1.30 mV
      -
      -
      - reported
      -
-     - offset bench, schematic
+     - offset bench, extracted
    * - Calibration less start comparator trip, sigma of 30 samples
-     - 3.87 mV
+     - 3.20 mV
      -
      -
      - reported
      -
-     - offset bench, schematic
+     - offset bench, extracted
    * - Full-scale error, conversions 12 to 32, ten clock phases
      - -1.44 LSB
-     - -1.47 LSB
-     - -1.31 LSB
+     - -1.41 LSB
+     - -1.09 LSB
      - within 2 LSB
-     - 0.53 LSB
+     - 0.56 LSB
      - model
-   * - Model's rise to count 1023 against the transistors at the lock code
-     - +0.017%
-     - +0.017%
-     - -0.000%
+   * - Model's rise to count 1023 against the transistors, worst over the lock codes of the ten phases
+     - +0.001%
+     - -0.004%
+     - -0.017%
      - within 0.2%
      - 0.183%
-     - model, ramp at the lock code
+     - model, ramp at each lock code
+   * - The same at code 0 and at code 511 (code 511 up to its crossing of VREFH)
+     - -0.012%, +0.004%
+     - +0.003%, -0.003%
+     - -0.030%, -0.012%
+     - reported
+     -
+     - model, ramps at codes 0 and 511
    * - Conversions until full scale stays within 2 LSB, from power-up
      - 10
      - 9
@@ -339,23 +350,23 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 2
      - model
    * - The same, loop started at code 0 and at code 511
-     - 11, 9
+     - 8, 9
+     - 10, 7
      - 10, 11
-     - 9, 10
      - reported
      -
      - model
    * - DNL over 1024 codes
-     - +0.032 LSB
-     - +0.032 LSB
-     - +0.032 LSB
+     - -0.032 LSB
+     - -0.031 LSB
+     - +0.031 LSB
      - reported
      -
      - model
    * - INL over 1024 codes
-     - +0.191 LSB
-     - -0.169 LSB
-     - +0.376 LSB
+     - +0.187 LSB
+     - -0.252 LSB
+     - +0.530 LSB
      - reported
      -
      - model
@@ -395,9 +406,13 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      -
      - layout
 
-The model's parameters at the three corners are listed below, from the same run. C_INT is the integrating
-capacitance that the transistor ramp at code 240 shows, with the extracted core's wiring; the bend gives the ramp as
-V = origin + u + bend2 u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
+The model's parameters at the three corners are listed below, from the same run. Each comes from a block run of its
+own on the extracted core at the corner: R_V, the mirror ratio and the V-to-I offset from the gain run, the DAC table
+from the DAC sweep, and C_INT from a run that draws two known currents from VSUM in turn, C = delta I / delta slope
+(``bench/model_cint.sp``). The transistor ramps at the lock codes and at codes 0 and 511 only check the model. The
+bench prints C_INT beside the capacitance between VSUM and RAMP in the extracted netlist; the model's own c_int scales
+it by the known ramp's ratio of mean to initial slope. The bend gives the ramp as V = origin + u + bend2
+u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
 
 .. list-table::
    :header-rows: 1
@@ -419,25 +434,29 @@ V = origin + u + bend2 u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
      - -0.18 mV
      - -0.08 mV
      - -0.75 mV
-   * - C_INT
+   * - C_INT, block run; in the extracted netlist
+     - 12.844; 12.840 pF
+     - 14.120; 14.114 pF
+     - 11.569; 11.564 pF
+   * - c_int of the model
      - 12.815 pF
-     - 14.098 pF
-     - 11.556 pF
+     - 14.099 pF
+     - 11.557 pF
    * - Reset level
-     - 557.9 mV
-     - 554.7 mV
+     - 558.0 mV
+     - 554.8 mV
      - 561.1 mV
    * - Release step
-     - -0.33 mV
-     - -0.34 mV
-     - -0.06 mV
+     - -0.52 mV
+     - -0.55 mV
+     - -0.24 mV
    * - bend2
-     - -0.00282 /V
-     - -0.00146 /V
-     - -0.00174 /V
-   * - Lock code in the model
-     - 236
-     - 435
+     - -0.00305 /V
+     - -0.00157 /V
+     - -0.00193 /V
+   * - Lock codes in the model over the ten clock phases
+     - 236 and 237
+     - 435 and 436
      - 55
 
 5 Calibration
@@ -452,7 +471,7 @@ three corners. The search reaches the lock code in the tenth conversion at the l
 .. image:: calibration.png
 
 Started from code 0 or code 511 in place of 256, which the model does through a test-only write into the logic's code
-register, the loop also locks within 8 to 11 conversions at tt, slow, fast and at the two crossings that put the code
+register, the loop also locks within 7 to 11 conversions at tt, slow and fast (section 4), and within 8 to 11 at the two crossings that put the code
 nearest the ends of its range (``doc/crossings.rst``, model runs at code_high, ss, 2.97 V, 85 C with wcs passives, lock
 code 461, and at code_low, ff, 3.63 V, -40 C with bcs passives, lock code 39). Those two crossing runs took the supplies
 of tt (section 9).
@@ -497,15 +516,22 @@ the ripple on one supply at a time (tt, code 238) put most of it on the column i
 61 columns couple VDD onto the ramp line through their gate-drain capacitance (1.89 mV p-p alone), the columns' PMOS
 side gives 0.46 mV p-p and the generator itself 0.36. Cascoding those inputs (0.82 mV p-p) or adding 20 pF to the
 line (0.60 mV p-p, but the line then no longer resets between conversions) were tried on copies of the bench and not
-taken; ``doc/design_notes.rst`` (section 1) records them.
+taken; ``doc/design_notes.rst`` (section 1) records them. Those runs took the comparators from their schematic. With
+the drawn comparator the error rose to 3.34 mV p-p at tt, about 0.6 mV p-p of it from the wiring of each column's INP
+to its NMOS pair's drains and VDD (section 1 of the design notes). The supply run steps at 10 ns, ten steps a period;
+on copies of the deck at tt with the schematic comparator, 2 ns steps gave 2.288 and 1 ns steps 2.279 mV p-p against
+2.565 with 10 ns, so the figure reads about 12% high, and the row misses either way.
 
 8 Mismatch
 ----------
 
 The specification limits the code error with nominal devices and leaves column offsets uncorrected. Under
 mismatch, the start comparator's offset moves every code, the calibration comparator's offset moves full scale,
-and each column's own offset moves its codes. The figures below come from ``make crossings``
-(``doc/crossings.rst``, sections 4 and 5), on the extracted ramp core.
+and each column's own offset moves its codes. The first four figures below come from the offset bench's 30
+mismatch samples at tt on the extracted comparator, in the sign-off run of section 4. The others come from
+``make crossings`` (``doc/crossings.rst``, sections 4 and 5) on the extracted ramp core, and predate the drawn
+comparator: those runs took the comparators from their schematic. ``make crossings`` takes several hours of one core
+and was not run again.
 
 .. list-table::
    :header-rows: 1
@@ -514,6 +540,18 @@ and each column's own offset moves its codes. The figures below come from ``make
    * - Figure
      - Result
      - Source
+   * - Comparator trip at 1.4 V above INN, 30 samples: mean, sigma, range
+     - 1.65 mV, 1.30 mV, -0.96 to +4.42 mV
+     - offset bench, extracted comparator
+   * - Comparator trip at 0.6 V and at 2.2 V, sigma of 30 samples
+     - 1.84 mV and 2.46 mV
+     - offset bench, extracted comparator
+   * - Calibration less start comparator equivalent trip, 30 samples: mean, sigma, range
+     - -2.22 mV, 3.20 mV (2.05 LSB), -11.21 to +3.69 mV
+     - offset bench, extracted comparator
+   * - Equivalent trip spread over 0.6 to 2.2 V, 30 samples: mean, worst
+     - 3.76 mV, 11.21 mV
+     - offset bench, extracted comparator
    * - Code error of the 10, 50 and 90% columns, whole circuit at tt, 10 samples
      - -3 to +5 LSB
      - transistors, extracted core
@@ -540,9 +578,9 @@ and each column's own offset moves its codes. The figures below come from ``make
      - transistors, extracted core
 
 The calibrated full scale spans from the start comparator's trip at VREFL to the calibration comparator's at VREFH,
-so their difference under mismatch moves it directly. That difference spreads 3.87 mV sigma (2.48 LSB) in the
-offset bench's 30 samples at tt, more than the 2 LSB of the full-scale row, which the model shows in 17 of 30
-samples. The whole circuit's full-scale error in section 4 of the crossings takes a column matched to the
+so their difference under mismatch moves it directly. That difference spreads 3.20 mV sigma (2.05 LSB) in the
+offset bench's 30 samples at tt on the drawn comparator, against 3.87 mV (2.48 LSB) on its schematic, still more
+than the 2 LSB of the full-scale row; the model showed 17 of 30 samples beyond 2 LSB with the schematic's samples. The whole circuit's full-scale error in section 4 of the crossings takes a column matched to the
 calibration comparator, so it shows the start comparator's part alone. A per-column offset store, which the
 specification leaves to a later version, would remove both. Three of the ten whole-circuit samples needed a second
 ngspice attempt with a shorter step limit, while every sign-off and crossing run with nominal devices completed at
@@ -569,6 +607,8 @@ from the fixed bench.
 10 Layout and logic
 -------------------
 
+The column comparator is drawn too; section 11 gives its layout and figures.
+
 The ramp core (V-to-I amplifier, mirror, OTA and C_INT) is drawn in Magic from the kit's device generators by
 ``layout/ramp_core.tcl`` and covers 90401 um\ :sup:`2`, about 225 by 405 um, with no DRC error in the kit's KLayout
 deck and an LVS match (``signoff run signoff/ramp_core.toml``, SIGNOFF PASS in the run of section 4). The 10:1 and 1:1
@@ -589,3 +629,92 @@ Miller capacitor drawn at a tenth of its side (reference buffer phase margin), a
 output resistor, which leaves the fast corner without a code and moves the model's full-scale error to at least
 +7.8 LSB there, an untripped calibration comparator taken for a steep ramp in the logic (logic bench), and one input
 unit of the 10:1 mirror drawn on its output side (LVS).
+
+11 Column
+---------
+
+A column is one instance of the comparator, level shifters included, drawn by ``layout/comparator.tcl`` at the
+column pitch of 30 um and 220.95 um high, 6628.5 um\ :sup:`2` (signoff's figure ``comparator.area_um2``). One cell
+and a row of three abutted cells, 19885.5 um\ :sup:`2`, have no DRC error in the kit's KLayout deck and match their
+schematics in LVS (``signoff run signoff/comparator.toml``, SIGNOFF PASS in the run of section 4). Every bench of
+``signoff/ashslope.toml`` that holds a comparator simulates its extracted netlist.
+
+.. image:: comparator_layout.png
+
+.. image:: comparator_row_layout.png
+
+The cell's ports lie at its edges as below, so that cells abut into a row of any length and the registers of the
+column can sit below it. Heights are from the bottom edge to a rail's centre, x from the left edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Edge
+     - Ports
+   * - left and right
+     - five rails on Metal5 from edge to edge: VDDL 1 um wide at 8.45 um, VSS 2 um at 29.19 um, VBIAS 1 um at
+       69.18 um, INP (the ramp line) 1 um at 105.77 um and VDD 2 um at 130.2 um
+   * - top
+     - INN, the column's input, on Metal4 at x = 12.0 um
+   * - bottom
+     - EN in at x = 10.8 um and TRIP out at x = 6.6 um, both on Metal4 at VDDL
+
+The figures below are those of the drawn comparator. The trips and delays are for a ramp of the nominal slope with
+nominal devices (the comparator run of the model bench at each corner); the equivalent trip adds the delay times the
+slope, and what calibration leaves of it is its bow, the 1.4 V trip against the line through the 0.6 and 2.2 V
+trips. The code error is the trips bench's: the start, calibration and three column comparators on one ramp of the
+nominal slope behind the OTA's source resistance and the line of 61 columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Source
+   * - Trip at 0.6, 1.4 and 2.2 V, mV above INN
+     - 1.51, 1.50, 1.42
+     - 1.16, 1.19, 1.37
+     - 1.75, 1.52, 1.52
+     - model bench
+   * - Delay after the crossing at 0.6, 1.4 and 2.2 V
+     - 104.7, 93.9, 82.1 ns
+     - 91.6, 91.5, 76.4 ns
+     - 113.2, 89.3, 86.6 ns
+     - model bench
+   * - Spread of the equivalent trip over 0.6 to 2.2 V; its bow
+     - 1.77 mV; 0.04 mV
+     - 1.18 mV; 0.58 mV
+     - 2.08 mV; -0.83 mV
+     - model bench
+   * - Code error of columns at k = 102, 512 and 921, signed worst
+     - +0.09 LSB
+     - +0.31 LSB
+     - -0.46 LSB
+     - trips bench
+   * - Power of one column, armed before its trip
+     - 68.0 uW
+     - COLUMN_ARMED_SLOW
+     - COLUMN_ARMED_FAST
+     - trips bench
+   * - Power of one column after its trip
+     - 76.1 uW
+     - COLUMN_TRIPPED_SLOW
+     - COLUMN_TRIPPED_FAST
+     - trips bench
+
+A column stays armed after its trip until the captures close at count 1103. The power row of section 4 takes the
+90% column over the first conversion from power-up, in which the ramp does not reach that column's input, so the
+row holds the armed column only; after a trip the column draws 8 uW more at tt for the rest of the ramp, under 1%
+of the row's 1 mW limit.
+
+The ramp line's load, from ``make linecap`` at tt over RAMP levels of 0.62 to 2.18 V with every comparator armed: one
+drawn comparator loads the line with 30 to 94 fF, the most at 2.18 V, 20 mV below its INN, where its input pair is near
+balance. Of that, 18.1 fF is the wiring of its INP net in the extracted netlist: 4.39 fF to the PMOS pair's sources,
+1.27 fF to the NMOS pair's, 1.71 fF to the NMOS drains and VDD and 10.69 fF to the rest. The Metal5 rail adds
+2.64 Ohm a column. The column load (``cells/colload.spice``) repeats that wiring for each of the 61 columns that it
+stands for. The whole line, with the column load, the start and calibration comparators and three live columns,
+takes 2.39 to 4.46 pF, of which at most 528 fF is to VDD.

@@ -248,6 +248,23 @@ Each failure below was met in block or bench simulations at the typical corner u
        deck printed v(vdd) = 3.3 V). The whole-circuit bench already restated the corner's supplies at the end.
      - ``bench/model.py`` restates the corner's parameters at the end of every deck, as the sign-off's own
        decks do.
+   * - With the drawn comparator the supply error at 10 MHz, a stretch row already missed, rose from 2.51, 2.26
+       and 2.76 to 3.34, 3.05 and 3.57 mV p-p at tt, slow and fast, and at 1 MHz from 0.170, 0.151 and 0.196 to
+       0.209, 0.208 and 0.243 mV p-p, still within its 0.8 mV p-p (sign-off run of the commit "Nodesets saved
+       again from the extracted comparator's nodes; power bench prints the 90% column's power armed and after its
+       trip; linecap puts drawn comparators on the line and prints one's whole load; snapshots of the reworked
+       comparator")
+     - Copies of that run's supply deck at tt and 10 MHz with one change each: the column load's wiring from INP
+       to the NMOS pair's drains and VDD (1.71 fF a column, mostly to na, whose load resistor hangs from VDD)
+       moved to VSS gave 2.75 mV p-p; its wiring to the PMOS pair's sources (4.39 fF) moved to VSS gave 3.26;
+       the landed design's estimated line (6 fF a column to VSS, 3.2 Ohm) with the five drawn comparators on the
+       line gave 2.79. So about 0.6 mV p-p of the rise comes from the INP wiring to na, nb and VDD in the 61
+       columns, and about 0.3 from the five drawn comparators themselves.
+     - Not fixed in this version, since the row misses its limit either way and holds out_of_reach with three
+       recorded attempts. The remedy lies in the comparator's layout: the INP wiring kept apart from na and nb, or
+       shielded from them by a VSS track, as the latch nodes are kept apart now; where in the cell the two couple
+       was not traced.
+       ``signoff/pending`` keeps the row with these figures.
 
 2 Layout failures and fixes
 ---------------------------

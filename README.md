@@ -26,11 +26,13 @@ rejected and counted, and the code and the search step are held. The datasheet i
 
 ## 1 Results
 
-The table below is the summary of the datasheet (`doc/datasheet.rst`, section 4). Every figure comes from the
-`signoff run` of `.ci/run` on a clean clone of the commit "Model bench: the corner's supplies restated at the end of
-every deck, so its block runs at slow and fast take their own supplies", which ended in SIGNOFF PASS for
-`signoff/ashslope.toml` and `signoff/ramp_core.toml`, with every planted fault caught. Every bench that holds the ramp
-core simulates its extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose
+The table below is the summary of the datasheet (`doc/datasheet.rst`, sections 4 and 11). Every figure comes from
+`signoff run` of `signoff/ashslope.toml`, `signoff/comparator.toml` and `signoff/ramp_core.toml` on the commit
+"Nodesets saved again from the extracted comparator's nodes; power bench prints the 90% column's power armed and after
+its trip; linecap puts drawn comparators on the line and prints one's whole load; snapshots of the reworked
+comparator", which ended in SIGNOFF PASS for all three, with every planted fault caught; the column's power comes from
+the trips bench of the next commit at tt. Every bench that holds the ramp core or a comparator simulates its extracted
+netlist. The whole circuit holds the code on which the loop locks, the smallest whose
 calibration count is at most the window's top, and its last run shows the code below it above the top. Rows not met are
 listed in `signoff/pending`.
 
@@ -38,23 +40,26 @@ listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB | whole circuit |
 | columns converted, range columns read | 3, 3 | 3, 3 | 3, 3 | 3, 3 | whole circuit |
-| lock code; count there and one code below, half counts | 237; 2048, 2050 | 435; 2049, 2051 | 55; 2048, 2051 | window 2047 to 2049 | whole circuit |
+| lock code; count there and one code below, half counts | 236; 2049, 2052 | 435; 2049, 2051 | 55; 2049, 2051 | window 2047 to 2049 | whole circuit |
 | attempts of any run, spurious records | 1, 0 | 1, 0 | 1, 0 | 1, 0 | whole circuit |
-| ramp deviation | 0.252 mV | 0.263 mV | 0.149 mV | at most 1.56 mV | ramp |
-| supply error, 1 MHz | 0.170 mV p-p | 0.151 mV p-p | 0.196 mV p-p | at most 0.8 mV p-p | supply |
-| supply error, 10 MHz (stretch) | 2.51 mV p-p | 2.26 mV p-p | 2.76 mV p-p | at most 0.8 mV p-p | supply |
-| input-referred noise, .noise estimate (stretch) | 0.217 mV rms | 0.203 mV rms | 0.241 mV rms | at most 0.8 mV rms | noise |
-| phase margin: OTA, V-to-I, reference buffer | 65.1, 100.7, 73.7 deg | 64.5, 110.1, 82.5 deg | 62.9, 92.6, 64.2 deg | at least 55 deg | stability |
-| power, generator and one column | 0.819 mW | | | at most 1.0 mW | power |
+| ramp deviation | 0.311 mV | 0.294 mV | 0.254 mV | at most 1.56 mV | ramp |
+| supply error, 1 MHz | 0.209 mV p-p | 0.208 mV p-p | 0.243 mV p-p | at most 0.8 mV p-p | supply |
+| supply error, 10 MHz (stretch) | 3.34 mV p-p | 3.05 mV p-p | 3.57 mV p-p | at most 0.8 mV p-p | supply |
+| input-referred noise, .noise estimate (stretch) | 0.201 mV rms | 0.260 mV rms | 0.240 mV rms | at most 0.8 mV rms | noise |
+| phase margin: OTA, V-to-I, reference buffer | 68.0, 100.7, 73.7 deg | 67.8, 110.1, 82.5 deg | 65.9, 92.6, 64.2 deg | at least 55 deg | stability |
+| power, generator and one column | 0.820 mW | | | at most 1.0 mW | power |
 | DAC DNL, 30 mismatch samples | -0.153 to +0.338 step | | | within 0.5 step | dac |
-| comparator offset; calibration less start trip, sigma of 30 samples | 1.37 mV; 3.87 mV | | | reported | offset |
-| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.47 LSB | -1.31 LSB | within 2 LSB | model |
-| model against transistors, rise to count 1023 at the lock code | +0.017% | +0.017% | -0.000% | within 0.2% | model |
-| conversions to lock from power-up; from code 0, 511 | 10; 11, 9 | 9; 10, 11 | 9; 9, 10 | at most 12 | model |
-| DNL, INL over 1024 codes | +0.032, +0.191 LSB | +0.032, -0.169 LSB | +0.032, +0.376 LSB | reported | model |
+| comparator offset; calibration less start trip, sigma of 30 samples | 1.30 mV; 3.20 mV | | | reported | offset, extracted comparator |
+| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.41 LSB | -1.09 LSB | within 2 LSB | model |
+| model against transistors, rise to count 1023, worst over the lock codes | +0.001% | -0.004% | -0.017% | within 0.2% | model |
+| conversions to lock from power-up; from code 0, 511 | 10; 8, 9 | 9; 10, 7 | 9; 10, 11 | at most 12 | model |
+| DNL, INL over 1024 codes | -0.032, +0.187 LSB | -0.031, -0.252 LSB | +0.031, +0.530 LSB | reported | model |
 | logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic |
 | setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
 | drawn ramp core | 90401 um2 | | | reported | layout |
+| column comparator, 30 um pitch: code error of k = 102, 512, 921 | +0.09 LSB | +0.31 LSB | -0.46 LSB | within 2 LSB | trips, extracted |
+| column power, armed; after its trip | 68.0 uW; 76.1 uW | | | reported | trips, extracted |
+| drawn comparator, 30 x 220.95 um; row of three | 6628.5 um2; 19885.5 um2 | | | height at most 250 um | layout |
 
 The logic's phase cases in Icarus (`tb/ashslope_ctrl_tb.sv`, `phases_typical`, `phases_slow`, `phases_fast`) move the
 comparator delay across the clock period and let the passives drift across the window. Over the conversions whose
@@ -77,7 +82,9 @@ The crossings of the specification's ranges, the model at the two ends of the DA
 completed at its first attempt with no spurious record. Under mismatch at tt the whole circuit's code error spread
 from -3 to +5 LSB with column offsets uncorrected, three of ten samples needed a second ngspice attempt, and the
 model's full-scale error spread from -5.0 to +4.6 LSB over the offset bench's 30 samples, which is listed in
-`signoff/pending`.
+`signoff/pending`. Those runs predate the drawn comparator and took the comparators from their schematic; `make
+crossings` was not run again. On the drawn comparator the offset bench's 30 samples at tt spread the calibration less
+start trip by 3.20 mV sigma (2.05 LSB) against 3.87 mV on the schematic (`doc/datasheet.rst`, section 8).
 
 
 ## 2 Use
