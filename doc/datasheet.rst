@@ -697,19 +697,21 @@ nominal slope behind the OTA's source resistance and the line of 61 columns.
      - trips bench
    * - Power of one column, armed before its trip
      - 68.0 uW
-     - COLUMN_ARMED_SLOW
-     - COLUMN_ARMED_FAST
+     - 62.7 uW
+     - 80.0 uW
      - trips bench
    * - Power of one column after its trip
      - 76.1 uW
-     - COLUMN_TRIPPED_SLOW
-     - COLUMN_TRIPPED_FAST
+     - 59.7 uW
+     - 103.4 uW
      - trips bench
 
 A column stays armed after its trip until the captures close at count 1103. The power row of section 4 takes the
 90% column over the first conversion from power-up, in which the ramp does not reach that column's input, so the
 row holds the armed column only; after a trip the column draws 8 uW more at tt for the rest of the ramp, under 1%
-of the row's 1 mW limit.
+of the row's 1 mW limit, which holds at tt only (23 uW more at fast, 3 uW less at slow). The column's power comes
+from ``signoff sim signoff/comparator.toml trips``, at tt on the commit that added it to the bench and at slow and fast
+on a later commit with the same bench and cells.
 
 The ramp line's load, from ``make linecap`` at tt over RAMP levels of 0.62 to 2.18 V with every comparator armed: one
 drawn comparator loads the line with 30 to 94 fF, the most at 2.18 V, 20 mV below its INN, where its input pair is near
