@@ -90,13 +90,11 @@ top: cosim build/tt/header.spice build/tt/cells.spice
 	SPICE_USERINIT_DIR=$(CURDIR)/bench SIGNOFF_HEADER=build/tt/header.spice SIGNOFF_NETLIST=build/tt/cells.spice \
 	  SIGNOFF_DIR=build/tt/top $(PYTHON) bench/top.py --calibrate
 
-# Nodeset files of the stability and noise benches, from the first op of their sign-off runs at each corner
+# Nodeset files of the noise bench, from the first op of its sign-off runs at each corner
 NODESET_RUN = build/nodesets
 nodesets: layout
-	signoff sim signoff/ashslope.toml stability noise --corner tt,slow,fast -j 3 --out $(NODESET_RUN)
+	signoff sim signoff/ashslope.toml noise --corner tt,slow,fast -j 3 --out $(NODESET_RUN)
 	for corner in tt slow fast; do \
-	  $(PYTHON) bench/nodesets.py $(NODESET_RUN)/spec/stability/$$corner/op_all.txt \
-	    bench/stability_nodesets_$$corner.sp --deck stability.sp --skip '^(xdac\.|b[0-8]$$)' || exit 1; \
 	  $(PYTHON) bench/nodesets.py $(NODESET_RUN)/spec/noise/$$corner/op_all.txt \
 	    bench/noise_nodesets_$$corner.sp --deck noise.sp || exit 1; \
 	done

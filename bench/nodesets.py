@@ -7,16 +7,18 @@ op), the way a designer saves an operating point and reads it back as nodesets.
 
 usage: python3 bench/nodesets.py OP_ALL TARGET --deck DECK [--skip REGEX]
 
-make nodesets runs the stability and noise benches at each corner through signoff sim, with the extracted core
+make nodesets runs the noise bench at each corner through signoff sim, with the extracted core
 that the sign-off uses, and writes bench/<deck>_nodesets_<corner>.sp from each run; the deck picks the file of its
 corner by the supply voltage. Nodes inside devices and the kit's resistors, branch currents, nodes that the deck
 sets itself and nodes that REGEX matches are left out: the skipped ones are those whose voltage the deck changes
 between its analyses, such as the level shifters of the DAC, whose latches flip with the code and would be sent
 the wrong way by a nodeset of another code.
 
-A nodeset only starts the Newton iteration; the operating point is the same solution without it. Without these,
-each operating point of the stability and noise benches failed 100 Newton iterations from the default start and
-fell back on gmin stepping, about 1600 iterations an op."""
+A nodeset only starts the Newton iteration. Where the circuit has one DC solution the operating point is the same
+without it, but a latch that holds either state at DC keeps the state of the op that the nodesets came from.
+Without these, each operating point of the noise bench failed 100 Newton iterations from the default start and fell
+back on gmin stepping, about 1600 iterations an op. ngspice's cost of a nodeset grows with the circuit's node count,
+so a deck with many ops and many nodes may do better without them (the stability bench)."""
 
 import argparse
 import re

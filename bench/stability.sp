@@ -71,29 +71,36 @@ XCOL2    vdd vddl 0 ramp_far in en t2 vbias comparator
 * corner nearly every op fell back on gmin stepping. In a run of this deck at slow for code 255 alone,
 * rshunt of 1e13 (0.1 pS a node) cut the CPU time from 151 to 47 s, and dropping the sweep's own op to 38 s,
 * with the same phase margins to six digits.
-.options rshunt=1e13 itl1=400
-* Each ac analysis solves its own operating point. From the default start each one failed 100 Newton
-* iterations and fell back on gmin stepping, about 1600 iterations, even at tt; the level shifters of the
-* DAC then decide the state of its switches. The nodesets, saved from this deck's operating point at the corner,
-* start every node but the DAC's at its solution, and each ac's op converges directly in about 50 iterations
-* at tt. At slow (-40 C) an op still takes about 141 iterations from its own nodesets, more than the default
-* limit of 100 (itl1), and with that limit it fell back on gmin stepping (1664 iterations).
-* Each corner has its own file, picked by the supply.
-.if (vdd < 3.1)
-.include stability_nodesets_slow.sp
-.elseif (vdd > 3.5)
-.include stability_nodesets_fast.sp
-.else
-.include stability_nodesets_tt.sp
-.endif
+* From ngspice's default start an op fails its Newton iterations and falls back on gmin stepping, so each op
+* goes to gmin stepping at once (noopiter), in steps of 100 (gminfactor): at slow one op then takes about 1100
+* iterations and 3 s of load time. Nodesets saved from an op, the earlier way, took 141 iterations at slow, but
+* ngspice's cost of a nodeset grows with the circuit's node count: with the extracted comparators, 937 nodesets
+* and about 8900 nodes, one op took 46 s of load time.
+.options rshunt=1e13 itl1=400 noopiter gminfactor=100
+
+* Comparator states
+* Each comparator is armed with the ramp held in reset below its INN, so its set-reset latch is clear, as after
+* arming in a conversion. That latch holds either state at DC, and an op from the default start left it set in
+* some comparators, which changes their input stage's bias. q and qb of every comparator are therefore held at
+* the clear state through 1 kOhm. The latch sits on its rails there and the holds carry under 5 pA at the
+* solution; in the ac analyses they sit on logic nodes that no loop passes through.
+VHQ      hold_q    0  0
+VHQB     hold_qb   0  {vdd}
+RHQS     xstart.q  hold_q   1k
+RHQBS    xstart.qb hold_qb  1k
+RHQC     xcal.q    hold_q   1k
+RHQBC    xcal.qb   hold_qb  1k
+RHQ0     xcol0.q   hold_q   1k
+RHQB0    xcol0.qb  hold_qb  1k
+RHQ1     xcol1.q   hold_q   1k
+RHQB1    xcol1.qb  hold_qb  1k
+RHQ2     xcol2.q   hold_q   1k
+RHQB2    xcol2.qb  hold_qb  1k
 
 .control
 set wr_singlescale
 set wr_vecnames
 op
-* the operating point, read by make nodesets
-set width=400
-print all > op_all.txt
 let high = v(vddl)
 set high = "$&high"
 
