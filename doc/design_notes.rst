@@ -240,6 +240,22 @@ Each failure below was met in block or bench simulations at the typical corner u
        p-p, and the comparator would need that cascode and its bias inside the headroom that a 2.2 V input leaves at
        2.97 V; 20 pF from the ramp line to ground gave 0.60 mV p-p, but the OTA then slews the line back at about 1.4
        V/us and does not finish the reset in the 0.96 us between conversions. The row stays missed.
+   * - With the comparators extracted, the stability bench took about 27 minutes of CPU at the three corners, 1034 s
+       at slow alone (``/usr/bin/time signoff sim signoff/ashslope.toml stability --corner slow -j 1``), against 76,
+       250 and 59 s with the schematic comparators
+     - Its 19 operating points started from 937 nodesets, saved from its own op. One op at slow still took 141
+       Newton iterations, but 46 s of load time against 3 s for the 1100 iterations of gmin stepping without
+       nodesets: ngspice's handling of a nodeset in each load grows with the node count, and the extracted
+       comparators and the devices' inner nodes bring the deck to about 8900 nodes. The same ops also showed that the
+       saved nodesets had left the set-reset latches of the calibration comparator and the three columns set, and
+       an op from the default start left the start comparator's set, while an armed comparator below its INN is
+       clear in a conversion.
+     - The stability bench drops its nodesets and goes to gmin stepping at once in steps of 100 (``noopiter``,
+       ``gminfactor=100``), and holds q and qb of every comparator at the clear state through 1 kOhm, which carry
+       under 5 pA at the solution. At tt, slow and fast it then took 215, 224 and 187 s of one core with the phase
+       margins unchanged to four digits or better (68.0373, 100.742 and 73.674 deg at tt), since the latch state
+       does not enter the loops. The noise bench's nodesets, saved the same way, set all five latches too; its
+       ops are few and fast (about 15 s a corner), and its latch states were not changed (``signoff/pending``).
    * - The model bench's block runs at slow and fast ran at 3.3 V and 1.2 V, the supplies of tt
      - ngspice keeps the last definition of a parameter. The bench files that the model bench builds its decks
        from (``dac_sweep.sp``, ``model_gain.sp``, ``offset_levels.sp``, ``ramp_circuit.sp``) set vdd and vddl
