@@ -157,11 +157,7 @@ its VGS exceeds the rating by 10%. The datasheet gives no figure for life at tha
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from ``signoff run signoff/ashslope.toml`` and ``signoff run signoff/comparator.toml`` on
-the commit "Nodesets saved again from the extracted comparator's nodes; power bench prints the 90% column's power
-armed and after its trip; linecap puts drawn comparators on the line and prints one's whole load; snapshots of the
-reworked comparator", which ended in SIGNOFF PASS for the three configurations; the column's power comes from
-``signoff sim signoff/comparator.toml trips`` on the next commit, which added it to the trips bench. In every bench
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Whole-circuit bench: a time-out of 60 minutes, since at slow it may need two held-code runs, which took more than 30 minutes when two CI runs shared the cores", which ended in SIGNOFF PASS for the three configurations. In every bench
 that holds the ramp core or a comparator, those are simulated from their extracted netlists, and the other blocks
 (bias, reference buffer, DAC, level shifters of the DAC, column load) from their schematics; the column load's
 wiring per column comes from the extracted comparator. signoff's own table calls a row "met on the schematic" while
@@ -710,8 +706,7 @@ A column stays armed after its trip until the captures close at count 1103. The 
 90% column over the first conversion from power-up, in which the ramp does not reach that column's input, so the
 row holds the armed column only; after a trip the column draws 8 uW more at tt for the rest of the ramp, under 1%
 of the row's 1 mW limit, which holds at tt only (23 uW more at fast, 3 uW less at slow). The column's power comes
-from ``signoff sim signoff/comparator.toml trips``, at tt on the commit that added it to the bench and at slow and fast
-on a later commit with the same bench and cells.
+from the trips bench in the run of section 4.
 
 The ramp line's load, from ``make linecap`` at tt over RAMP levels of 0.62 to 2.18 V with every comparator armed: one
 drawn comparator loads the line with 30 to 94 fF, the most at 2.18 V, 20 mV below its INN, where its input pair is near

@@ -256,6 +256,18 @@ Each failure below was met in block or bench simulations at the typical corner u
        margins unchanged to four digits or better (68.0373, 100.742 and 73.674 deg at tt), since the latch state
        does not enter the loops. The noise bench's nodesets, saved the same way, set all five latches too; its
        ops are few and fast (about 15 s a corner), and its latch states were not changed (``signoff/pending``).
+   * - A clean-clone ``.ci/run`` of the commit "Pending: the supply row at 10 MHz listed under the row's own name as a
+       note of the project's, since signoff fails a NAME:spec:ROW row under a stretch row, which gates nothing",
+       run beside a clean-clone run of the landed head on the same 8 cores, failed: the whole circuit at slow had
+       not finished after its 30-minute time-out, and five rows had no value there
+     - At slow the first estimate from the generator's ramp landed on code 436, one above the lock code 435, so
+       the search needed a second held-code run (2049 half counts at 435, 2051 at 434). With the extracted
+       comparators a whole-circuit run costs about 1.5 times as much as with their schematic, and the two runs
+       took 16 minutes of one core in a sign-off run alone; with the two CI runs sharing the cores they took more
+       than 30.
+     - The whole-circuit bench's time-out is 60 minutes, which leaves room for a machine at half this one's speed.
+       The search itself is unchanged: it holds the loop's lock code by its rule, and a second run is what that
+       rule costs when the estimate is one code high.
    * - The model bench's block runs at slow and fast ran at 3.3 V and 1.2 V, the supplies of tt
      - ngspice keeps the last definition of a parameter. The bench files that the model bench builds its decks
        from (``dac_sweep.sp``, ``model_gain.sp``, ``offset_levels.sp``, ``ramp_circuit.sp``) set vdd and vddl

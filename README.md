@@ -27,12 +27,9 @@ rejected and counted, and the code and the search step are held. The datasheet i
 ## 1 Results
 
 The table below is the summary of the datasheet (`doc/datasheet.rst`, sections 4 and 11). Every figure comes from
-`signoff run` of `signoff/ashslope.toml`, `signoff/comparator.toml` and `signoff/ramp_core.toml` on the commit
-"Nodesets saved again from the extracted comparator's nodes; power bench prints the 90% column's power armed and after
-its trip; linecap puts drawn comparators on the line and prints one's whole load; snapshots of the reworked
-comparator", which ended in SIGNOFF PASS for all three, with every planted fault caught; the column's power comes from
-the trips bench of the next commit at tt. Every bench that holds the ramp core or a comparator simulates its extracted
-netlist. The whole circuit holds the code on which the loop locks, the smallest whose
+the `signoff run` of `.ci/run` on a clean clone of the commit "Whole-circuit bench: a time-out of 60 minutes, since at slow it may need two held-code runs, which took more than 30 minutes when two CI runs shared the cores", which
+ended in SIGNOFF PASS for `signoff/ashslope.toml`, `signoff/comparator.toml` and `signoff/ramp_core.toml`, with every
+planted fault caught. Every bench that holds the ramp core or a comparator simulates its extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose
 calibration count is at most the window's top, and its last run shows the code below it above the top. Rows not met are
 listed in `signoff/pending`.
 
