@@ -100,8 +100,8 @@ RHQB2    xcol2.qb  hold_qb  1k
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let high = v(vddl)
+* the logic level, read from its source, since every op of the sweep is one that an ac analysis makes
+let high = @vddl[dc]
 set high = "$&high"
 
 * ---------------------------------------------------------------

@@ -254,7 +254,8 @@ Each failure below was met in block or bench simulations at the typical corner u
        ``gminfactor=100``), and holds q and qb of every comparator at the clear state through 1 kOhm, which carry
        under 5 pA at the solution. At tt, slow and fast it then took 215, 224 and 187 s of one core with the phase
        margins unchanged to four digits or better (68.0373, 100.742 and 73.674 deg at tt), since the latch state
-       does not enter the loops. The noise bench's nodesets, saved the same way, set all five latches too; its
+       does not enter the loops. Its first op, kept only to read the logic level and print the nodesets, went too: the
+       level is read from its source, and at tt the bench then took 184 s with the same margins. The noise bench's nodesets, saved the same way, set all five latches too; its
        ops are few and fast (about 15 s a corner), and its latch states were not changed (``signoff/pending``).
    * - A clean-clone ``.ci/run`` of the commit "Pending: the supply row at 10 MHz listed under the row's own name as a
        note of the project's, since signoff fails a NAME:spec:ROW row under a stretch row, which gates nothing",
