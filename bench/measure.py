@@ -120,13 +120,6 @@ def sample_counts(time, values, start, first, last):
     return numpy.interp(when, time, values)
 
 
-def line_deviation(values):
-    """Largest distance of the samples from their least-squares line, in the samples' unit."""
-    k = numpy.arange(values.size)
-    slope, offset = numpy.polyfit(k, values, 1)
-    return float(numpy.max(numpy.abs(values - (slope * k + offset))))
-
-
 def crossing_time(time, values, level, after=0.0):
     """Time of the first rising crossing of level at or after the given time."""
     rising = numpy.nonzero((time[:-1] >= after) & (values[:-1] < level) & (values[1:] >= level))[0]
@@ -138,12 +131,19 @@ def crossing_time(time, values, level, after=0.0):
 
 def ramp_deviation_mv(time, ramp, reset, vrefl=VREFL):
     """Deviation over 10 to 90% of full scale. The integrator resets below VREFL, so the counts of the window run
-    from the ramp's own crossing of VREFL after the release."""
+    from the ramp's own crossing of VREFL after the release. The line is fitted to the ramp at the counts, and the
+    deviation is the largest of every point in the window, since a column compares the ramp between the counts
+    too."""
     start = crossing_time(time, ramp, vrefl, after=count_zero(time, reset))
     samples = sample_counts(time, ramp, start, FIT_FIRST, FIT_LAST)
     if samples[-1] - samples[0] < 0.5 * (FIT_LAST - FIT_FIRST) * LSB:
         raise MeasureError("the ramp does not rise over the fitted counts")
-    return 1e3 * line_deviation(samples)
+    counts = numpy.arange(FIT_FIRST, FIT_LAST + 1)
+    slope, offset = numpy.polyfit(counts, samples, 1)
+    inside = (time > start + FIT_FIRST * CLOCK_PERIOD) & (time < start + FIT_LAST * CLOCK_PERIOD)
+    between = (time[inside] - start) / CLOCK_PERIOD
+    residuals = numpy.concatenate((samples - (slope * counts + offset), ramp[inside] - (slope * between + offset)))
+    return 1e3 * float(numpy.max(numpy.abs(residuals)))
 
 
 def ramp_difference_mvpp(clean, ripple):
@@ -205,8 +205,27 @@ def command_dnl(path):
     return {"dnl_worst_step": dnl_worst_step(volts), "inl_worst_step": inl_worst_step(volts)}
 
 
-def command_ramp(path):
-    return {"deviation_mv": ramp_deviation_mv(*_ramp_run(path))}
+RAMP_NODES = (("ramp", "v(ramp)"), ("far", "v(ramp_far)"))
+
+
+def command_ramp(*paths):
+    """The worst deviation over the runs and over RAMP and the line's far end, where a run holds both. With more
+    than one run, each run's worst is printed as deviation_NAME_mv too, NAME being its file's stem."""
+    if not paths:
+        raise MeasureError("ramp takes at least one file")
+    found = {}
+    for path in paths:
+        table = read_table(path)
+        time, reset = column(table, "time"), column(table, "rst", "v(rst)")
+        nodes = [names for names in RAMP_NODES if any(name in table for name in names)]
+        if not nodes:
+            raise MeasureError(f"{path}: no column {' or '.join(name for names in RAMP_NODES for name in names)}")
+        worst = max(ramp_deviation_mv(time, column(table, *names), reset) for names in nodes)
+        found[Path(path).stem] = worst
+    figures = {"deviation_mv": max(found.values())}
+    if len(paths) > 1:
+        figures.update({f"deviation_{stem}_mv": worst for stem, worst in found.items()})
+    return figures
 
 
 def command_supply(clean, ripple):

@@ -314,7 +314,8 @@ wrdata {name}.dat ramp rst start cal
 def transistor_ramp(folder, code, name, length=22.08e-6):
     """One ramp of the generator with its full column load at a held code, released 2 us after power-up, for
     the given time: time, ramp, reset and the two trips."""
-    body = (ROOT / "bench/ramp_circuit.sp").read_text().replace("$ROOT", str(ROOT))
+    body = "".join((ROOT / "bench" / part).read_text() for part in ("ramp_circuit.sp", "columns_armed.sp"))
+    body = body.replace("$ROOT", str(ROOT))
     control = (f".param code={code} supply_run=0 ramp_length={length:.6g}\n"
                + RAMP_CONTROL.format(stop=f"{2e-6 + length + 0.4e-6:.6g}", name=name))
     ngspice(folder, name, deck(f"ramp at code {code}", None, body + control))

@@ -17,8 +17,10 @@
 .include ../cells/lshift_dn.spice
 .include ../cells/colload.spice
 .include ramp_circuit.sp
+.include column_enable.sp
 
-.param supply_run=0
+* The logic arms the columns 16 counts before the release, at count 1136 of the conversion before.
+.param supply_run=0 arm_lead=320n
 .include ramp_trim.sp
 
 .end

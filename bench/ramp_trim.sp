@@ -6,8 +6,13 @@
 * the slope from the ramp itself, needs only the ramp's first 14 us, and gives the code that should be the
 * smallest. The code below it is run first, to show it above the window's top, and then the code itself, so
 * that the last run is at the held code. A miss in either direction moves both by one. VFLAG carries the
-* deck's supply_run and VFREQ its ripple frequency into the control block. Every vector that the loop changes
-* is made before the first run, so that it lives outside the runs' plots.
+* deck's supply_run, VFREQ its ripple frequency and VSTEP the measured ramps' step limit into the control block.
+* Every vector that the loop changes is made before the first run, so that it lives outside the runs' plots.
+*
+* Measured ramps
+* A ramp deck then runs the held code twice more, with the columns at 10, 50 and 90% of full scale and with all
+* three at 50%, where their power-downs after capture coincide. Only these runs lower the columns' enables after
+* capture (enables_held = 0), and each keeps RAMP and the line's far end.
 *
 * Time steps
 * Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
@@ -18,11 +23,13 @@
 * of the ripple period, but not below 10 ns (ten steps a period at 10 MHz). Its clean run is the last pass,
 * with 40 ns steps: both ramps are sampled at the same counts, and the 3.5 uV by which 10 and 40 ns steps
 * differ is under 0.1% of the supply error at 10 MHz.
+.param measure_step=10n enables_held=1
 VFLAG flag 0 {supply_run}
 VFREQ freq 0 {fripple}
+VSTEP step 0 {measure_step}
 
 .control
-save v(ramp_far) v(rst) v(starttrip) v(caltrip) v(flag) v(freq) v(vddl)
+save v(ramp) v(ramp_far) v(rst) v(starttrip) v(caltrip) v(flag) v(freq) v(step) v(vddl)
 let period = 20n
 let top = 2049
 let code = 240
@@ -37,6 +44,10 @@ let ran = code
 let slope = 0
 let half_counts_here = 0
 let share = 0
+let measured = 0
+let attempt = 0
+let limit = 0
+let finished = 0
 while done = 0
   let ran = code
   alterparam code = $&code
@@ -132,5 +143,42 @@ if v(flag)[0] > 0.5
   let ramp = v(ramp_far)
   let rst = v(rst)
   wrdata ripple.dat ramp rst
+else
+  alterparam enables_held = 0
+  while measured < 2
+    if measured = 1
+      alterparam vin0 = 1.40078
+      alterparam vin2 = 1.40078
+    end
+
+    * A run that stops with a timestep too small is repeated with half the step limit, twice at most.
+    let attempt = 0
+    let limit = v(step)[0]
+    let finished = 0
+    while finished = 0
+      let attempt = attempt + 1
+      reset
+      tran 10n 24.5u 0 $&limit
+      if vecmax(time) > 24.4u
+        let finished = 1
+      else
+        if attempt > 2
+          echo measured ramp $&measured did not finish in three attempts
+          quit 1
+        end
+        let limit = 0.5 * limit
+      end
+    end
+    echo measured ramp $&measured attempts $&attempt step limit $&limit
+    let ramp = v(ramp)
+    let far = v(ramp_far)
+    let rst = v(rst)
+    if measured = 0
+      wrdata spread.dat ramp far rst
+    else
+      wrdata same.dat ramp far rst
+    end
+    let measured = measured + 1
+  end
 end
 .endc

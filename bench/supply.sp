@@ -17,6 +17,7 @@
 .include ../cells/lshift_dn.spice
 .include ../cells/colload.spice
 .include ramp_circuit.sp
+.include columns_armed.sp
 
 .param supply_run=1
 .include ramp_trim.sp

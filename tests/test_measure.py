@@ -90,7 +90,21 @@ def test_window_counts_from_the_crossing_of_vrefl():
     time, ramp, reset = ramp_run()
     bent = ramp - numpy.clip(ramp - 2.03, 0, 2e-3)
     assert measure.ramp_deviation_mv(time, bent, reset) > 0.5
-    assert measure.line_deviation(measure.sample_counts(time, bent, 2e-6, measure.FIT_FIRST, measure.FIT_LAST)) < 1e-6
+    from_release = measure.sample_counts(time, bent, 2e-6, measure.FIT_FIRST, measure.FIT_LAST)
+    counts = numpy.arange(from_release.size)
+    assert numpy.max(numpy.abs(from_release - numpy.polyval(numpy.polyfit(counts, from_release, 1), counts))) < 1e-6
+
+
+def test_spike_between_counts_is_caught():
+    # A 2 mV spike 4 ns wide half-way between two counts, which no count sample sees.
+    time, ramp, reset = ramp_run()
+    crossing = 2e-6 + (measure.VREFL - 0.56) / LSB * PERIOD
+    centre = crossing + 500.5 * PERIOD
+    spiked = ramp + 2e-3 * numpy.clip(1 - numpy.abs(time - centre) / 2e-9, 0, None)
+    assert numpy.max(numpy.abs(measure.sample_counts(time, spiked - ramp, crossing, measure.FIT_FIRST,
+                                                     measure.FIT_LAST))) < 1e-9
+    assert measure.ramp_deviation_mv(time, spiked, reset) == pytest.approx(2.0, rel=0.02)
+    assert measure.ramp_deviation_mv(time, ramp - (spiked - ramp), reset) == pytest.approx(2.0, rel=0.02)
 
 
 def test_ramp_that_never_reaches_vrefl_fails():
@@ -222,3 +236,33 @@ def test_ramp_command_prints_its_figure(tmp_path):
     done = run_cli("ramp", "ramp.dat", folder=tmp_path)
     assert done.returncode == 0
     assert float(done.stdout.split("=")[1]) == pytest.approx(1.0, rel=0.02)
+
+
+@pytest.mark.parametrize("bumps", [(0.4, 1.0), (1.0, 0.4)])
+def test_ramp_command_takes_the_worst_run_in_either_order(tmp_path, bumps):
+    for name, bump in zip(("spread", "same"), bumps):
+        time, ramp, reset = ramp_run(bump_mv=bump)
+        write(tmp_path / f"{name}.dat", ["time", "ramp", "rst"], time, ramp, reset)
+    done = run_cli("ramp", "spread.dat", "same.dat", folder=tmp_path)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["deviation_mv"]) == pytest.approx(1.0, rel=0.02)
+    assert float(figures["deviation_spread_mv"]) == pytest.approx(bumps[0], rel=0.02)
+    assert float(figures["deviation_same_mv"]) == pytest.approx(bumps[1], rel=0.02)
+
+
+@pytest.mark.parametrize("bumps", [(0.3, 0.8), (0.8, 0.3)])
+def test_ramp_command_takes_the_worse_end_of_the_line_in_either_order(tmp_path, bumps):
+    time, near, reset = ramp_run(bump_mv=bumps[0])
+    far = ramp_run(bump_mv=bumps[1])[1]
+    write(tmp_path / "spread.dat", ["time", "ramp", "far", "rst"], time, near, far, reset)
+    done = run_cli("ramp", "spread.dat", folder=tmp_path)
+    assert done.returncode == 0
+    assert float(done.stdout.split("=")[1]) == pytest.approx(0.8, rel=0.02)
+
+
+def test_ramp_command_without_a_ramp_column_fails(tmp_path):
+    time, ramp, reset = ramp_run()
+    write(tmp_path / "spread.dat", ["time", "vout", "rst"], time, ramp, reset)
+    done = run_cli("ramp", "spread.dat", folder=tmp_path)
+    assert done.returncode != 0 and "=" not in done.stdout
