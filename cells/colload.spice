@@ -9,10 +9,10 @@
 * the PMOS and NMOS pairs' sources, the supply side (na, nb and VDD) and the rest. make linecap prints
 * these from the extracted comparator (bench/linecap_split.py) beside the values below.
 .param line_rail_ohm = 2.64
-.param line_to_sp    = 4.39f
-.param line_to_sn    = 1.27f
+.param line_to_sp    = 4.12f
+.param line_to_sn    = 1.26f
 .param line_to_vdd   = 1.71f
-.param line_to_vss   = 10.69f
+.param line_to_vss   = 10.72f
 
 .subckt colload VDD VSS NEAR FAR VBIAS
 

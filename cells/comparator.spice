@@ -9,11 +9,20 @@ XUP VDD VDDL VSS EN enh enb lshift_up
 * ---------------------------------------------------------------
 * bias gate switching
 * ---------------------------------------------------------------
-* The tail gates are isolated from VBIAS and then discharged by a current of about 30 nA, so the
-* preamplifier fades out over about a microsecond and its charge reaches the ramp slowly.
-XMB1 VBIAS enh  gb   VSS sg13_hv_nmos w=1u   l=0.6u  $ series switch, VGS reaches VDD
-XMB2 gb    enb  fade VSS sg13_hv_nmos w=0.5u l=0.6u  $ discharge switch
-XMB3 fade  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 1/160 of a unit, sets fade time
+* When EN falls the tail gates are isolated from VBIAS and discharged by about 2 nA, so the preamplifier
+* fades out over a few microseconds and its charge reaches the ramp slowly. The dummy, driven by ready once
+* the switch is open, takes back the charge that the switch leaves on gb, which would otherwise cut the tails
+* by a step at once.
+XMB1 VBIAS enh  gb   VSS sg13_hv_nmos w=0.6u l=0.6u  $ series switch, VGS reaches VDD
+XMBD gb    ready gb  VSS sg13_hv_nmos w=0.3u l=0.6u  $ charge of XMB1 at its turn-off, VGS reaches VDD
+
+* fade sink, a twentieth of 30 nA
+XMB3 fp    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 1/160 of a unit
+XMB4 fp    fp   VDD  VDD sg13_hv_pmos w=3u   l=2u    $ diode
+XMB5 fg    fp   VDD  VDD sg13_hv_pmos w=0.3u l=4u    $ 1/20 of the diode
+XMB6 fg    fg   VSS  VSS sg13_hv_nmos w=1u   l=2u    $ diode
+XMB7 gb    fg   fade VSS sg13_hv_nmos w=1u   l=2u    $ sets the fade time
+XMB2 fade  enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ discharge switch, VGS reaches VDD
 
 * PMOS mirror reference
 XMR1 gpm   gb   VSS  VSS sg13_hv_nmos w=1u   l=2u    $ quarter unit, 1.25 uA
@@ -24,23 +33,15 @@ XMR2 gpm   gpm  VDD  VDD sg13_hv_pmos w=2u   l=2u    $ diode
 * ---------------------------------------------------------------
 * A disabled comparator would otherwise leave its tail, mirror, fold and latch nodes to leakage, and the
 * solver then lost its step at later trips and power-downs elsewhere on the line. The sinks stay connected,
-* so that no switch moves their drains and kicks VBIAS. Each takes about 30 nA, at most 6% of a branch, and
-* keeps the sources of the pairs and the latch following their gates. The PMOS tails are cut by a clamp
-* that follows soft, which falls at about 1.2 V/us once EN is low, so it acts after the fade.
-XMF1 soft  enb  VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ holds soft high while enabled, VGS reaches VDD
-XMF2 soft  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ about 30 nA
-XMF3 VSS   soft VSS  VSS sg13_hv_nmos w=2u   l=2u    $ about 20 fF on soft
-XMK1 gpm   soft VDD  VDD sg13_hv_pmos w=0.5u l=0.5u  $ PMOS tails off, VGS reaches VDD
-
-* sinks
+* so that no switch moves their drains and kicks VBIAS. Each takes about 30 nA, at most 6% of a branch.
+* vref, vmid and sp have none: once the fading current fell below a sink's, the sink pulled vref and with it
+* sp down within a few hundred nanoseconds, and the gate-to-well capacitance of XMP1 carried that onto the
+* ramp line. vref and vmid are held by their diodes, and sp follows vref through the current switch.
 XMK2 sn    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK3 sl    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK9 x     VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ pair with XMK10, no offset
-XMK10 y    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u   $ holds y on its diode while x is clamped
+XMK10 y    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK4 nd    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK5 vref  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK6 vmid  VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
-XMK7 sp    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 XMK8 sq    VBIAS VSS VSS sg13_hv_nmos w=0.3u l=24u
 
 * ---------------------------------------------------------------
@@ -118,13 +119,10 @@ XMO3 o     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror of the y side
 XMO4 w     w    VSS  VSS sg13_hv_nmos w=1u   l=2u    $ mirror diode
 
 * clear while disabled
-* x is clamped high and y sits on its diode, so the latch idles in the untripped state and every arming
-* starts from it. o stays clear until the blanking ends.
-XMC1 x     enh  VDD  VDD sg13_hv_pmos w=1u   l=0.5u  $ VGS reaches VDD
+* o stays clear until the blanking ends. The latch and fold nodes are left to the fading currents: clamps
+* there stepped pa and na by tens of millivolts at once, and the input devices' gate-drain capacitance carried
+* that onto the ramp line. The latch has no hysteresis, so it follows the inputs again at every arming.
 XMC2 o     ready VSS VSS sg13_hv_nmos w=1u   l=0.6u  $ VGS reaches VDD
-XMC3 w     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC4 u     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
-XMC5 v     enb  VSS  VSS sg13_hv_nmos w=0.5u l=0.6u  $ VGS reaches VDD
 
 * set-reset latch, reset while EN is low
 * Two inverters with ratioed set and reset devices leave no series node to float.

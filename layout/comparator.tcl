@@ -11,15 +11,16 @@
 # Schematic sizes in um: total width, length and the number of equal units drawn for it. up. and dn. are the
 # level shifters.
 #                       w       l       units
-set size(XMB1)        {1       0.6     1}
+set size(XMB1)        {0.6     0.6     1}
+set size(XMBD)        {0.3     0.6     1}
 set size(XMB2)        {0.5     0.6     1}
 set size(XMB3)        {0.3     24      1}
+set size(XMB4)        {3       2       1}
+set size(XMB5)        {0.3     4       1}
+set size(XMB6)        {1       2       1}
+set size(XMB7)        {1       2       1}
 set size(XMR1)        {1       2       1}
 set size(XMR2)        {2       2       1}
-set size(XMF1)        {0.5     0.5     1}
-set size(XMF2)        {0.3     24      1}
-set size(XMF3)        {2       2       1}
-set size(XMK1)        {0.5     0.5     1}
 set size(XMW1)        {1       0.5     1}
 set size(XMW2)        {0.5     0.6     1}
 set size(XMW3)        {0.3     4       1}
@@ -48,7 +49,6 @@ set size(XMO1)        {0.25    1       1}
 set size(XMO2)        {0.25    1       1}
 set size(XMO3)        {1       2       1}
 set size(XMO4)        {1       2       1}
-set size(XMC1)        {1       0.5     1}
 set size(XMC2)        {1       0.6     1}
 set size(XMS1)        {0.5     1       1}
 set size(XMS2)        {1       0.6     1}
@@ -58,8 +58,7 @@ set size(XMS5)        {2       0.6     1}
 set size(XMS6)        {2       0.6     1}
 foreach key {XMP3 XMP4 XMP5 XMP6} {set size($key) {4 2 1}}
 foreach key {XML11 XML12 XML13 XML14} {set size($key) {1 1 1}}
-foreach key {XMC3 XMC4 XMC5} {set size($key) {0.5 0.6 1}}
-foreach key {XMK2 XMK3 XMK4 XMK5 XMK6 XMK7 XMK8 XMK9 XMK10} {set size($key) {0.3 24 1}}
+foreach key {XMK2 XMK3 XMK4 XMK8 XMK9 XMK10} {set size($key) {0.3 24 1}}
 set size(up.XM1)      {0.5     0.13    1}
 set size(up.XM2)      {1       0.13    1}
 set size(up.XM3)      {2.7     0.6     1}
@@ -116,6 +115,15 @@ set quiet_pair_pitch 1.35   ;# between two quiet tracks
 
 # Nets of the latch and output, kept apart from their neighbours
 set quiet           {x y o w}
+
+# Full-swing logic nets, and the bias, input and tail nets whose steps reach the ramp line
+# Enable edges coupled onto vref, gpm and the tail gate stepped the input pairs at every power-down, so the two
+# groups keep apart: a logic track from an analog one in a channel, and a logic spine ten columns (6 um) from
+# an analog spine of the same height.
+set logic_nets      {EN TRIP up.inb up.nodea up.nodeb dn.inb enh enb ready rsk q qb}
+set analog_nets     {INP sp sn pa na pb nb vref vmid gpm gb nd VBIAS fg fade fp}
+set apart_pitch     1.35
+set apart_columns   10
 
 # Rails
 #                       width   channel
@@ -349,7 +357,7 @@ proc plan_channels {} {
 }
 
 proc add_track {key spacing} {
-    global quiet quiet_pitch quiet_pair_pitch
+    global quiet quiet_pitch quiet_pair_pitch apart_pitch
     upvar 1 entries entries offset offset
     if {[llength $entries]} {
         set last [lindex [split [lindex $entries end-1] /] 1]
@@ -359,9 +367,17 @@ proc add_track {key spacing} {
         } elseif {$net in $quiet || $last in $quiet} {
             set spacing [expr {max($spacing, $quiet_pitch)}]
         }
+        if {[logic_beside_analog $net $last]} {
+            set spacing [expr {max($spacing, $apart_pitch)}]
+        }
         set offset [expr {$offset + $spacing}]
     }
     lappend entries $key $offset
+}
+
+proc logic_beside_analog {net other} {
+    global logic_nets analog_nets
+    return [expr {($net in $logic_nets && $other in $analog_nets) || ($net in $analog_nets && $other in $logic_nets)}]
 }
 
 # The track that a stub from side b or a of a channel lands on
@@ -797,11 +813,12 @@ proc draw_stub {net channel x y} {
     global stub_width
     set track [track_y $channel $net]
     set half [expr {$stub_width / 2}]
+    # A stub shorter than M2.d's area allows runs on past its track.
     if {$track > $y} {
         set low $y
-        set high [expr {$track + 0.15}]
+        set high [expr {max($track + 0.15, $y + 0.75)}]
     } else {
-        set low [expr {$track - 0.15}]
+        set low [expr {min($track - 0.15, $y - 0.75)}]
         set high $y
     }
     rect m2 [expr {$x - $half}] $low [expr {$x + $half}] $high
@@ -843,9 +860,9 @@ proc check_stubs {segments} {
 # Spine columns, quiet nets first and then the longest spans, each in the free column that lengthens its tracks
 # least. Spines that share a height keep a column apart, and those of quiet nets three, because the coupling
 # between neighbours at the least spacing outweighs the rest of a spine's load. The apart rule is eased only
-# where no column would be free.
+# where no column would be free, and never between a logic spine and an analog one (apart_columns).
 proc plan_spines {spans} {
-    global spine_x spine_pitch spine_first pitch quiet
+    global spine_x spine_pitch spine_first pitch quiet apart_columns
     set columns [expr {int(($pitch - 2 * $spine_first) / $spine_pitch) + 1}]
     set order {}
     dict for {net span} $spans {
@@ -882,6 +899,7 @@ proc plan_spines {spans} {
                     lassign $other other_net other_c a b
                     set apart [expr {($net in $quiet || $other_net in $quiet) ? 3 : 1}]
                     set apart [expr {max($apart - $ease, 0)}]
+                    if {[logic_beside_analog $net $other_net]} {set apart $apart_columns}
                     if {abs($c - $other_c) <= $apart && $low < $b + 0.6 && $a < $high + 0.6} {set free 0; break}
                 }
                 if {$free} {
@@ -973,25 +991,25 @@ if {[catch {
                           [mos dn.XM1 dn.inb q VSS]]]]
     item channel
 
-    # PMOS of the shifters and set-reset latch, idle switches and the tail of the latch PMOS inputs
+    # PMOS of the shifters and set-reset latch, the fade reference and the tail of the latch PMOS inputs
     item row down [list \
         [list p VDD [list [mos up.XM5 up.nodea up.nodeb VDD] [mos up.XM6 up.nodeb up.nodea VDD] \
                           [mos up.XM8 enh up.nodea VDD] [mos up.XM10 enb up.nodeb VDD] \
                           [mos XMS1 qb q VDD] [mos XMS3 q qb VDD] [mos XMW1 ready enh VDD] \
-                          [mos XMF1 soft enb VDD] [mos XMK1 gpm soft VDD] [mos XMV1 vref gpm VDD] \
+                          [mos XMB4 fp fp VDD] [mos XMB5 fg fp VDD] [mos XMV1 vref gpm VDD] \
                           [mos XML6 sq gpm VDD]]]]
 
-    # NMOS of the set-reset latch and switches
+    # NMOS of the set-reset latch, the switches and the blanking
     item row up [list \
         [list n VSS [list [mos XMS2 qb q VSS] [mos XMS4 q qb VSS] [mos XMS6 q enb VSS] \
-                          [mos XMB1 VBIAS enh gb] [mos XMB2 gb enb fade] [mos XMW2 ready enh rsk]]]]
+                          [mos XMW2 ready enh rsk] [mos XMW4 VSS ready VSS] [mos XMW3 rsk VBIAS VSS] \
+                          [mos XMB2 fade enb VSS] [mos XMBD gb ready gb] [mos XMB1 VBIAS enh gb]]]]
     item channel
 
-    # References, capacitors, the latch tail and the fold clears
+    # References, the fade sink and the latch tail
     item row up [list \
-        [list n VSS [list [mos XMR1 gpm gb VSS] [mos XMF3 VSS soft VSS] [mos XMW4 VSS ready VSS] \
-                          [mos XMW3 rsk VBIAS VSS] [mos XML3 sl gb VSS] [mos XMV2 vref vref vmid] \
-                          [mos XMV3 vmid vmid VSS] [mos XMC4 u enb VSS] [mos XMC5 v enb VSS]]]]
+        [list n VSS [list [mos XMB7 gb fg fade] [mos XMB6 fg fg VSS] [mos XMR1 gpm gb VSS] \
+                          [mos XML3 sl gb VSS] [mos XMV2 vref vref vmid] [mos XMV3 vmid vmid VSS]]]]
     item channel
 
     # Latch PMOS inputs, common centroid in their own well, and the fold diodes
@@ -1002,8 +1020,7 @@ if {[catch {
 
     # Sinks, the latch pair's on top
     set sinks {}
-    foreach {key drain} {XMB3 fade XMF2 soft XMK2 sn XMK4 nd XMK5 vref XMK6 vmid XMK7 sp XMK8 sq XMK3 sl
-                         XMK9 x XMK10 y} {
+    foreach {key drain} {XMB3 fp XMK2 sn XMK4 nd XMK8 sq XMK3 sl XMK9 x XMK10 y} {
         lappend sinks [mos $key $drain VBIAS VSS]
     }
     item stack VSS $sinks
@@ -1020,8 +1037,8 @@ if {[catch {
 
     # Output stage and latch loads, with their taps behind
     item row down [list \
-        [list n VSS [list [mos XMO3 o w VSS] [mos XMO4 w w VSS] [mos XMC3 w enb VSS] [mos XMC2 o ready VSS]]] \
-        [list p VDD [list [mos XMO2 w y VDD] [mos XMO1 o x VDD] [mos XMC1 x enh VDD] [mos XML11 x x VDD] \
+        [list n VSS [list [mos XMO3 o w VSS] [mos XMO4 w w VSS] [mos XMC2 o ready VSS]]] \
+        [list p VDD [list [mos XMO1 o x VDD] [mos XMO2 w y VDD] [mos XML11 x x VDD] \
                           [mos XML14 y x VDD] [mos XML12 x y VDD] [mos XML13 y y VDD]]]] {} behind
     item channel
 
