@@ -129,11 +129,11 @@ def crossing_time(time, values, level, after=0.0):
     return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
 
 
-def ramp_deviation_mv(time, ramp, reset, vrefl=VREFL):
-    """Deviation over 10 to 90% of full scale. The integrator resets below VREFL, so the counts of the window run
-    from the ramp's own crossing of VREFL after the release. The line is fitted to the ramp at the counts, and the
-    deviation is the largest of every point in the window, since a column compares the ramp between the counts
-    too."""
+def ramp_residuals_mv(time, ramp, reset, vrefl=VREFL):
+    """The ramp less its least-squares line over 10 to 90% of full scale, in mV, against the count, at every count
+    and every simulated point between. The integrator resets below VREFL, so the counts of the window run from the
+    ramp's own crossing of VREFL after the release. The line is fitted at the counts, and the points between are
+    kept because a column compares the ramp between the counts too."""
     start = crossing_time(time, ramp, vrefl, after=count_zero(time, reset))
     samples = sample_counts(time, ramp, start, FIT_FIRST, FIT_LAST)
     if samples[-1] - samples[0] < 0.5 * (FIT_LAST - FIT_FIRST) * LSB:
@@ -141,9 +141,15 @@ def ramp_deviation_mv(time, ramp, reset, vrefl=VREFL):
     counts = numpy.arange(FIT_FIRST, FIT_LAST + 1)
     slope, offset = numpy.polyfit(counts, samples, 1)
     inside = (time > start + FIT_FIRST * CLOCK_PERIOD) & (time < start + FIT_LAST * CLOCK_PERIOD)
-    between = (time[inside] - start) / CLOCK_PERIOD
-    residuals = numpy.concatenate((samples - (slope * counts + offset), ramp[inside] - (slope * between + offset)))
-    return 1e3 * float(numpy.max(numpy.abs(residuals)))
+    at = numpy.concatenate((counts, (time[inside] - start) / CLOCK_PERIOD))
+    values = numpy.concatenate((samples, ramp[inside]))
+    order = numpy.argsort(at, kind="stable")
+    return at[order], 1e3 * (values[order] - (slope * at[order] + offset))
+
+
+def ramp_deviation_mv(time, ramp, reset, vrefl=VREFL):
+    """Largest distance of the ramp from its least-squares line over 10 to 90% of full scale."""
+    return float(numpy.max(numpy.abs(ramp_residuals_mv(time, ramp, reset, vrefl)[1])))
 
 
 def ramp_difference_mvpp(clean, ripple):

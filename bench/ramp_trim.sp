@@ -5,15 +5,17 @@
 * the window's top, 2049 half counts, with the count taken from the trips' times. The first pass estimates
 * the slope from the ramp itself, needs only the ramp's first 14 us, and gives the code that should be the
 * smallest. The code below it is run first, to show it above the window's top, and then the code itself, so
-* that the last run is at the held code. A miss in either direction moves both by one. VFLAG carries the
+* that the last run is at the held code; a ramp deck, whose measured runs follow at that code, does not run a
+* code twice. A miss in either direction moves both by one. VFLAG carries the
 * deck's supply_run, VFREQ its ripple frequency and VSTEP the measured ramps' step limit into the control block.
 * Every vector that the loop changes is made before the first run, so that it lives outside the runs' plots.
 *
 * Measured ramps
 * A ramp deck then runs the held code twice more, with the columns at 10, 50 and 90% of full scale and with all
 * three at 50%, where their power-downs after capture coincide. Only these runs lower the columns' enables after
-* capture (enables_held = 0), and each keeps RAMP and the line's far end. They take steps of at most 10 ns: with
-* 5 ns the one-input deviation moved by 0.04, 0.01 and 0.03% at tt, slow and fast.
+* capture (enables_held = 0), and each keeps RAMP and the line's far end. They take steps of at most 20 ns: with
+* 10 ns the one-input deviation moved by 0.003, 0.004 and 0.04% at tt, slow and fast, and with 5 ns by 0.04% at
+* most.
 *
 * Time steps
 * Between the reset edges the ramp is smooth, and the runs take steps of up to 40 ns (3 mV of ramp). At tt and
@@ -24,7 +26,7 @@
 * of the ripple period, but not below 10 ns (ten steps a period at 10 MHz). Its clean run is the last pass,
 * with 40 ns steps: both ramps are sampled at the same counts, and the 3.5 uV by which 10 and 40 ns steps
 * differ is under 0.1% of the supply error at 10 MHz.
-.param measure_step=10n enables_held=1
+.param measure_step=20n enables_held=1
 VFLAG flag 0 {supply_run}
 VFREQ freq 0 {fripple}
 VSTEP step 0 {measure_step}
@@ -45,6 +47,9 @@ let ran = code
 let slope = 0
 let half_counts_here = 0
 let share = 0
+let held_known = 0
+let held_code = 0
+let held_count = 0
 let measured = 0
 let limit = 0
 while done = 0
@@ -93,8 +98,19 @@ while done = 0
         let done = 1
       else
         let code = ran + 1
+        if held_known
+          if held_code = code
+            if v(flag)[0] < 0.5
+              let count = held_count
+              let done = 1
+            end
+          end
+        end
       end
     else
+      let held_known = 1
+      let held_code = ran
+      let held_count = count
       if proven_below
         let done = 1
       else
@@ -124,11 +140,11 @@ print half_counts
 print half_counts_below
 set wr_singlescale
 set wr_vecnames
-let ramp = v(ramp_far)
-let rst = v(rst)
-wrdata clean.dat ramp rst
 
 if v(flag)[0] > 0.5
+  let ramp = v(ramp_far)
+  let rst = v(rst)
+  wrdata clean.dat ramp rst
   let step_final = 0.05 / v(freq)[0]
   if step_final > coarse
     let step_final = coarse
@@ -143,6 +159,7 @@ if v(flag)[0] > 0.5
   let rst = v(rst)
   wrdata ripple.dat ramp rst
 else
+  alterparam code = $&code
   alterparam enables_held = 0
   let limit = v(step)[0]
   while measured < 2

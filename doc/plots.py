@@ -146,33 +146,44 @@ def listing(paths):
 
 # Ramp
 
+RAMP_CASES = (("spread.dat", "10, 50 and 90%", "-"), ("same.dat", "one input", "--"))
+
+
+def worse_end(path):
+    """Time, reset, and the residual of RAMP or the line's far end, whichever strays further, with its worst."""
+    table = read_columns(path, ("time",), ("rst", "v(rst)"), ("ramp", "v(ramp)"), ("far", "v(ramp_far)"))
+    time, reset, near, far = table
+    try:
+        found = [measure.ramp_residuals_mv(time, ramp, reset) for ramp in (near, far)]
+    except MeasureError as error:
+        raise named(path, error) from None
+    counts, residuals = max(found, key=lambda pair: numpy.max(numpy.abs(pair[1])))
+    return time, near, counts, residuals, float(numpy.max(numpy.abs(residuals)))
+
+
 def load_ramp(run, corners):
     found, paths = {}, []
     for corner in corners:
-        path = data_file(run, "ramp", corner, "clean.dat")
-        time, ramp, reset = read_columns(path, ("time",), ("ramp", "v(ramp)"), ("rst", "v(rst)"))
-        try:
-            release = measure.count_zero(time, reset)
-            start = measure.crossing_time(time, ramp, measure.VREFL, after=release)
-            samples = measure.sample_counts(time, ramp, start, measure.FIT_FIRST, measure.FIT_LAST)
-            worst = measure.ramp_deviation_mv(time, ramp, reset)
-        except MeasureError as error:
-            raise named(path, error) from None
-        counts = numpy.arange(measure.FIT_FIRST, measure.FIT_LAST + 1)
-        slope, offset = numpy.polyfit(counts, samples, 1)
-        found[corner] = {"time": time, "ramp": ramp, "counts": counts, "worst": worst,
-                         "deviation": 1e3 * (samples - (slope * counts + offset))}
-        paths.append(path)
-    heading = f"Ramp and its deviation over counts {measure.FIT_FIRST} to {measure.FIT_LAST}, {', '.join(corners)}"
+        found[corner] = {}
+        for name, label, style in RAMP_CASES:
+            path = data_file(run, "ramp", corner, name)
+            time, ramp, counts, residuals, worst = worse_end(path)
+            found[corner][name] = {"time": time, "ramp": ramp, "counts": counts, "deviation": residuals,
+                                   "worst": worst, "label": label, "style": style}
+            paths.append(path)
+    heading = (f"Measured ramps and their deviation over counts {measure.FIT_FIRST} to {measure.FIT_LAST}, "
+               f"{', '.join(corners)}")
     return found, paths, heading
 
 
 def draw_ramp(data, title):
     figure, (upper, lower) = pyplot.subplots(2, 1, figsize=SIZE_INCHES, dpi=DPI, layout="constrained")
-    for corner, run in data.items():
-        upper.plot(1e6 * run["time"], run["ramp"], color=COLOURS[corner], label=corner)
-        lower.plot(run["counts"], run["deviation"], color=COLOURS[corner],
-                   label=f"{corner}, worst {run['worst']:.3f} mV")
+    for corner, runs in data.items():
+        first = runs[RAMP_CASES[0][0]]
+        upper.plot(1e6 * first["time"], first["ramp"], color=COLOURS[corner], label=corner)
+        for run in runs.values():
+            lower.plot(run["counts"], run["deviation"], color=COLOURS[corner], linestyle=run["style"],
+                       label=f"{corner}, {run['label']}, worst {run['worst']:.3f} mV")
     for level, label in ((model.VREFL, "VREFL"), (model.VREFH, "VREFH")):
         upper.axhline(level, color="#909090", linewidth=0.6, linestyle="--")
         upper.annotate(label, (0.01, level), xycoords=("axes fraction", "data"), va="bottom", fontsize=7,
@@ -184,7 +195,7 @@ def draw_ramp(data, title):
     lower.set_xlim(measure.FIT_FIRST, measure.FIT_LAST)
     lower.set_xlabel("count from the crossing of VREFL")
     lower.set_ylabel("deviation from the fitted line (mV)")
-    lower.legend(loc="upper right")
+    lower.legend(loc="upper right", ncol=2, fontsize=6)
     figure.suptitle(title)
     return figure
 

@@ -31,11 +31,15 @@ def write(path, names, *columns):
 # Synthetic benches
 
 def ramp_run(folder, bow_mv):
-    """Released at 2 us from 40 mV below VREFL, one LSB a count, with a sine bow over the fitted counts."""
+    """Released at 2 us from 40 mV below VREFL, one LSB a count, with a sine bow over the fitted counts; the far
+    end bows twice as much in the one-input run."""
     time = numpy.arange(0, 24e-6, 10e-9)
     counts = numpy.clip(time - 2e-6, 0, None) / PERIOD
-    ramp = VREFL - 0.04 + counts * LSB + 1e-3 * bow_mv * numpy.sin(2 * numpy.pi * counts / 1024)
-    write(folder / "clean.dat", ("time", "ramp", "rst"), time, ramp, numpy.where(time < 2e-6, 1.2, 0.0))
+    line = VREFL - 0.04 + counts * LSB
+    bow = 1e-3 * bow_mv * numpy.sin(2 * numpy.pi * counts / 1024)
+    reset = numpy.where(time < 2e-6, 1.2, 0.0)
+    write(folder / "spread.dat", ("time", "ramp", "far", "rst"), time, line + bow, line + bow, reset)
+    write(folder / "same.dat", ("time", "ramp", "far", "rst"), time, line + bow, line + 2 * bow, reset)
 
 
 def dac_run(folder, wide_code, share):
@@ -128,7 +132,7 @@ def test_missing_file_fails_naming_it(tmp_path, monkeypatch, capsys):
         runpy.run_path(str(ROOT / "doc/plots.py"), run_name="__main__")
     assert stop.value.code == 1
     message = capsys.readouterr().err
-    assert "missing" in message and "spec/ramp/tt/clean.dat" in message
+    assert "missing" in message and "spec/ramp/tt/spread.dat" in message
     assert not list(tmp_path.glob("*.png"))
 
 
@@ -163,10 +167,12 @@ def test_short_calibration_log_fails(run, tmp_path):
 
 # Figures behind the pictures
 
-def test_ramp_deviation_is_the_bow(run):
+def test_ramp_deviation_is_the_bow_of_the_worse_end(run):
     data, _, _ = plots.load_ramp(run, ["tt"])
-    assert data["tt"]["worst"] == pytest.approx(numpy.max(numpy.abs(data["tt"]["deviation"])), rel=1e-6)
-    assert 0.15 < data["tt"]["worst"] < 0.26
+    spread, same = data["tt"]["spread.dat"], data["tt"]["same.dat"]
+    assert spread["worst"] == pytest.approx(numpy.max(numpy.abs(spread["deviation"])), rel=1e-6)
+    assert 0.15 < spread["worst"] < 0.26
+    assert same["worst"] == pytest.approx(2 * spread["worst"], rel=0.01)
 
 
 def test_dac_dnl_of_the_wide_step(run):
