@@ -157,14 +157,20 @@ its VGS exceeds the rating by 10%. The datasheet gives no figure for life at tha
 4 Electrical characteristics
 ----------------------------
 
-The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Whole-circuit bench: a time-out of 60 minutes, since at slow it may need two held-code runs, which took more than 30 minutes when two CI runs shared the cores", which ended in SIGNOFF PASS for the three configurations. In every bench
+The figures below come from the ``signoff run`` of ``.ci/run`` on a clean clone of the commit "Ramp bench: measured
+ramps at 20 ns steps, and the ramp deck runs no code twice in its search", which ended in SIGNOFF PASS for the three
+configurations. In every bench
 that holds the ramp core or a comparator, those are simulated from their extracted netlists, and the other blocks
 (bias, reference buffer, DAC, level shifters of the DAC, column load) from their schematics; the column load's
 wiring per column comes from the extracted comparator. signoff's own table calls a row "met on the schematic" while
 any block of its bench is a schematic. The whole circuit
 holds the DAC code on which the loop locks, the smallest whose count is at most the window's top, and its last run shows
-the code below it above the top. Model figures come from the model bench at the same corner, whose parameters come from
-that corner's block runs. The margin is the distance of the worst corner to the limit.
+the code below it above the top. The ramp bench holds the loop's code and measures two ramps in which each live
+column's EN falls three clocks after the first clock edge that follows its trip, as ashslope_ctrl lowers it: the
+columns at 10, 50 and 90% of full scale, and all three at VREFL + 512.5 LSB, where their power-downs coincide. Its
+deviation is the worse of RAMP and the line's far end, over every simulated point of the window. Model figures come
+from the model bench at the same corner, whose parameters come from that corner's block runs. The margin is the
+distance of the worst corner to the limit.
 
 .. list-table::
    :header-rows: 1
@@ -199,30 +205,30 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      -
      - whole circuit
    * - Lock code
-     - 236
+     - 237
      - 435
      - 55
      - 240 +/- 10 at tt, the plan's
-     - 6 codes
+     - 7 codes
      - whole circuit
    * - Calibration count at the lock code and the code below, half counts
-     - 2049, 2052
+     - 2048, 2050
      - 2049, 2051
      - 2049, 2051
      - window 2047 to 2049
      -
      - whole circuit
    * - Full-scale error, last ramp of the whole circuit
-     - -1.36 LSB
-     - -0.99 LSB
-     - -0.61 LSB
+     - -0.26 LSB
+     - -0.86 LSB
+     - -0.53 LSB
      - reported
      -
      - whole circuit
    * - Reset level below VREFL
-     - 41.9 mV
+     - 41.7 mV
      - 45.2 mV
-     - 38.4 mV
+     - 38.3 mV
      - reported
      -
      - whole circuit
@@ -233,47 +239,47 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 1 and 0, the project's
      -
      - whole circuit
-   * - Ramp deviation over 10 to 90% of full scale
-     - 0.311 mV
-     - 0.294 mV
-     - 0.254 mV
+   * - Ramp deviation over 10 to 90% of full scale, columns at 10, 50 and 90%; all three at one input
+     - 0.327; 1.025 mV
+     - 0.458; 0.991 mV
+     - 0.295; 1.178 mV
      - at most 1.56 mV
-     - 1.25 mV
+     - 0.38 mV
      - ramp bench
    * - Ramp deviation, drawn core alone
-     - 0.268 mV
      - 0.267 mV
+     - 0.266 mV
      - 0.141 mV
      - at most 1.56 mV
      - 1.29 mV
      - core bench, extracted
    * - Supply error, 30 mV p-p at 1 MHz
-     - 0.209 mV p-p
-     - 0.208 mV p-p
-     - 0.243 mV p-p
+     - 0.214 mV p-p
+     - 0.193 mV p-p
+     - 0.241 mV p-p
      - at most 0.8 mV p-p
      - 0.56 mV p-p
      - supply bench
    * - Supply error, 30 mV p-p at 10 MHz (stretch)
-     - 3.34 mV p-p
+     - 3.35 mV p-p
      - 3.05 mV p-p
-     - 3.57 mV p-p
+     - 3.58 mV p-p
      - at most 0.8 mV p-p
      - missed
      - supply bench
    * - Input-referred noise, .noise estimate (stretch)
-     - 0.201 mV rms
-     - 0.260 mV rms
-     - 0.240 mV rms
+     - 0.203 mV rms
+     - 0.185 mV rms
+     - 0.229 mV rms
      - at most 0.8 mV rms
-     - 0.54 mV rms
+     - 0.57 mV rms
      - noise bench
    * - OTA phase margin in reset
      - 68.0 deg
-     - 67.8 deg
-     - 65.9 deg
+     - 67.9 deg
+     - 65.8 deg
      - at least 55 deg
-     - 10.9 deg
+     - 10.8 deg
      - stability bench
    * - V-to-I phase margin
      - 100.7 deg
@@ -290,11 +296,11 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 9.2 deg
      - stability bench
    * - Power, generator and one column
-     - 0.820 mW
+     - 0.826 mW
      -
      -
      - at most 1.0 mW at tt
-     - 0.180 mW
+     - 0.174 mW
      - power bench
    * - DAC DNL, 30 mismatch samples
      - -0.153 to +0.338 step
@@ -304,37 +310,37 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - 0.162 step
      - dac bench, schematic
    * - Comparator offset at 1.4 V, sigma of 30 samples
-     - 1.30 mV
+     - 1.48 mV
      -
      -
      - reported
      -
      - offset bench, extracted
    * - Calibration less start comparator trip, sigma of 30 samples
-     - 3.20 mV
+     - 2.69 mV
      -
      -
      - reported
      -
      - offset bench, extracted
    * - Full-scale error, conversions 12 to 32, ten clock phases
+     - -1.47 LSB
      - -1.44 LSB
-     - -1.41 LSB
-     - -1.09 LSB
+     - -1.22 LSB
      - within 2 LSB
-     - 0.56 LSB
+     - 0.53 LSB
      - model
    * - Model's rise to count 1023 against the transistors, worst over the lock codes of the ten phases
-     - +0.001%
-     - -0.004%
-     - -0.017%
+     - +0.004%
+     - -0.002%
+     - -0.013%
      - within 0.2%
-     - 0.183%
+     - 0.187%
      - model, ramp at each lock code
    * - The same at code 0 and at code 511 (code 511 up to its crossing of VREFH)
-     - -0.012%, +0.004%
-     - +0.003%, -0.003%
-     - -0.030%, -0.012%
+     - -0.008%, +0.007%
+     - +0.008%, +0.000%
+     - -0.027%, -0.009%
      - reported
      -
      - model, ramps at codes 0 and 511
@@ -347,28 +353,28 @@ that corner's block runs. The margin is the distance of the worst corner to the 
      - model
    * - The same, loop started at code 0 and at code 511
      - 8, 9
-     - 10, 7
+     - 10, 11
      - 10, 11
      - reported
      -
      - model
    * - DNL over 1024 codes
-     - -0.032 LSB
      - -0.031 LSB
-     - +0.031 LSB
+     - +0.032 LSB
+     - +0.032 LSB
      - reported
      -
      - model
    * - INL over 1024 codes
-     - +0.187 LSB
-     - -0.252 LSB
-     - +0.530 LSB
+     - +0.171 LSB
+     - -0.253 LSB
+     - +0.502 LSB
      - reported
      -
      - model
    * - Code error, 10, 50 and 90% columns, ten clock phases
-     - +1 LSB
-     - +1 LSB
+     - +2 LSB
+     - +2 LSB
      - +1 LSB
      - reported
      -
@@ -437,19 +443,19 @@ u\ :sup:`2` + bend3 u\ :sup:`3` for an ideal rise u.
    * - c_int of the model
      - 12.815 pF
      - 14.099 pF
-     - 11.557 pF
+     - 11.556 pF
    * - Reset level
-     - 558.0 mV
-     - 554.8 mV
+     - 557.9 mV
+     - 554.7 mV
      - 561.1 mV
    * - Release step
-     - -0.52 mV
-     - -0.55 mV
-     - -0.24 mV
+     - -0.45 mV
+     - -0.43 mV
+     - -0.21 mV
    * - bend2
-     - -0.00305 /V
-     - -0.00157 /V
-     - -0.00193 /V
+     - -0.00309 /V
+     - -0.00161 /V
+     - -0.00197 /V
    * - Lock codes in the model over the ten clock phases
      - 236 and 237
      - 435 and 436
@@ -492,8 +498,11 @@ steps of about 0.03 LSB are the sweep's own step of 1/32 LSB, and the INL follow
 7 Ramp, DAC and loops
 ---------------------
 
-The ramp of the generator with its full column load at each corner's code, and its deviation from a least-squares
-line over counts 102 to 921 after its own crossing of VREFL (ramp bench):
+The ramp of the generator with its full column load at each corner's code, with the columns at 10, 50 and 90% of full
+scale, and the deviation from a least-squares line over counts 102 to 921 after the ramp's own crossing of VREFL of
+that ramp (solid) and of the ramp with all three columns at VREFL + 512.5 LSB (dashed), each at the worse of RAMP
+and the line's far end (ramp bench). The one-input ramp's kick near count 520 comes from the three columns' trips and
+power-downs, which fall within a few counts of each other.
 
 .. image:: ramp.png
 
@@ -537,16 +546,16 @@ and was not run again.
      - Result
      - Source
    * - Comparator trip at 1.4 V above INN, 30 samples: mean, sigma, range
-     - 1.65 mV, 1.30 mV, -0.96 to +4.42 mV
+     - 1.55 mV, 1.48 mV, -0.98 to +4.38 mV
      - offset bench, extracted comparator
    * - Comparator trip at 0.6 V and at 2.2 V, sigma of 30 samples
-     - 1.84 mV and 2.46 mV
+     - 2.02 mV and 1.90 mV
      - offset bench, extracted comparator
    * - Calibration less start comparator equivalent trip, 30 samples: mean, sigma, range
-     - -2.22 mV, 3.20 mV (2.05 LSB), -11.21 to +3.69 mV
+     - -2.42 mV, 2.69 mV (1.72 LSB), -7.28 to +3.65 mV
      - offset bench, extracted comparator
    * - Equivalent trip spread over 0.6 to 2.2 V, 30 samples: mean, worst
-     - 3.76 mV, 11.21 mV
+     - 3.65 mV, 7.28 mV
      - offset bench, extracted comparator
    * - Code error of the 10, 50 and 90% columns, whole circuit at tt, 10 samples
      - -3 to +5 LSB
@@ -574,9 +583,9 @@ and was not run again.
      - transistors, extracted core
 
 The calibrated full scale spans from the start comparator's trip at VREFL to the calibration comparator's at VREFH,
-so their difference under mismatch moves it directly. That difference spreads 3.20 mV sigma (2.05 LSB) in the
-offset bench's 30 samples at tt on the drawn comparator, against 3.87 mV (2.48 LSB) on its schematic, still more
-than the 2 LSB of the full-scale row; the model showed 17 of 30 samples beyond 2 LSB with the schematic's samples. The whole circuit's full-scale error in section 4 of the crossings takes a column matched to the
+so their difference under mismatch moves it directly. That difference spreads 2.69 mV sigma (1.72 LSB) in the
+offset bench's 30 samples at tt on the drawn comparator, against 3.87 mV (2.48 LSB) on its schematic, with 7 of the
+30 samples beyond 2 LSB (3.125 mV) of the mean; the model showed 17 of 30 samples beyond 2 LSB with the schematic's samples. The whole circuit's full-scale error in section 4 of the crossings takes a column matched to the
 calibration comparator, so it shows the start comparator's part alone. A per-column offset store, which the
 specification leaves to a later version, would remove both. Three of the ten whole-circuit samples needed a second
 ngspice attempt with a shorter step limit, while every sign-off and crossing run with nominal devices completed at
@@ -630,8 +639,8 @@ unit of the 10:1 mirror drawn on its output side (LVS).
 ---------
 
 A column is one instance of the comparator, level shifters included, drawn by ``layout/comparator.tcl`` at the
-column pitch of 30 um and 220.95 um high, 6628.5 um\ :sup:`2` (signoff's figure ``comparator.area_um2``). One cell
-and a row of three abutted cells, 19885.5 um\ :sup:`2`, have no DRC error in the kit's KLayout deck and match their
+column pitch of 30 um and 216.65 um high, 6499.5 um\ :sup:`2` (signoff's figure ``comparator.area_um2``). One cell
+and a row of three abutted cells, 19498.5 um\ :sup:`2`, have no DRC error in the kit's KLayout deck and match their
 schematics in LVS (``signoff run signoff/comparator.toml``, SIGNOFF PASS in the run of section 4). Every bench of
 ``signoff/ashslope.toml`` that holds a comparator simulates its extracted netlist.
 
@@ -649,8 +658,8 @@ column can sit below it. Heights are from the bottom edge to a rail's centre, x 
    * - Edge
      - Ports
    * - left and right
-     - five rails on Metal5 from edge to edge: VDDL 1 um wide at 8.45 um, VSS 2 um at 29.19 um, VBIAS 1 um at
-       69.18 um, INP (the ramp line) 1 um at 105.77 um and VDD 2 um at 130.2 um
+     - five rails on Metal5 from edge to edge: VDDL 1 um wide at 8.45 um, VSS 2 um at 32.44 um, VBIAS 1 um at
+       64.88 um, INP (the ramp line) 1 um at 101.47 um and VDD 2 um at 125.9 um
    * - top
      - INN, the column's input, on Metal4 at x = 12.0 um
    * - bottom
@@ -672,34 +681,34 @@ nominal slope behind the OTA's source resistance and the line of 61 columns.
      - fast
      - Source
    * - Trip at 0.6, 1.4 and 2.2 V, mV above INN
-     - 1.51, 1.50, 1.42
-     - 1.16, 1.19, 1.37
-     - 1.75, 1.52, 1.52
+     - 1.57, 1.55, 1.45
+     - 1.23, 1.24, 1.35
+     - 1.78, 1.54, 1.52
      - model bench
    * - Delay after the crossing at 0.6, 1.4 and 2.2 V
-     - 104.7, 93.9, 82.1 ns
-     - 91.6, 91.5, 76.4 ns
-     - 113.2, 89.3, 86.6 ns
+     - 102.1, 92.5, 80.5 ns
+     - 89.4, 89.2, 74.9 ns
+     - 110.4, 87.8, 84.9 ns
      - model bench
    * - Spread of the equivalent trip over 0.6 to 2.2 V; its bow
-     - 1.77 mV; 0.04 mV
-     - 1.18 mV; 0.58 mV
-     - 2.08 mV; -0.83 mV
+     - 1.69 mV; 0.10 mV
+     - 1.13 mV; 0.56 mV
+     - 1.99 mV; -0.77 mV
      - model bench
    * - Code error of columns at k = 102, 512 and 921, signed worst
      - +0.09 LSB
-     - +0.31 LSB
-     - -0.46 LSB
+     - +0.29 LSB
+     - -0.43 LSB
      - trips bench
    * - Power of one column, armed before its trip
-     - 68.0 uW
-     - 62.7 uW
-     - 80.0 uW
+     - 67.9 uW
+     - 62.8 uW
+     - 79.6 uW
      - trips bench
    * - Power of one column after its trip
-     - 76.1 uW
+     - 75.4 uW
      - 59.7 uW
-     - 103.4 uW
+     - 102.6 uW
      - trips bench
 
 A column stays armed after its trip until the captures close at count 1103. The power row of section 4 takes the
@@ -708,10 +717,16 @@ row holds the armed column only; after a trip the column draws 8 uW more at tt f
 of the row's 1 mW limit, which holds at tt only (23 uW more at fast, 3 uW less at slow). The column's power comes
 from the trips bench in the run of section 4.
 
+Once EN falls the comparator fades out over a few microseconds instead of stopping at once. Its tail gate is isolated
+from VBIAS and discharged by about 2 nA, a twentieth of a 30 nA sink taken through two small mirrors, so the input
+pairs' charge reaches the ramp line slowly; the reference of that sink takes about 30 nA from VDD in every state. A
+column that is armed again before its fade has ended starts from a partly biased state. With the three live columns
+at one input, whose power-downs coincide, the ramp stays within 1.18 mV of its line at every corner (section 4).
+
 The ramp line's load, from ``make linecap`` at tt over RAMP levels of 0.62 to 2.18 V with every comparator armed: one
 drawn comparator loads the line with 30 to 94 fF, the most at 2.18 V, 20 mV below its INN, where its input pair is near
-balance. Of that, 18.1 fF is the wiring of its INP net in the extracted netlist: 4.39 fF to the PMOS pair's sources,
-1.27 fF to the NMOS pair's, 1.71 fF to the NMOS drains and VDD and 10.69 fF to the rest. The Metal5 rail adds
+balance. Of that, 17.8 fF is the wiring of its INP net in the extracted netlist: 4.12 fF to the PMOS pair's sources,
+1.26 fF to the NMOS pair's, 1.71 fF to the NMOS drains and VDD and 10.72 fF to the rest. The Metal5 rail adds
 2.64 Ohm a column. The column load (``cells/colload.spice``) repeats that wiring for each of the 61 columns that it
 stands for. The whole line, with the column load, the start and calibration comparators and three live columns,
-takes 2.39 to 4.46 pF, of which at most 528 fF is to VDD.
+takes 2.39 to 4.45 pF, of which at most 525 fF is to VDD.

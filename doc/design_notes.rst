@@ -445,3 +445,78 @@ The failures below were met while taking ashslope_ctrl through the kit's stock O
      - The platform reads abc's period from the SDC with a pattern that finds only a ``set clk_period`` line or a
        literal ``-period``.
      - ``flow/constraint.sdc`` sets ``clk_period``.
+
+5 Column power-down
+-------------------
+
+ashslope_ctrl lowers a column's EN one clock after it captures the trip, about four clocks after the trip, and
+the comparator then powers down. The ramp bench had held every column armed through the ramp, so the power-down
+was never on the measured ramp. Once its measured ramps took the logic's enables (the commit "Ramp bench:
+measured ramps with each column's enable lowered after its capture ..."), three columns at VREFL + 512.5 LSB
+moved the ramp by 2.47, 1.78 and 4.94 mV at tt, slow and fast, against 1.56 mV. At fast the 10, 50 and 90% run
+also stopped with a timestep too small at the 50% column's power-down.
+
+Two causes were found on copies of the ramp bench at fast (code 55, the three columns at 1.40078 V, 10 ns steps):
+
+- Coupling in the drawn cell. enb ran beside vref (3.7 fF), enh and soft beside gpm (2.3 and 2.2 fF) and ready
+  beside sp (0.9 fF). The enable edges lifted vref, the current switch handed its current to the input pair, and
+  the line's far end rose 5 mV within 5 ns. With those capacitors taken out of the extracted netlist the rise was
+  0.6 mV.
+- The sequence. XMB1's turn-off stepped the tail gate gb down by 121 mV, and the tails collapsed in about 100 ns.
+  Once the fading current fell below the 30 nA idle sinks on vref, vmid and sp, those sinks pulled the nodes down
+  at their own rate, and sp carried the step onto the line through the gate-to-well capacitance of XMP1. The
+  clamps on x, u, v and w stepped pa and na by tens of millivolts at once. The schematic comparator still moved the
+  line by 2.03 mV.
+
+The steps below were tried in that order, each judged by the one-input deviation (worse of RAMP and the far end,
+every point of the window) on the same copies of the deck. The first rows take the comparator's schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Comparator
+     - Deviation at fast
+   * - as drawn, columns held armed through the ramp
+     - 0.52 mV
+   * - schematic, as it was
+     - 2.03 mV
+   * - 100 fF MIM from gb to VBIAS, XMB1 at 0.5u, the PMOS-tail clamp and its soft node removed
+     - 0.88 mV
+   * - the same with 200 fF
+     - 0.93 mV
+   * - 100 fF, and the u, v and w clamps removed
+     - 0.67 mV
+   * - no MIM, a 2 nA fade sink of ten stacked 0.3u/24u devices, a dummy on gb driven by ready
+     - 0.57 mV
+   * - the sinks on vref, vmid and sp removed
+     - 0.34 mV
+   * - the x clamp removed
+     - 0.31 mV (0.37 at tt, 0.50 at slow)
+   * - the fade sink from a 1:20 mirror of a 30 nA sink, taken
+     - 0.35 mV (0.31 at tt, 0.45 at slow)
+   * - drawn, logic spines five columns from analog ones
+     - not simulated; ready and qb kept 0.63 and 0.71 fF on vref
+   * - drawn, ten columns, taken
+     - 1.18 mV (1.02 at tt, 0.98 at slow)
+   * - drawn, with a 60 fF MIM from gb to VBIAS as well and a 1:5 mirror
+     - 1.24 mV (1.08 at tt, 1.04 at slow)
+   * - drawn, without the dummy
+     - 1.95 mV
+
+A capacitor from gb to VBIAS did not help once the clamps and sinks were gone, and it draws each fading column's
+fade current from VBIAS, which every column, the OTA and the mirror share, so it was not taken. A capacitor from
+gb to VSS would instead be charged from VBIAS at every arming. Most of the drawn cell's remaining kick comes from
+ready's rise: it reaches vref through 0.37 fF (without that capacitor the deviation with the MIM fell from 1.24 to
+0.94 mV), and gb through the dummy's wiring, so that gb steps 59 mV up at fast instead of down.
+
+The comparator now fades out over a few microseconds: gb is isolated by XMB1 (0.6u) and discharged by about
+2 nA, a twentieth of a 30 nA sink through two small mirrors, and a dummy on gb driven by ready takes back XMB1's
+charge. The clamp on the PMOS tails, the clamps on x, u, v and w and the idle sinks on vref, vmid and sp are gone,
+and o is still cleared by ready. The floorplan keeps full-swing logic nets apart from the bias, input and tail
+nets: a logic track sits 1.35 um from an analog one in a channel, and a logic spine ten columns (6 um) from an
+analog spine of the same height. The ramp bench (``signoff sim signoff/ashslope.toml ramp``) then gave 1.02, 0.99
+and 1.18 mV with the three columns at one input and 0.33, 0.46 and 0.30 mV at 10, 50 and 90% at tt, slow and fast
+with 10 ns steps. With 5 ns steps the one-input figures moved by at most 0.04%, and with 20 ns, which the measured
+runs now take, by at most 0.04% too. No measured run stops any more. The sign-off figures are in section 4 of the
+datasheet.

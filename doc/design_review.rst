@@ -206,6 +206,11 @@ and what now covers it.
      - DR9 corrected. The pull-downs are 2.7u/0.6u, which keeps their W/L. The datasheet states the 10% excess at
        3.63 V.
      - Reading the netlists. The DAC, stability and top benches exercise the level shifters at every corner.
+   * - V8
+     - Three columns at one input, each powering down after capture, moved the ramp 4.94 mV at fast.
+     - serious
+     - Enable wiring kept apart from bias and input nets; the tails fade over microseconds.
+     - Ramp bench with the logic's enables.
 
 4 Findings of the review of the half-count loop
 -----------------------------------------------

@@ -27,36 +27,38 @@ rejected and counted, and the code and the search step are held. The datasheet i
 ## 1 Results
 
 The table below is the summary of the datasheet (`doc/datasheet.rst`, sections 4 and 11). Every figure comes from
-the `signoff run` of `.ci/run` on a clean clone of the commit "Whole-circuit bench: a time-out of 60 minutes, since at slow it may need two held-code runs, which took more than 30 minutes when two CI runs shared the cores", which
-ended in SIGNOFF PASS for `signoff/ashslope.toml`, `signoff/comparator.toml` and `signoff/ramp_core.toml`, with every
-planted fault caught. Every bench that holds the ramp core or a comparator simulates its extracted netlist. The whole circuit holds the code on which the loop locks, the smallest whose
-calibration count is at most the window's top, and its last run shows the code below it above the top. Rows not met are
+the `signoff run` of `.ci/run` on a clean clone of the commit "Ramp bench: measured ramps at 20 ns steps, and the ramp deck runs no code twice in its search", which ended in SIGNOFF PASS for
+`signoff/ashslope.toml`, `signoff/comparator.toml` and `signoff/ramp_core.toml`, with every planted fault caught.
+Every bench that holds the ramp core or a comparator simulates its extracted netlist. The whole circuit holds the code
+on which the loop locks, the smallest whose calibration count is at most the window's top, and its last run shows the
+code below it above the top. The ramp bench's measured ramps lower each column's EN after its capture as the logic
+does, with the columns at 10, 50 and 90% of full scale and with all three at VREFL + 512.5 LSB. Rows not met are
 listed in `signoff/pending`.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | code error, 10/50/90% columns | +1 LSB | +1 LSB | +1 LSB | within 2 LSB | whole circuit |
 | columns converted, range columns read | 3, 3 | 3, 3 | 3, 3 | 3, 3 | whole circuit |
-| lock code; count there and one code below, half counts | 236; 2049, 2052 | 435; 2049, 2051 | 55; 2049, 2051 | window 2047 to 2049 | whole circuit |
+| lock code; count there and one code below, half counts | 237; 2048, 2050 | 435; 2049, 2051 | 55; 2049, 2051 | window 2047 to 2049 | whole circuit |
 | attempts of any run, spurious records | 1, 0 | 1, 0 | 1, 0 | 1, 0 | whole circuit |
-| ramp deviation | 0.311 mV | 0.294 mV | 0.254 mV | at most 1.56 mV | ramp |
-| supply error, 1 MHz | 0.209 mV p-p | 0.208 mV p-p | 0.243 mV p-p | at most 0.8 mV p-p | supply |
-| supply error, 10 MHz (stretch) | 3.34 mV p-p | 3.05 mV p-p | 3.57 mV p-p | at most 0.8 mV p-p | supply |
-| input-referred noise, .noise estimate (stretch) | 0.201 mV rms | 0.260 mV rms | 0.240 mV rms | at most 0.8 mV rms | noise |
-| phase margin: OTA, V-to-I, reference buffer | 68.0, 100.7, 73.7 deg | 67.8, 110.1, 82.5 deg | 65.9, 92.6, 64.2 deg | at least 55 deg | stability |
-| power, generator and one column | 0.820 mW | | | at most 1.0 mW | power |
+| ramp deviation, 10/50/90%; one input | 0.327; 1.025 mV | 0.458; 0.991 mV | 0.295; 1.178 mV | at most 1.56 mV | ramp |
+| supply error, 1 MHz | 0.214 mV p-p | 0.193 mV p-p | 0.241 mV p-p | at most 0.8 mV p-p | supply |
+| supply error, 10 MHz (stretch) | 3.35 mV p-p | 3.05 mV p-p | 3.58 mV p-p | at most 0.8 mV p-p | supply |
+| input-referred noise, .noise estimate (stretch) | 0.203 mV rms | 0.185 mV rms | 0.229 mV rms | at most 0.8 mV rms | noise |
+| phase margin: OTA, V-to-I, reference buffer | 68.0, 100.7, 73.7 deg | 67.9, 110.1, 82.5 deg | 65.8, 92.6, 64.2 deg | at least 55 deg | stability |
+| power, generator and one column | 0.826 mW | | | at most 1.0 mW | power |
 | DAC DNL, 30 mismatch samples | -0.153 to +0.338 step | | | within 0.5 step | dac |
-| comparator offset; calibration less start trip, sigma of 30 samples | 1.30 mV; 3.20 mV | | | reported | offset, extracted comparator |
-| full-scale error, conversions 12 to 32, ten clock phases | -1.44 LSB | -1.41 LSB | -1.09 LSB | within 2 LSB | model |
-| model against transistors, rise to count 1023, worst over the lock codes | +0.001% | -0.004% | -0.017% | within 0.2% | model |
-| conversions to lock from power-up; from code 0, 511 | 10; 8, 9 | 9; 10, 7 | 9; 10, 11 | at most 12 | model |
-| DNL, INL over 1024 codes | -0.032, +0.187 LSB | -0.031, -0.252 LSB | +0.031, +0.530 LSB | reported | model |
+| comparator offset; calibration less start trip, sigma of 30 samples | 1.48 mV; 2.69 mV | | | reported | offset, extracted comparator |
+| full-scale error, conversions 12 to 32, ten clock phases | -1.47 LSB | -1.44 LSB | -1.22 LSB | within 2 LSB | model |
+| model against transistors, rise to count 1023, worst over the lock codes | +0.004% | -0.002% | -0.013% | within 0.2% | model |
+| conversions to lock from power-up; from code 0, 511 | 10; 8, 9 | 9; 10, 11 | 9; 10, 11 | at most 12 | model |
+| DNL, INL over 1024 codes | -0.031, +0.171 LSB | +0.032, -0.253 LSB | +0.032, +0.502 LSB | reported | model |
 | logic bench failures, unknowns after reset | 0, 0 | | | 0, 0 | logic |
 | setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
 | drawn ramp core | 90401 um2 | | | reported | layout |
-| column comparator, 30 um pitch: code error of k = 102, 512, 921 | +0.09 LSB | +0.31 LSB | -0.46 LSB | within 2 LSB | trips, extracted |
-| column power, armed; after its trip | 68.0 uW; 76.1 uW | | | reported | trips, extracted |
-| drawn comparator, 30 x 220.95 um; row of three | 6628.5 um2; 19885.5 um2 | | | height at most 250 um | layout |
+| column comparator, 30 um pitch: code error of k = 102, 512, 921 | +0.09 LSB | +0.29 LSB | -0.43 LSB | within 2 LSB | trips, extracted |
+| column power, armed; after its trip | 67.9 uW; 75.4 uW | | | reported | trips, extracted |
+| drawn comparator, 30 x 216.65 um; row of three | 6499.5 um2; 19498.5 um2 | | | height at most 250 um | layout |
 
 The logic's phase cases in Icarus (`tb/ashslope_ctrl_tb.sv`, `phases_typical`, `phases_slow`, `phases_fast`) move the
 comparator delay across the clock period and let the passives drift across the window. Over the conversions whose
@@ -81,7 +83,7 @@ from -3 to +5 LSB with column offsets uncorrected, three of ten samples needed a
 model's full-scale error spread from -5.0 to +4.6 LSB over the offset bench's 30 samples, which is listed in
 `signoff/pending`. Those runs predate the drawn comparator and took the comparators from their schematic; `make
 crossings` was not run again. On the drawn comparator the offset bench's 30 samples at tt spread the calibration less
-start trip by 3.20 mV sigma (2.05 LSB) against 3.87 mV on the schematic (`doc/datasheet.rst`, section 8).
+start trip by 2.69 mV sigma (1.72 LSB) against 3.87 mV on the schematic (`doc/datasheet.rst`, section 8).
 
 
 ## 2 Use
@@ -146,12 +148,15 @@ are placed as listed in the table below (A and B are the two sides, D a dummy wi
 | V-to-I amplifier input pair, 4 units each | ABBAABBA |
 
 `layout/comparator.tcl` draws the column comparator, its level shifters included, in the same way and with its own
-size table, 30 um wide (the column pitch) and 220.95 um high, 6628.5 um2. Five rails cross the cell on Metal5 from
-edge to edge, so that cells abut into a row: VDDL 1 um wide centred 8.45 um above the bottom edge, VSS 2 um at 29.19,
-VBIAS 1 um at 69.18, INP (the ramp line) 1 um at 105.77 and VDD 2 um at 130.2. INN enters at the top edge on
+size table, 30 um wide (the column pitch) and 216.65 um high, 6499.5 um2. Five rails cross the cell on Metal5 from
+edge to edge, so that cells abut into a row: VDDL 1 um wide centred 8.45 um above the bottom edge, VSS 2 um at 32.44,
+VBIAS 1 um at 64.88, INP (the ramp line) 1 um at 101.47 and VDD 2 um at 125.9. INN enters at the top edge on
 Metal4 (x = 12.0 um), and EN enters (x = 10.8 um) and TRIP leaves (x = 6.6 um) at the bottom edge on Metal4. The
 logic and level shifters sit at the bottom near VDDL, the latch in the middle, the input pairs and their tails
-above it, and the two rppd load pairs at the top. The same script with `COMPARATOR_ROW=1` writes three cells abutted
+above it, and the two rppd load pairs at the top. Full-swing logic nets (the enables, ready and the output latch)
+keep 1.35 um from the bias, input and tail nets in a channel, and their spines keep 6 um from those nets' spines
+wherever the two share a height, because an enable edge on vref, gpm or the tail gate moves the ramp line at every
+power-down. The same script with `COMPARATOR_ROW=1` writes three cells abutted
 (`doc/comparator_row_layout.png`), which the comparator's configuration checks for DRC and LVS as a cell of its own.
 The comparator's matched groups are placed as below.
 
