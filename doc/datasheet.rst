@@ -705,17 +705,16 @@ nominal slope behind the OTA's source resistance and the line of 61 columns.
      - 62.8 uW
      - 79.6 uW
      - trips bench
-   * - Power of one column after its trip
+   * - Power of one column tripped, EN still high
      - 75.4 uW
      - 59.7 uW
      - 102.6 uW
      - trips bench
 
-A column stays armed after its trip until the captures close at count 1103. The power row of section 4 takes the
-90% column over the first conversion from power-up, in which the ramp does not reach that column's input, so the
-row holds the armed column only; after a trip the column draws 8 uW more at tt for the rest of the ramp, under 1%
-of the row's 1 mW limit, which holds at tt only (23 uW more at fast, 3 uW less at slow). The column's power comes
-from the trips bench in the run of section 4.
+The logic lowers a column's EN one clock after it captures the trip, about four clocks after the trip, and the
+column then powers down. The power row of section 4 takes the 90% column over the first conversion from power-up, in
+which the ramp does not reach that column's input, so the row holds the armed column only. The column's power comes
+from the trips bench in the run of section 4, which holds EN high after the trip.
 
 Once EN falls the comparator fades out over a few microseconds instead of stopping at once. Its tail gate is isolated
 from VBIAS and discharged by about 2 nA, a twentieth of a 30 nA sink taken through two small mirrors, so the input

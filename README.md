@@ -57,7 +57,7 @@ listed in `signoff/pending`.
 | setup and hold slack, slow and fast with 5% derate; violations | 4.78 ns, 0.124 ns; 0 | | | at least 0; 0 | flow |
 | drawn ramp core | 90401 um2 | | | reported | layout |
 | column comparator, 30 um pitch: code error of k = 102, 512, 921 | +0.09 LSB | +0.29 LSB | -0.43 LSB | within 2 LSB | trips, extracted |
-| column power, armed; after its trip | 67.9 uW; 75.4 uW | | | reported | trips, extracted |
+| column power, armed; tripped with EN still high | 67.9 uW; 75.4 uW | | | reported | trips, extracted |
 | drawn comparator, 30 x 216.65 um; row of three | 6499.5 um2; 19498.5 um2 | | | height at most 250 um | layout |
 
 The logic's phase cases in Icarus (`tb/ashslope_ctrl_tb.sv`, `phases_typical`, `phases_slow`, `phases_fast`) move the
