@@ -6,8 +6,8 @@
 * the slope from the ramp itself, needs only the ramp's first 14 us, and gives the code that should be the
 * smallest. The code below it is run first, to show it above the window's top, and then the code itself, so
 * that the last run is at the held code; a ramp deck, whose measured runs follow at that code, does not run a
-* code twice. A miss in either direction moves both by one. VFLAG carries the
-* deck's supply_run, VFREQ its ripple frequency and VSTEP the measured ramps' step limit into the control block.
+* code twice. A miss in either direction moves both by one. VFLAG carries the deck's supply_run, VFREQ its
+* ripple frequency and VSTEP the measured ramps' step limit into the control block.
 * Every vector that the loop changes is made before the first run, so that it lives outside the runs' plots.
 *
 * Measured ramps
